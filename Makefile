@@ -1,0 +1,103 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?= 1.08
+
+CELLS := sairamp_bias sairamp_ota sairamp_reset_switch sairamp_comparator sairamp_discharge \
+         sairamp_test_source sairamp_bridge_bias sairamp_input_clamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists build check channel mc core model linearity
+all: build
+build: netlists cosim gates
+
+# SCHEMATICS TO SPICE
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: schematics/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem --netlist_filename $*.spice \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC
+RTL := rtl/sairamp_counter.sv rtl/sairamp_sequencer.sv rtl/sairamp_logic.sv
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: cosim gates gates-tb logic-tb test tester
+cosim: build/cosim/sairamp_cosim.so
+gates: build/logic/sairamp_logic_gates.spice
+
+logic-tb: $(RTL) tb/sairamp_logic_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/sairamp_logic_tb.vvp tb/sairamp_logic_tb.sv $(RTL)
+	vvp -n build/logic/sairamp_logic_tb.vvp | tee build/logic/sairamp_logic_tb.log
+	@grep -q '^failures = 0$$' build/logic/sairamp_logic_tb.log
+	@grep -q '^unknown_outputs = 0$$' build/logic/sairamp_logic_tb.log
+
+# vlnggen names its library after the first .v source, so with .sv sources it
+# writes a bare .so, which is renamed here.
+build/cosim/sairamp_cosim.so: rtl/sairamp_cosim.sv $(RTL)
+	rm -rf build/cosim/work
+	mkdir -p build/cosim/work
+	cd build/cosim/work && ngspice vlnggen -- --top-module sairamp_cosim \
+	  $(addprefix $(CURDIR)/,rtl/sairamp_cosim.sv $(RTL)) > vlnggen.log 2>&1
+	@test -f build/cosim/work/.so || { tail -30 build/cosim/work/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv build/cosim/work/.so $@
+
+# The kit's Liberty file is read first so that Yosys knows the pin directions of the mapped flops.
+GATES_SCRIPT := read_liberty -lib $(STDCELL_LIB); \
+  read_slang $(RTL) --top sairamp_logic; \
+  synth -flatten -top sairamp_logic; \
+  dfflibmap -liberty $(STDCELL_LIB); \
+  abc -liberty $(STDCELL_LIB); \
+  opt_clean -purge; \
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+  insbuf -buf sg13g2_buf_1 A X; \
+  check -assert; \
+  tee -o build/logic/sairamp_logic_gates.stat stat -liberty $(STDCELL_LIB); \
+  write_json build/logic/sairamp_logic_gates.json
+
+build/logic/sairamp_logic_gates.spice: $(RTL) sairamp/gates.py
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p '$(GATES_SCRIPT)'
+	$(PYTHON) -m sairamp.gates build/logic/sairamp_logic_gates.json $(STDCELL_SPICE) $@
+
+# The mapped netlist runs the same testbench on the kit's cell models. Icarus cannot
+# read their specify blocks, so -gno-specify drops them and the run is functional only.
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+gates-tb: build/logic/sairamp_logic_gates.spice tb/sairamp_logic_tb.sv
+	yosys -q -p 'read_json build/logic/sairamp_logic_gates.json; write_verilog -noattr build/logic/sairamp_logic_gates.v'
+	iverilog -g2012 -gno-specify -o build/logic/sairamp_logic_gates_tb.vvp tb/sairamp_logic_tb.sv \
+	  build/logic/sairamp_logic_gates.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/logic/gates_tb.err || { cat build/logic/gates_tb.err; exit 1; }
+	vvp -n build/logic/sairamp_logic_gates_tb.vvp | tee build/logic/sairamp_logic_gates_tb.log
+	@grep -q '^failures = 0$$' build/logic/sairamp_logic_gates_tb.log
+	@grep -q '^unknown_outputs = 0$$' build/logic/sairamp_logic_gates_tb.log
+
+# PYTHON
+test:
+	$(PYTHON) -m pytest -q tests
+
+tester:
+	$(PYTHON) -m sairamp.tester tests/cases/tester_nominal.csv --limits tester.toml
+
+# BENCHES
+# One bench at one corner, without the sign-off's other checks.
+channel: build
+	signoff sim signoff/sairamp.toml channel --corner $(CORNER)
+
+mc: build
+	signoff sim signoff/sairamp.toml mc --corner slow --at vdd=$(VDD)
+
+core model linearity:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# SIGN-OFF
+# The whole sign-off, then the list of what is still open.
+check: build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-tb
+	signoff run signoff/sairamp.toml; status=$$?; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

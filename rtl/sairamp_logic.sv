@@ -1,0 +1,58 @@
+// Conversion logic of the sairamp channel: sequencer and counter.
+module sairamp_logic (
+  input  logic       clk,
+  input  logic       rst_n,       // asynchronous, active low
+  input  logic       start,
+  input  logic       tm,
+  input  logic       tsel,        // drives the test source directly, unused here
+  input  logic       cmp,
+  output logic [8:0] code,
+  output logic       done,
+  output logic       ovr,
+  output logic       rst_ctia,
+  output logic       hold,
+  output logic       bias_en,
+  output logic       bridge_in,
+  output logic       test_en,
+  output logic       dis_in
+);
+
+  logic       count_load;
+  logic [8:0] count_value;
+  logic       count_enable;
+  logic [8:0] count;
+
+  sairamp_counter counter (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .load       (count_load),
+    .load_value (count_value),
+    .enable     (count_enable),
+    .count      (count)
+  );
+
+  sairamp_sequencer sequencer (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (start),
+    .tm           (tm),
+    .cmp          (cmp),
+    .count        (count),
+    .count_load   (count_load),
+    .count_value  (count_value),
+    .count_enable (count_enable),
+    .code         (code),
+    .done         (done),
+    .ovr          (ovr),
+    .rst_ctia     (rst_ctia),
+    .hold         (hold),
+    .bias_en      (bias_en),
+    .bridge_in    (bridge_in),
+    .test_en      (test_en),
+    .dis_in       (dis_in)
+  );
+
+  logic unused;
+  assign unused = tsel;
+
+endmodule
