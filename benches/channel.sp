@@ -9,7 +9,7 @@ sairamp channel: five bridge currents from 10 to 85 % of full scale
 
 * LOGIC
 xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia hold bias_en bridge_in test_en dis_in sairamp_logic_cosim
++ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim
 
 * STIMULUS
 * Conversions run back to back. Each start edge leaves room for the previous code at 15 % above the
@@ -49,7 +49,7 @@ foreach index 1 2 3 4 5
   meas tran iblind avg i(vsense_blind) from=$&from to=$&to
   let current = (iact - iblind) * 1e9
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
-  let read_at = done_at + 100n
+  let read_at = done_at + 20n
   let code = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8

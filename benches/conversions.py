@@ -22,16 +22,10 @@ def read_text(path):
     return Path(path).read_text().replace("$ROOT", str(ROOT))
 
 
-def test_mode_deck(header, netlist):
-    """Two test-mode conversions back to back, tsel low then high, on the bench rig."""
-    starts = [edge * CLOCK for edge in START_EDGES]
-    start_points = ["0 0"]
-    for start in starts:
-        start_points += [f"{start - 20e-9:.4g} 0", f"{start - 19e-9:.4g} {{vdd}}", f"{start + 20e-9:.4g} {{vdd}}",
-                         f"{start + 21e-9:.4g} 0"]
-    tsel_edge = starts[1] + 100e-9
+def rig_deck(header, netlist, stimulus, stop, saves, control):
+    """The channel and its co-simulated logic on the bench rig, with a bench's own stimulus and measures."""
     body = [
-        "* sairamp test-mode conversions",
+        "* sairamp conversions",
         header,
         netlist,
         read_text(ROOT / "spice/sairamp_channel.spice"),
@@ -40,29 +34,50 @@ def test_mode_deck(header, netlist):
         ".param ract0=300k tcr=0.04",
         read_text(ROOT / "benches/rig.spice"),
         "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
-        "+ rst_ctia hold bias_en bridge_in test_en dis_in sairamp_logic_cosim",
+        "+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim",
+        *stimulus,
+        f".tran 20n {stop:.4g}",
+        ".save " + " ".join(saves),
+        ".control",
+        "set num_threads=1",
+        "run",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def start_pulses(starts):
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start - 20e-9:.4g} 0", f"{start - 19e-9:.4g} {{vdd}}", f"{start + 20e-9:.4g} {{vdd}}",
+                   f"{start + 21e-9:.4g} 0"]
+    return f"vstart_plan start_plan 0 pwl({' '.join(points)})"
+
+
+def test_mode_deck(header, netlist):
+    """Two test-mode conversions back to back, tsel low then high."""
+    starts = [edge * CLOCK for edge in START_EDGES]
+    tsel_edge = starts[1] + 100e-9
+    stimulus = [
         "vtm tm_source 0 {vdd}",
         "rtm tm_source tm 1k",
         f"vtsel tsel_source 0 pwl(0 0 {tsel_edge:.4g} 0 {tsel_edge + 1e-9:.4g} {{vdd}})",
         "rtsel tsel_source tsel 1k",
         "vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)",
         "vdtscene dtscene 0 0",
-        f"vstart_plan start_plan 0 pwl({' '.join(start_points)})",
-        f".tran 20n {END_EDGE * CLOCK:.4g}",
-        ".save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)",
-        "+ v(ctiaout) v(xchannel.vth)",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "meas tran vhigh max v(done)",
+        start_pulses(starts),
     ]
+    saves = ["v(done)", "v(ovr)", *(f"v(code{bit})" for bit in range(9)), "v(ctiaout)", "v(xchannel.vth)"]
+    control = ["meas tran vhigh max v(done)"]
     for index, start in enumerate(starts):
         ramp_start = start + (25 + 150) * CLOCK
-        body += [
+        control += [
             f"meas tran done_at{index} when v(done)=0.5*vhigh rise=1 td={start:.4g}",
             f"meas tran crossing_at{index} when v(ctiaout)=v(xchannel.vth) rise=1 td={ramp_start + 0.5 * CLOCK:.4g}",
             f"let crossing = (crossing_at{index} - {start + 25 * CLOCK:.4g}) * 1e9",
-            f"let read_at = done_at{index} + 100n",
+            f"let read_at = done_at{index} + 20n",
             "let code = 0",
             "let weight = 1",
             "foreach bit 0 1 2 3 4 5 6 7 8",
@@ -76,7 +91,83 @@ def test_mode_deck(header, netlist):
             f'echo "ovr{index} = $&flag"',
             f'echo "crossing{index} = $&crossing"',
         ]
-    body += [".endc", ".end"]
+    return rig_deck(header, netlist, stimulus, END_EDGE * CLOCK, saves, control)
+
+
+POWER_WINDOW = (1.4e-6, 2.6e-6)
+
+
+def analog_power_deck(header, netlist):
+    """The channel at half scale into the forward ramp, its supply current averaged over 30 clocks."""
+    stimulus = [
+        "vtm tm_source 0 0",
+        "rtm tm_source tm 1k",
+        "vtsel tsel_source 0 0",
+        "rtsel tsel_source tsel 1k",
+        "vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)",
+        "vdtscene dtscene 0 pwl(0 0 720n 0 820n 1.19048)",
+        start_pulses([START_EDGES[0] * CLOCK]),
+    ]
+    start, stop = POWER_WINDOW
+    control = [
+        f"meas tran ramp_start when v(rst_ctia)=0.6 fall=1",
+        f"meas tran supply_current avg i(vvdd) from={start:.4g} to={stop:.4g}",
+        f"meas tran supply_volts avg v(vdd) from={start:.4g} to={stop:.4g}",
+        "let analog_uw = -supply_current * supply_volts * 1e6",
+        'echo "analog_uw = $&analog_uw"',
+        "let ramp_start_us = ramp_start * 1e6",
+        'echo "ramp_start_us = $&ramp_start_us"',
+    ]
+    return rig_deck(header, netlist, stimulus, stop, ["v(rst_ctia)", "i(vvdd)", "v(vdd)"], control)
+
+
+def logic_power_deck(header):
+    """The synthesised logic at transistor level, with the same clock and start, over the same window."""
+    start, stop = POWER_WINDOW
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    gates = ROOT / "build/logic/sairamp_logic_gates.spice"
+    if not gates.is_file():
+        raise SystemExit(f"{gates} is missing: run make gates")
+    body = [
+        "* sairamp logic as kit cells",
+        header,
+        f'.include "{stdcells}"',
+        f'.include "{gates}"',
+        "* The kit cells at transistor level stop with 'timestep too small' at clock edges unless every",
+        "* node has a 1 TOhm shunt, about 1 pA a node against the logic's microamperes.",
+        ".options rshunt=1e12",
+        "vvdd vdd 0 {vdd}",
+        "* The clock source drives the logic's clock pins directly, so its charge is not counted.",
+        "vclock clk 0 pulse(0 {vdd} 0 1n 1n 19n 40n)",
+        "vrstn rstn_source 0 pwl(0 0 100n 0 101n {vdd})",
+        "rrstn rstn_source rst_n 1k",
+        start_pulses([START_EDGES[0] * CLOCK]).replace("start_plan", "start_source"),
+        "rstart start_source start 1k",
+        "vtm tm 0 0",
+        "vtsel tsel 0 0",
+        "vcmp cmp 0 0",
+        "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
+        "+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_gates",
+        "* Each control drives the kit buffer that it drives in the channel.",
+        "xload_rst rst_load rst_ctia vdd 0 sg13g2_buf_2",
+        "xload_hold hold_load hold vdd 0 sg13g2_buf_2",
+        *(f"xload_{name} {name}_load {name} vdd 0 sg13g2_buf_1" for name in ("bias_en", "bridge_in", "test_en", "dis_in", "cmp_en")),
+        *(f"cload_{name} {name} 0 5f" for name in [f"code{bit}" for bit in range(9)] + ["done", "ovr"]),
+        f".tran 20n {stop:.4g}",
+        ".save i(vvdd) v(vdd) v(rst_ctia)",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "meas tran ramp_start when v(rst_ctia)=0.6 fall=1",
+        f"meas tran supply_current avg i(vvdd) from={start:.4g} to={stop:.4g}",
+        f"meas tran supply_volts avg v(vdd) from={start:.4g} to={stop:.4g}",
+        "let logic_uw = -supply_current * supply_volts * 1e6",
+        'echo "logic_uw = $&logic_uw"',
+        "let ramp_start_us = ramp_start * 1e6",
+        'echo "logic_ramp_start_us = $&ramp_start_us"',
+        ".endc",
+        ".end",
+    ]
     return "\n".join(body) + "\n"
 
 
@@ -85,8 +176,8 @@ def without_mismatch(header):
     return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", header)
 
 
-def simulate(deck_text, folder, name):
-    """{level: (code, ovr flag, crossing time after code 0 in ns)} of one deck."""
+def run_deck(deck_text, folder, name, wanted):
+    """{name: value} of the figures that one deck printed; any failure ends the bench."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -94,13 +185,23 @@ def simulate(deck_text, folder, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
         raise SystemExit(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    results = {}
-    for index, level in enumerate(TEST_LEVELS):
-        found = [re.search(rf"(?m)^{word}{index} = ([0-9.eE+-]+)\s*$", log) for word in ("code", "ovr", "crossing")]
-        if not all(found) or re.search(rf"(?mi)(done_at|crossing_at){index}.*failed", log):
-            raise SystemExit(f"{name}: conversion {index} gave no code; see {folder / (name + '.log')}")
-        results[level] = (round(float(found[0][1])), round(float(found[1][1])), float(found[2][1]))
-    return results
+    if failed := re.findall(r"(?mi)^\s*meas\w*\s+\w+\s+(\w+).*failed!", log):
+        raise SystemExit(f"{name}: the measure {failed[0]} found nothing; see {folder / (name + '.log')}")
+    found = {}
+    for word in wanted:
+        match = re.search(rf"(?m)^{word} = ([0-9.eE+-]+)\s*$", log)
+        if not match:
+            raise SystemExit(f"{name}: no line '{word} = number'; see {folder / (name + '.log')}")
+        found[word] = float(match[1])
+    return found
+
+
+def simulate(deck_text, folder, name):
+    """{level: (code, ovr flag, crossing time after code 0 in ns)} of a test-mode deck."""
+    words = [f"{word}{index}" for index in range(len(TEST_LEVELS)) for word in ("code", "ovr", "crossing")]
+    found = run_deck(deck_text, folder, name, words)
+    return {level: (round(found[f"code{index}"]), round(found[f"ovr{index}"]), found[f"crossing{index}"])
+            for index, level in enumerate(TEST_LEVELS)}
 
 
 def write_codes(results, path):
@@ -116,6 +217,17 @@ def main(mode):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     limits = ROOT / "tester.toml"
+
+    if mode == "power":
+        analog = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "ramp_start_us"])
+        logic = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"])
+        for label, found in (("analog", analog), ("logic", logic)):
+            if not 1.2 < found[f"{'logic_' * (label == 'logic')}ramp_start_us"] < POWER_WINDOW[0] * 1e6:
+                raise SystemExit(f"the {label} run did not reach the forward ramp before the window")
+        print(f"analog_uw = {analog['analog_uw']:.3f}")
+        print(f"logic_uw = {logic['logic_uw']:.3f}")
+        print(f"channel_uw = {analog['analog_uw'] + logic['logic_uw']:.3f}")
+        return
 
     if mode == "tester":
         results = simulate(test_mode_deck(header, netlist), folder, "test_mode")
@@ -146,6 +258,6 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("tester", "mc"):
-        raise SystemExit("usage: conversions.py tester|mc")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("tester", "mc", "power"):
+        raise SystemExit("usage: conversions.py tester|mc|power")
     main(sys.argv[1])

@@ -9,7 +9,7 @@ sairamp noise: comparator-input noise in the forward-ramp and back-ramp states
 vvdd vdd 0 dc {vdd} ac 1
 vvdet vdet 0 {vdet}
 iiref vdd iref 1u
-riref vdd iref 100meg
+riref vdd iref 10g
 
 * CONTROLS
 * back = 0 holds the forward-ramp state, back = 1 the back-ramp state at the trip.
@@ -30,6 +30,8 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel 1k
 vdis dis_source 0 {vdd * back}
 rdis dis_source dis_in 1k
+vcmpen cmpen_source 0 0
+rcmpen cmpen_source cmp_en 1k
 
 * BENCH BRIDGE
 * Real resistors here, so the bolometers' own thermal noise is part of the total.
@@ -49,7 +51,8 @@ vshift ctiaout shift_mid {shift}
 rloop ctiain loop_mid {1m + (1 - back) * 1e15} noisy=0
 lloop loop_mid shift_mid 1e9
 
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel dis_in cmp ctiain ctiaout
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel dis_in cmp_en cmp ctiain
++ ctiaout
 + sairamp_channel
 
 .control

@@ -9,7 +9,7 @@ sairamp overrange: zero, four times full scale, zero at once after it, and rever
 
 * LOGIC
 xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia hold bias_en bridge_in test_en dis_in sairamp_logic_cosim
++ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim
 
 * STIMULUS
 * The third conversion's start is high across the two edges after the overrange conversion's done,
@@ -38,7 +38,7 @@ let conversion = 0
 foreach start 240n 8040n 25120n 36920n
   let start_edge = $start
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
-  let read_at = done_at + 100n
+  let read_at = done_at + 20n
   let code = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8

@@ -8,9 +8,9 @@ cvdd vdd 0 100p
 vvdet vdet 0 {vdet}
 
 * REFERENCE CURRENT
-* 1 uA from a source with 100 MOhm and 1 pF of its own
+* 1 uA from a source with 10 GOhm and 1 pF of its own, so it adds under 0.1 nA to I_ref
 iiref vdd iref 1u
-riref vdd iref 100meg
+riref vdd iref 10g
 ciref iref 0 1p
 
 * CLOCK AND LOGIC INPUTS
@@ -43,5 +43,6 @@ crblind rblind_held 0 1p
 * CHANNEL
 * The logic's outputs are not reset at the operating point, so ctiain is held at a typical vref there.
 .ic v(ctiain)=0.4
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel dis_in cmp ctiain ctiaout
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel dis_in cmp_en cmp ctiain
++ ctiaout
 + sairamp_channel

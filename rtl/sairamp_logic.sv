@@ -14,7 +14,8 @@ module sairamp_logic (
   output logic       bias_en,
   output logic       bridge_in,
   output logic       test_en,
-  output logic       dis_in
+  output logic       dis_in,
+  output logic       cmp_en       // dis_in retimed to the falling edge
 );
 
   logic       count_load;
@@ -51,6 +52,15 @@ module sairamp_logic (
     .test_en      (test_en),
     .dis_in       (dis_in)
   );
+
+  // COMPARATOR CLOCK ENABLE
+  // The channel gates the comparator clock with cmp_en. Taken on the falling edge, it only changes
+  // while the clock is low, so the gate passes whole pulses from edge 151 to the trip edge.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      cmp_en <= 1'b0;
+    else
+      cmp_en <= dis_in;
 
   logic unused;
   assign unused = tsel;

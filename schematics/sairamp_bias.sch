@@ -131,93 +131,216 @@ C {lab_pin.sym} 860 930 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 820 960 0 0 {name=l78 lab=vbpl}
 C {lab_pin.sym} 860 990 0 0 {name=l79 lab=gn}
 C {lab_pin.sym} 860 960 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 960 0 0 {name=MPL3 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 960 0 0 {name=MPL6 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 930 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1140 960 0 0 {name=l82 lab=vbpl}
-C {lab_pin.sym} 1180 990 0 0 {name=l83 lab=vth}
+C {lab_pin.sym} 1180 990 0 0 {name=l83 lab=xd}
 C {lab_pin.sym} 1180 960 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 960 0 0 {name=MPL4 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 930 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1460 960 0 0 {name=l86 lab=vbpl}
-C {lab_pin.sym} 1500 990 0 0 {name=l87 lab=vhold}
-C {lab_pin.sym} 1500 960 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=MPL5 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 930 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1780 960 0 0 {name=l90 lab=vbpl}
-C {lab_pin.sym} 1820 990 0 0 {name=l91 lab=xr}
-C {lab_pin.sym} 1820 960 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1280 0 0 {name=MPL6 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1250 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 180 1280 0 0 {name=l94 lab=vbpl}
-C {lab_pin.sym} 220 1310 0 0 {name=l95 lab=xd}
-C {lab_pin.sym} 220 1280 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/rppd.sym} 520 1280 0 0 {name=RTH w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1250 0 0 {name=l97 lab=tth}
-C {lab_pin.sym} 520 1310 0 0 {name=l98 lab=tref}
-T {0.5 uA, 0.3 V} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1280 0 0 {name=RREF w=0.5e-6 l=778.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1250 0 0 {name=l99 lab=tref}
-C {lab_pin.sym} 840 1310 0 0 {name=l100 lab=vss}
-T {1 uA, 0.4 V} 780 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1280 0 0 {name=MDP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1250 0 0 {name=l101 lab=tth}
-C {lab_pin.sym} 1140 1280 0 0 {name=l102 lab=gp}
-C {lab_pin.sym} 1180 1310 0 0 {name=l103 lab=gp}
-C {lab_pin.sym} 1180 1280 0 0 {name=l104 lab=tth}
-T {level-shift replica of the followers} 1100 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1480 1280 0 0 {name=RFP w=0.5e-6 l=3892.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1480 1250 0 0 {name=l105 lab=gp}
-C {lab_pin.sym} 1480 1310 0 0 {name=l106 lab=gpf}
-T {2 MOhm, 10 pF: 8 kHz} 1420 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1280 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1250 0 0 {name=l107 lab=gpf}
-C {lab_pin.sym} 1800 1310 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MFT l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 0 {name=l109 lab=vth}
-C {lab_pin.sym} 180 1600 0 0 {name=l110 lab=gpf}
-C {lab_pin.sym} 220 1630 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 220 1600 0 0 {name=l112 lab=vth}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MFH l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 0 {name=l113 lab=vhold}
-C {lab_pin.sym} 500 1600 0 0 {name=l114 lab=gpf}
-C {lab_pin.sym} 540 1630 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 540 1600 0 0 {name=l116 lab=vhold}
-T {same as MFT} 460 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1600 0 0 {name=CTH model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1570 0 0 {name=l117 lab=vth}
-C {lab_pin.sym} 840 1630 0 0 {name=l118 lab=vss}
-T {holds vth against comparator kickback} 780 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=MDN l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1570 0 0 {name=l119 lab=gn}
-C {lab_pin.sym} 1140 1600 0 0 {name=l120 lab=gn}
-C {lab_pin.sym} 1180 1630 0 0 {name=l121 lab=tref}
-C {lab_pin.sym} 1180 1600 0 0 {name=l122 lab=vss}
-T {level-shift replica of MFR and MFD} 1100 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1480 1600 0 0 {name=RFN w=0.5e-6 l=3892.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1480 1570 0 0 {name=l123 lab=gn}
-C {lab_pin.sym} 1480 1630 0 0 {name=l124 lab=gnf}
-C {sg13g2_pr/cap_cmim.sym} 1800 1600 0 0 {name=CFN model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1570 0 0 {name=l125 lab=gnf}
-C {lab_pin.sym} 1800 1630 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1920 0 0 {name=MFR l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1890 0 0 {name=l127 lab=xr}
-C {lab_pin.sym} 180 1920 0 0 {name=l128 lab=gnf}
-C {lab_pin.sym} 220 1950 0 0 {name=l129 lab=vref}
-C {lab_pin.sym} 220 1920 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1920 0 0 {name=MSR l=16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1890 0 0 {name=l131 lab=vref}
-C {lab_pin.sym} 500 1920 0 0 {name=l132 lab=xr}
-C {lab_pin.sym} 540 1950 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 540 1920 0 0 {name=l134 lab=vss}
-T {shunt, Vgs near 0.6 V keeps MFR saturated} 460 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1920 0 0 {name=MFD l=4u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1890 0 0 {name=l135 lab=xd}
-C {lab_pin.sym} 820 1920 0 0 {name=l136 lab=gnf}
-C {lab_pin.sym} 860 1950 0 0 {name=l137 lab=vdump}
+C {sg13g2_pr/rppd.sym} 1480 960 0 0 {name=RTH w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 930 0 0 {name=l85 lab=tth}
+C {lab_pin.sym} 1480 990 0 0 {name=l86 lab=tref}
+T {0.5 uA, 0.3 V} 1420 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 960 0 0 {name=RREF w=0.5e-6 l=778.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 930 0 0 {name=l87 lab=tref}
+C {lab_pin.sym} 1800 990 0 0 {name=l88 lab=vss}
+T {1 uA, 0.4 V} 1740 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1280 0 0 {name=MDP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1250 0 0 {name=l89 lab=tth}
+C {lab_pin.sym} 180 1280 0 0 {name=l90 lab=gp}
+C {lab_pin.sym} 220 1310 0 0 {name=l91 lab=gp}
+C {lab_pin.sym} 220 1280 0 0 {name=l92 lab=tth}
+T {level-shift replica of the followers} 140 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1280 0 0 {name=RFP w=0.5e-6 l=3892.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1250 0 0 {name=l93 lab=gp}
+C {lab_pin.sym} 520 1310 0 0 {name=l94 lab=gpf}
+T {2 MOhm, 10 pF: 8 kHz} 460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1280 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1250 0 0 {name=l95 lab=gpf}
+C {lab_pin.sym} 840 1310 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1160 1280 0 0 {name=CTH model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 1250 0 0 {name=l97 lab=vth}
+C {lab_pin.sym} 1160 1310 0 0 {name=l98 lab=vss}
+T {holds vth against comparator kickback} 1100 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1280 0 0 {name=MDN l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1250 0 0 {name=l99 lab=gn}
+C {lab_pin.sym} 1460 1280 0 0 {name=l100 lab=gn}
+C {lab_pin.sym} 1500 1310 0 0 {name=l101 lab=tref}
+C {lab_pin.sym} 1500 1280 0 0 {name=l102 lab=vss}
+T {level-shift replica of MFR and MFD} 1420 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1280 0 0 {name=RFN w=0.5e-6 l=3892.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1250 0 0 {name=l103 lab=gn}
+C {lab_pin.sym} 1800 1310 0 0 {name=l104 lab=gnf}
+C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CFN model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1570 0 0 {name=l105 lab=gnf}
+C {lab_pin.sym} 200 1630 0 0 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=MFD l=4u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 0 {name=l107 lab=xd}
+C {lab_pin.sym} 500 1600 0 0 {name=l108 lab=gnf}
+C {lab_pin.sym} 540 1630 0 0 {name=l109 lab=vdump}
+C {lab_pin.sym} 540 1600 0 0 {name=l110 lab=vss}
+T {density MFR / 2.5: vdump 30 mV above vref} 460 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MSD l=16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 0 {name=l111 lab=vdump}
+C {lab_pin.sym} 820 1600 0 0 {name=l112 lab=xd}
+C {lab_pin.sym} 860 1630 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 860 1600 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=MPL8 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1570 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 1140 1600 0 0 {name=l116 lab=vbpl}
+C {lab_pin.sym} 1180 1630 0 0 {name=l117 lab=vgn}
+C {lab_pin.sym} 1180 1600 0 0 {name=l118 lab=vdd}
+T {0.25 uA} 1100 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=MQN2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 0 {name=l119 lab=vgn}
+C {lab_pin.sym} 1460 1600 0 0 {name=l120 lab=vgn}
+C {lab_pin.sym} 1500 1630 0 0 {name=l121 lab=qn}
+C {lab_pin.sym} 1500 1600 0 0 {name=l122 lab=vss}
+T {replica of MAR and MAH} 1420 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MQN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1570 0 0 {name=l123 lab=qn}
+C {lab_pin.sym} 1780 1600 0 0 {name=l124 lab=qn}
+C {lab_pin.sym} 1820 1630 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 1820 1600 0 0 {name=l126 lab=vss}
+T {replica of MSR and MSKH} 1740 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1920 0 0 {name=MQP1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1890 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} 180 1920 0 0 {name=l128 lab=qp}
+C {lab_pin.sym} 220 1950 0 0 {name=l129 lab=qp}
+C {lab_pin.sym} 220 1920 0 0 {name=l130 lab=vdd}
+T {replica of MPS and MPSH} 140 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1920 0 0 {name=MQP2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1890 0 0 {name=l131 lab=qp}
+C {lab_pin.sym} 500 1920 0 0 {name=l132 lab=vgp}
+C {lab_pin.sym} 540 1950 0 0 {name=l133 lab=vgp}
+C {lab_pin.sym} 540 1920 0 0 {name=l134 lab=qp}
+T {replica of MBR and MBH} 460 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1920 0 0 {name=MN7 l=50u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1890 0 0 {name=l135 lab=vgp}
+C {lab_pin.sym} 820 1920 0 0 {name=l136 lab=iref}
+C {lab_pin.sym} 860 1950 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 860 1920 0 0 {name=l138 lab=vss}
-T {density MFR / 2.5: vdump 30 mV above vref} 780 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1920 0 0 {name=MSD l=16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1890 0 0 {name=l139 lab=vdump}
-C {lab_pin.sym} 1140 1920 0 0 {name=l140 lab=xd}
-C {lab_pin.sym} 1180 1950 0 0 {name=l141 lab=vss}
-C {lab_pin.sym} 1180 1920 0 0 {name=l142 lab=vss}
+T {0.25 uA} 780 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1920 0 0 {name=MPL5 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1890 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 1140 1920 0 0 {name=l140 lab=vbpl}
+C {lab_pin.sym} 1180 1950 0 0 {name=l141 lab=ar}
+C {lab_pin.sym} 1180 1920 0 0 {name=l142 lab=vdd}
+T {0.82 uA: MFH plus the pair} 1100 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1920 0 0 {name=MFR l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1890 0 0 {name=l143 lab=ar}
+C {lab_pin.sym} 1460 1920 0 0 {name=l144 lab=gnf}
+C {lab_pin.sym} 1500 1950 0 0 {name=l145 lab=vref}
+C {lab_pin.sym} 1500 1920 0 0 {name=l146 lab=vss}
+T {0.5 uA at the density of MDN, drain on the MPS gate for slew} 1420 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1920 0 0 {name=MBR l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1890 0 0 {name=l147 lab=ar}
+C {lab_pin.sym} 1780 1920 0 0 {name=l148 lab=vgp}
+C {lab_pin.sym} 1820 1950 0 0 {name=l149 lab=br}
+C {lab_pin.sym} 1820 1920 0 0 {name=l150 lab=ar}
+T {class-AB pair, half the density of MQP2 and MQN2} 1740 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2240 0 0 {name=MAR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2210 0 0 {name=l151 lab=ar}
+C {lab_pin.sym} 180 2240 0 0 {name=l152 lab=vgn}
+C {lab_pin.sym} 220 2270 0 0 {name=l153 lab=br}
+C {lab_pin.sym} 220 2240 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2240 0 0 {name=MN8 l=50u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2210 0 0 {name=l155 lab=br}
+C {lab_pin.sym} 500 2240 0 0 {name=l156 lab=iref}
+C {lab_pin.sym} 540 2270 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 540 2240 0 0 {name=l158 lab=vss}
+T {0.25 uA} 460 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2240 0 0 {name=MPS l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2210 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 820 2240 0 0 {name=l160 lab=ar}
+C {lab_pin.sym} 860 2270 0 0 {name=l161 lab=vref}
+C {lab_pin.sym} 860 2240 0 0 {name=l162 lab=vdd}
+T {source device, 0.13 uA idle} 780 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2240 0 0 {name=MSR l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 2210 0 0 {name=l163 lab=vref}
+C {lab_pin.sym} 1140 2240 0 0 {name=l164 lab=br}
+C {lab_pin.sym} 1180 2270 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 1180 2240 0 0 {name=l166 lab=vss}
+T {shunt, 0.66 uA idle} 1100 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2240 0 0 {name=MPL4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 2210 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 1460 2240 0 0 {name=l168 lab=vbpl}
+C {lab_pin.sym} 1500 2270 0 0 {name=l169 lab=ah}
+C {lab_pin.sym} 1500 2240 0 0 {name=l170 lab=vdd}
+T {0.25 uA} 1420 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2240 0 0 {name=MFH l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2210 0 0 {name=l171 lab=vhold}
+C {lab_pin.sym} 1780 2240 0 0 {name=l172 lab=gpf}
+C {lab_pin.sym} 1820 2270 0 0 {name=l173 lab=bh}
+C {lab_pin.sym} 1820 2240 0 0 {name=l174 lab=vhold}
+T {same as MFT, drain on the MSKH gate} 1740 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2560 0 0 {name=MBH l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2530 0 0 {name=l175 lab=ah}
+C {lab_pin.sym} 180 2560 0 0 {name=l176 lab=vgp}
+C {lab_pin.sym} 220 2590 0 0 {name=l177 lab=bh}
+C {lab_pin.sym} 220 2560 0 0 {name=l178 lab=ah}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2560 0 0 {name=MAH l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2530 0 0 {name=l179 lab=ah}
+C {lab_pin.sym} 500 2560 0 0 {name=l180 lab=vgn}
+C {lab_pin.sym} 540 2590 0 0 {name=l181 lab=bh}
+C {lab_pin.sym} 540 2560 0 0 {name=l182 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2560 0 0 {name=MN9 l=50u w=8.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2530 0 0 {name=l183 lab=bh}
+C {lab_pin.sym} 820 2560 0 0 {name=l184 lab=iref}
+C {lab_pin.sym} 860 2590 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 860 2560 0 0 {name=l186 lab=vss}
+T {0.82 uA: MFH plus the pair} 780 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2560 0 0 {name=MPSH l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 2530 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 1140 2560 0 0 {name=l188 lab=ah}
+C {lab_pin.sym} 1180 2590 0 0 {name=l189 lab=vhold}
+C {lab_pin.sym} 1180 2560 0 0 {name=l190 lab=vdd}
+T {source device, 0.8 uA idle, slews 5 pC} 1100 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2560 0 0 {name=MSKH l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 2530 0 0 {name=l191 lab=vhold}
+C {lab_pin.sym} 1460 2560 0 0 {name=l192 lab=bh}
+C {lab_pin.sym} 1500 2590 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 1500 2560 0 0 {name=l194 lab=vss}
+T {sink device, 0.3 uA idle} 1420 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2560 0 0 {name=MPL3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2530 0 0 {name=l195 lab=vdd}
+C {lab_pin.sym} 1780 2560 0 0 {name=l196 lab=vbpl}
+C {lab_pin.sym} 1820 2590 0 0 {name=l197 lab=at}
+C {lab_pin.sym} 1820 2560 0 0 {name=l198 lab=vdd}
+T {vth is a copy of the vhold stage, so they track at every corner} 1740 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2880 0 0 {name=MFT l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2850 0 0 {name=l199 lab=vth}
+C {lab_pin.sym} 180 2880 0 0 {name=l200 lab=gpf}
+C {lab_pin.sym} 220 2910 0 0 {name=l201 lab=bt}
+C {lab_pin.sym} 220 2880 0 0 {name=l202 lab=vth}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2880 0 0 {name=MBT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2850 0 0 {name=l203 lab=at}
+C {lab_pin.sym} 500 2880 0 0 {name=l204 lab=vgp}
+C {lab_pin.sym} 540 2910 0 0 {name=l205 lab=bt}
+C {lab_pin.sym} 540 2880 0 0 {name=l206 lab=at}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2880 0 0 {name=MAT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2850 0 0 {name=l207 lab=at}
+C {lab_pin.sym} 820 2880 0 0 {name=l208 lab=vgn}
+C {lab_pin.sym} 860 2910 0 0 {name=l209 lab=bt}
+C {lab_pin.sym} 860 2880 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2880 0 0 {name=MNT l=50u w=8.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 2850 0 0 {name=l211 lab=bt}
+C {lab_pin.sym} 1140 2880 0 0 {name=l212 lab=iref}
+C {lab_pin.sym} 1180 2910 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 1180 2880 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2880 0 0 {name=MPST l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 2850 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 1460 2880 0 0 {name=l216 lab=at}
+C {lab_pin.sym} 1500 2910 0 0 {name=l217 lab=vth}
+C {lab_pin.sym} 1500 2880 0 0 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2880 0 0 {name=MSKT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2850 0 0 {name=l219 lab=vth}
+C {lab_pin.sym} 1780 2880 0 0 {name=l220 lab=bt}
+C {lab_pin.sym} 1820 2910 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 1820 2880 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=CCT model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3170 0 0 {name=l223 lab=at}
+C {lab_pin.sym} 200 3230 0 0 {name=l224 lab=vth}
+C {sg13g2_pr/cap_cmim.sym} 520 3200 0 0 {name=CCH model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 0 {name=l225 lab=ah}
+C {lab_pin.sym} 520 3230 0 0 {name=l226 lab=vhold}
+T {1 pF Miller, damps the vhold loop} 460 3260 0 0 0.2 0.2 {}

@@ -1,14 +1,14 @@
 * sairamp channel
 
 .subckt sairamp_channel vdd vss vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel
-+ dis_in cmp ctiain ctiaout
++ dis_in cmp_en cmp ctiain ctiaout
 
 * CONTROL BUFFERS
 * Kit cells stand between the logic and every analog control, so each control has real edges.
-* The comparator is clocked only while the discharge current flows (the back ramp), because no
-* other decision is used. The extra clock edge that dis_in makes just after edge 150 falls on the
-* decision that the logic ignores.
-xgate_clk clk_comparator clk dis_in_buffered vdd vss sg13g2_and2_2
+* The comparator is clocked only in the back ramp, because no other decision is used. The logic
+* changes cmp_en on falling edges, so the gate passes whole pulses from edge 151 to the trip edge.
+xbuffer_cmp_en cmp_en_buffered cmp_en vdd vss sg13g2_buf_1
+xgate_clk clk_comparator clk cmp_en_buffered vdd vss sg13g2_and2_2
 xbuffer_rst rst_buffered rst_ctia vdd vss sg13g2_buf_2
 xbuffer_hold hold_buffered hold vdd vss sg13g2_buf_2
 xbuffer_bias bias_en_buffered bias_en vdd vss sg13g2_buf_1

@@ -1,6 +1,9 @@
 .subckt sairamp_core vdd vss vref vth vhold ctiain ctiaout clk rst hold cmp ibias_ota ibias_cmp
 
 * INTEGRATOR
+* 5 pF on vref, beside the OTA input: without it the tail swing at the loop closing couples
+* through the input pair into the vref follower, and vref wandered by 30 mV during the back ramp.
+xcref vref vss cap_cmim w=58u l=58u m=1
 xota vdd vss vref ctiain otaout ibias_ota sairamp_ota
 * C_int 8 pF, one MIM block of 73 um x 73 um at 1.5 fF/um2, top plate on ctiain
 xcint ctiain ctiaout cap_cmim w=73u l=73u m=1

@@ -13,7 +13,7 @@ module sairamp_logic_tb;
   logic       tsel = 1'b0;
   logic       cmp = 1'b0;
   logic [8:0] code;
-  logic       done, ovr, rst_ctia, hold, bias_en, bridge_in, test_en, dis_in;
+  logic       done, ovr, rst_ctia, hold, bias_en, bridge_in, test_en, dis_in, cmp_en;
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -64,10 +64,27 @@ module sairamp_logic_tb;
 
   task automatic check_idle(string phase);
     // Icarus 13 misreports $isunknown inside nested automatic tasks, so the XOR reduction is used.
-    if ((^{code, done, ovr, rst_ctia, hold, bias_en, bridge_in, test_en, dis_in}) === 1'bx)
+    if ((^{code, done, ovr, rst_ctia, hold, bias_en, bridge_in, test_en, dis_in, cmp_en}) === 1'bx)
       unknown_outputs++;
     check(phase, 9'd0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
   endtask
+
+  // COMPARATOR CLOCK ENABLE
+  // cmp_en must follow dis_in half a clock later, so it never changes while the clock is high.
+  always @(negedge clk) begin
+    #5;
+    if (rst_n === 1'b1 && cmp_en !== dis_in)
+      fail($sformatf("cmp_en %b after the falling edge, dis_in %b", cmp_en, dis_in));
+  end
+
+  logic cmp_en_at_rise;
+
+  always @(posedge clk) begin
+    cmp_en_at_rise = cmp_en;
+    #15;
+    if (rst_n === 1'b1 && cmp_en !== cmp_en_at_rise)
+      fail("cmp_en changed while the clock was high");
+  end
 
   // CONVERSION
   // Runs one conversion and checks every output after every rising edge.

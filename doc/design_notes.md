@@ -35,3 +35,81 @@ come from schematic simulations at the corner named.
 - **bias_en could not switch the follower gates.** Switching or filtering those gates disturbs them
   for tens of microseconds. bias_en turns off the cascodes instead, through an sg13_hv level shifter,
   and the follower gates stay on their replicas.
+
+## OTA
+
+- **A plain folded cascode reached only 56 to 64 dB.** The sg13_lv nMOS keeps gm/gds near 40 at
+  any length. One common-source booster on each nMOS cascode gives 72 to 88 dB.
+- **Bias currents were off by up to three times.** Mirror devices of different widths saw
+  different narrow-width thresholds, and the top mirror sat in triode. Every mirror is now built
+  from identical 1u fingers.
+- **The fold nodes sat at 0.08 V with a single-diode cascode bias**, which put the sinks in triode.
+  The boosters now set the fold nodes at their own VGS.
+- **Gain collapsed to 54 dB at the fast corner with an 8u booster**, because the fold node fell
+  out of saturation at 85 C. The booster is 3u wide, a compromise between fast gain and slow swing.
+- **Phase margin was 40 degrees at slow with no compensation**, at about 30 MHz unity gain. A
+  2.2 pF MIM capacitor on ctiaout, behind S_ota, gives 59 to 71 degrees. Behind S_ota it adds to
+  the OTA current at the trip (I_dis (1 + C_L / C_int)), about 0.08 count after the logic removes
+  its count.
+
+## Comparator
+
+- **It repeated its last decision for inputs up to 2 mV.** The NAND SR latch loaded the two
+  latch outputs differently depending on its state. Inverters on both outputs and a NOR latch fix it.
+- **The preamplifier gain was 0.4.** Long pMOS diode loads pushed the input pair into triode.
+  Wider diode loads, a cross-coupled pair at 0.6 of the load and 0.5 uA bleeds give a gain of about 3.
+
+## Logic
+
+- **Registers start at 0 in Verilator, and no falling edge of rst_n is seen at time 0.** rst_ctia
+  and hold read 0 until the first clock edge with rst_n low, so every bench holds rst_n low across
+  at least one rising edge. The analog operating point is still taken with those outputs at 0,
+  which is why the benches hold ctiain at 0.4 V there (`.ic`).
+- **Yosys left the mapped flop outputs undriven** until the Liberty file was read with
+  `read_liberty -lib` before synthesis.
+- **vlnggen names its library after the first .v source**, so with .sv sources it writes a bare
+  `.so`. The Makefile renames it.
+
+## Channel
+
+- **The bridge currents were still settling at code 0.** The follower gates hung on 1 uA replica
+  diodes behind rppd resistors of 0.3 to 1.5 MOhm, and the 1.5 V step of the active bolometer node
+  at turn-on pushed about 0.5 pC into the active follower's gate, so the current crept for about
+  1 us. The follower and cascode gates now sit on 20 uA replicas on the 3.3 V rail with MIM hold
+  capacitors, and the blind follower is switched at its HV gate, not at its LV cascode, which had
+  also leaked 4 to 90 nA when off. The difference current is within 0.42 nA of its final value
+  0.7 us after bias_en at every corner.
+- **vref collapsed whenever S_rst closed with ctiain below it.** The vref follower was a
+  flipped-voltage follower that sinks several uA but sources only 0.5 uA. At power-up it fell to
+  0.085 V and took 3 us to return, and every conversion whose ctiain ends below vref (reversed
+  current) would start the next one from a wrong vref. vref is now a class-AB flipped-voltage
+  follower that sources and sinks 5 uA, and vhold (with vth as its exact copy) the mirror-image
+  stage. Both stages are noisier than the old ones (see the noise row).
+- **Test-mode codes read 20 counts low.** With the class-AB vref, the tail swing of the OTA input
+  pair when the loop closes at count 150 coupled into vref, which wandered by up to 30 mV during the
+  back ramp, and ctiain follows vref there. A 5 pF MIM capacitor on vref beside the OTA holds it
+  within 6 mV of its code-0 value, and the low test level then reads 213 (ideal 213).
+- **The comparator clock cost most of the simulation time.** Its latch regenerates on every edge,
+  about 100 time points a clock. The comparator is now clocked only while dis_in is high, through a
+  kit clock gate, which also saves its dynamic current in the reset and forward ramp. The reset and
+  forward ramp then simulate about three times faster.
+- **Codes read from the logic came out as fractions.** In ngspice's control language a `>` inside
+  `let` is an output redirection. The benches use `gt`.
+- **"Timestep too small" stopped runs at switching events** whenever the options were loosened
+  to save time: at 0.44 us with `chgtol=1e-13`, at the comparator's decision on the crossing with
+  `reltol=1e-3` and a 1 TOhm shunt on every node (`rshunt=1e12`), and 34 clocks into the back ramp
+  of a slow-corner mismatch sample with `reltol=1e-3` alone. Every run made with `reltol=1e-4` and
+  the shunt has finished, and at tt it gives the same test-mode codes (213 and 339) as the looser
+  runs that finished. The sign-off runs with `method=gear reltol=1e-4 rshunt=1e12`, at about one
+  and a half times the CPU time of `reltol=1e-3`.
+- **An AND gate on the comparator clock gave a runt pulse at every trip.** dis_in falls about 1 ns
+  after the trip edge, while the clock is high, so the latch received a 1 ns clock pulse. A kit
+  latch-based clock gate (sg13g2_lgcp_1) removed the runt, but its latch stopped the simulation
+  with "timestep too small" at clock edges in the forward ramp. The logic now gives a separate
+  enable, cmp_en, which is dis_in retimed to the falling edge, so it only changes while the clock is
+  low, and a kit AND gate passes whole pulses from edge 151 to the trip edge.
+- **The logic as kit cells (1752 transistors) costs minutes of CPU a microsecond, and the channel
+  with it did not converge past the first clock edges.** The power bench runs two decks over the
+  same 30 clocks of the forward ramp, the phase with every block running: the channel with its
+  co-simulated logic, and the synthesised logic alone at transistor level with the same clock and
+  start and the channel's buffers as its loads. The channel power is the sum of the two.

@@ -1,0 +1,110 @@
+# sairamp
+
+sairamp is a column-parallel readout channel for uncooled microbolometer focal-plane arrays in IHP
+SG13G2. It turns the difference current of a bolometer bridge into a 9-bit count by two-step
+integration and a counter TDC: 400 counts of full scale in a 16 us window at 25 MHz, for 120 uW.
+A test mode, driven by a production tester, replaces the bridge with one of two on-chip currents.
+
+The bridge current charges the CTIA input for exactly 150 clocks (6 us) while the CTIA output is
+held at the comparator threshold, so the input node itself integrates (the forward ramp). The OTA
+loop then closes through the 8 pF MIM capacitor, a discharge current of 0.3 I_ref ramps the output
+back, and the clocked comparator stops the counter at the crossing. The code depends on the ratio
+of two currents and on time, not on C_int:
+
+    code = ceil(150 * (1 + I_in / I_dis)),  I_dis = 0.3 * I_ref = 0.3 uA,  150 at zero, 400 at 0.5 uA
+
+```
+   vdet 3.3 V
+     |
+  [active bolometer]          sairamp_bias: I_ref -> rppd string -> vref, vth, vhold, vdump, mirror biases
+     |
+  bolo_act -[HV pMOS follower]-+                 +-[S_rst]- vref         +--------- cmp -> logic
+                               |   steering      |                      |
+                               +--[to ctiain]----+- ctiain -[OTA]-[S_ota]- ctiaout -[comparator]
+                               |   or vdump      |    |                 |      |
+  bolo_blind -[HV nMOS follower]+                |   C_int 8 pF --------+   [S_hold]- vhold
+     |                          test source -----+   clamp
+  [blind bolometer]             discharge mirror-+
+     |                                                    logic (SystemVerilog): sequencer, 9-bit counter
+   vss
+```
+
+## Ports
+
+| pin of sairamp_channel | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
+| vdet | supply | 3.3 V detector rail for the active bolometer and the bridge followers |
+| iref | in | 1 uA reference current from the bench, sunk into the channel |
+| clk | in | 25 MHz clock |
+| bolo_act, bolo_blind | analog | lower terminal of the active bolometer, upper terminal of the blind one |
+| rst_ctia, hold, bias_en, bridge_in, test_en, dis_in, cmp_en | in | controls from the logic, each through a kit buffer |
+| tsel | in | test level: 0 for I_ref / 8, 1 for 3 I_ref / 8 |
+| cmp | out | comparator decision to the logic |
+| ctiain, ctiaout | probe | for benches only |
+
+The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
+`tsel` and `cmp`, and gives `code[8:0]`, `done`, `ovr` and the controls above. cmp_en is dis_in
+retimed to the falling clock edge, and the channel clocks the comparator only while it is high.
+
+| phase | clocks | rst_ctia | hold | into ctiain |
+|---|---|---|---|---|
+| reset | 25 after start (125 after an overrange) | 1 | 1 | nothing, followers on into vdump |
+| forward ramp | count 0 to 150 | 0 | 1 | bridge, or test source when tm = 1 |
+| back ramp | count 150 to the trip | 0 | 0 | discharge current |
+| done | trip to the next start | 1 | 1 | nothing, followers off from count 163 |
+
+The decision at edge 150 is ignored, and the code is the first deciding edge from 151 on, less one.
+No trip by edge 400 gives code 400 and raises ovr.
+
+## Results
+
+Every figure below comes from the schematic (transistor level, no layout yet), simulated in
+ngspice through `signoff sim` at the corner named. The run that made each is named in the last
+column.
+
+RESULTS_TABLE
+
+The rows not met, and every part of the specification not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Setting up and running
+
+The project needs the machine's own EDA tools on PATH: ngspice with its vlnggen script, xschem,
+Verilator, Yosys with read_slang, Icarus Verilog, and `signoff`, the sign-off command that judges
+every bench against the locked limits. Only the last line `SIGNOFF PASS` of `signoff run` is a
+sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Set up everything and run the whole check (tests, sign-off, pending list), as CI does:
+
+    bash .ci/run
+
+The test command that it ends with can be run on its own once the packages are installed:
+
+    make check
+
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make channel CORNER=tt` | the whole channel, five bridge currents in, a table of currents and codes out |
+| `make mc VDD=1.08` | the 30 fixed-seed mismatch samples of test-mode conversions at the slow corner |
+| `make tester` | `python -m sairamp.tester` on a sample codes file with `tester.toml` |
+| `make test` | the Python tests |
+| `make logic-tb` | the self-checking Icarus testbench of the logic |
+| `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
+| `make core`, `make model`, `make linearity` | not built yet: they exit with a message |
+
+## Files
+
+| folder | contents |
+|---|---|
+| `schematics/` | the xschem leaf cells, one block each |
+| `spice/` | the hand-written core, channel and co-simulated logic |
+| `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench |
+| `benches/` | the ngspice decks and the command benches of the sign-off |
+| `sairamp/` | the measurement code of the benches and the tester script |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
+
+The Python packages are numpy, scipy, matplotlib and pytest, installed from `requirements.txt`.
