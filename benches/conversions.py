@@ -70,7 +70,15 @@ def test_mode_deck(header, netlist):
         start_pulses(starts),
     ]
     saves = ["v(done)", "v(ovr)", *(f"v(code{bit})" for bit in range(9)), "v(ctiaout)", "v(xchannel.vth)"]
-    control = ["meas tran vhigh max v(done)"]
+    # The held output level just before the first back ramp: ctiaout against vth.
+    hold_at = starts[0] + (25 + 149) * CLOCK + 0.5 * CLOCK
+    control = [
+        "meas tran vhigh max v(done)",
+        f"meas tran hold_out find v(ctiaout) at={hold_at:.4g}",
+        f"meas tran hold_threshold find v(xchannel.vth) at={hold_at:.4g}",
+        "let hold_error = (hold_out - hold_threshold) * 1000",
+        'echo "hold_error_mv = $&hold_error"',
+    ]
     for index, start in enumerate(starts):
         ramp_start = start + (25 + 150) * CLOCK
         control += [
@@ -176,32 +184,41 @@ def without_mismatch(header):
     return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", header)
 
 
-def run_deck(deck_text, folder, name, wanted):
-    """{name: value} of the figures that one deck printed; any failure ends the bench."""
+def run_deck(deck_text, folder, name, wanted, optional=()):
+    """{name: value} of the figures that one deck printed; any failure ends the bench.
+
+    A name in optional may be missing (nan), and so may the measures whose names start with it:
+    a conversion that never crosses the threshold has no crossing time.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+    judged = "\n".join(line for line in log.split("\n") if not any(word in line for word in optional))
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", judged):
         raise SystemExit(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    if failed := re.findall(r"(?mi)^\s*meas\w*\s+\w+\s+(\w+).*failed!", log):
+    if failed := re.findall(r"(?mi)^\s*meas\w*\s+\w+\s+(\w+).*failed!", judged):
         raise SystemExit(f"{name}: the measure {failed[0]} found nothing; see {folder / (name + '.log')}")
     found = {}
     for word in wanted:
         match = re.search(rf"(?m)^{word} = ([0-9.eE+-]+)\s*$", log)
-        if not match:
+        if match:
+            found[word] = float(match[1])
+        elif any(word.startswith(prefix) for prefix in optional):
+            found[word] = float("nan")
+        else:
             raise SystemExit(f"{name}: no line '{word} = number'; see {folder / (name + '.log')}")
-        found[word] = float(match[1])
     return found
 
 
 def simulate(deck_text, folder, name):
     """{level: (code, ovr flag, crossing time after code 0 in ns)} of a test-mode deck."""
     words = [f"{word}{index}" for index in range(len(TEST_LEVELS)) for word in ("code", "ovr", "crossing")]
-    found = run_deck(deck_text, folder, name, words)
-    return {level: (round(found[f"code{index}"]), round(found[f"ovr{index}"]), found[f"crossing{index}"])
-            for index, level in enumerate(TEST_LEVELS)}
+    found = run_deck(deck_text, folder, name, words + ["hold_error_mv"], optional=("crossing",))
+    results = {level: (round(found[f"code{index}"]), round(found[f"ovr{index}"]), found[f"crossing{index}"])
+               for index, level in enumerate(TEST_LEVELS)}
+    return results, found["hold_error_mv"]
 
 
 def write_codes(results, path):
@@ -230,11 +247,13 @@ def main(mode):
         return
 
     if mode == "tester":
-        results = simulate(test_mode_deck(header, netlist), folder, "test_mode")
+        results, hold_error = simulate(test_mode_deck(header, netlist), folder, "test_mode")
+        print(f"hold_error_mv = {hold_error:.4f}")
         write_codes(results, folder / "codes.csv")
         for level, (code, _, crossing) in results.items():
             print(f"code_{level} = {code}")
-            print(f"crossing_{level}_ns = {crossing:.3f}")
+            if crossing == crossing:
+                print(f"crossing_{level}_ns = {crossing:.3f}")
         done = subprocess.run([sys.executable, "-m", "sairamp.tester", str(folder / "codes.csv"), "--limits", str(limits)],
                               cwd=ROOT, capture_output=True, text=True)
         print(done.stdout, end="")
@@ -242,15 +261,16 @@ def main(mode):
             raise SystemExit(f"the tester script failed: {done.stderr.strip()}")
         return
 
-    mismatched = simulate(test_mode_deck(header, netlist), folder, "sample")
-    nominal = simulate(test_mode_deck(without_mismatch(header), netlist), folder, "nominal")
+    mismatched, _ = simulate(test_mode_deck(header, netlist), folder, "sample")
+    nominal, _ = simulate(test_mode_deck(without_mismatch(header), netlist), folder, "nominal")
     settings = tester.read_limits(limits)
     sample_fit, _ = tester.evaluate({level: code for level, (code, _, _) in mismatched.items()}, settings)
     nominal_fit, _ = tester.evaluate({level: code for level, (code, _, _) in nominal.items()}, settings)
     for label, results in (("sample", mismatched), ("nominal", nominal)):
         for level, (code, _, crossing) in results.items():
             print(f"{label}_code_{level} = {code}")
-            print(f"{label}_crossing_{level}_ns = {crossing:.3f}")
+            if crossing == crossing:
+                print(f"{label}_crossing_{level}_ns = {crossing:.3f}")
     print(f"crossed = {int(all(flag == 0 for _, flag, _ in mismatched.values()))}")
     gain = abs(sample_fit["gain_counts_per_na"] / nominal_fit["gain_counts_per_na"] - 1) * 100
     print(f"gain_dev_pct = {gain:.4f}")
