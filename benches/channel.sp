@@ -1,6 +1,8 @@
 sairamp channel: five bridge currents from 10 to 85 % of full scale
-.param vdd=1.2 vdet=3.3
 .param ract0=300k tcr=0.04
+* The references settle for 4 us (100 clocks) after power-up before the first start; the
+* times of the sources below count from then (td), and the measures add it.
+.param wake=4u
 
 .include ../spice/sairamp_channel.spice
 .include ../spice/sairamp_core.spice
@@ -22,12 +24,12 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel 1k
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8700n 0 8701n {vdd} 8740n {vdd} 8741n 0
 + 19500n 0 19501n {vdd} 19540n {vdd} 19541n 0 32580n 0 32581n {vdd} 32620n {vdd} 32621n 0
-+ 47980n 0 47981n {vdd} 48020n {vdd} 48021n 0)
-vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)
++ 47980n 0 47981n {vdd} 48020n {vdd} 48021n 0) td={wake}
+vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0) td={wake}
 vdtscene dtscene 0 pwl(0 0 720n 0 820n 0.24752 8820n 0.24752 8920n 0.72816 19620n 0.72816 19720n 1.19048
-+ 32700n 1.19048 32800n 1.63551 48100n 1.63551 48200n 1.95853)
++ 32700n 1.19048 32800n 1.63551 48100n 1.63551 48200n 1.95853) td={wake}
 
-.tran 20n 65.2u
+.tran 20n 69.2u
 .save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(ctiain) i(vsense_act) i(vsense_blind)
 
@@ -36,11 +38,11 @@ set num_threads=1
 run
 meas tran vhigh max v(done)
 let starts = vector(6)
-let starts[1] = 240n
-let starts[2] = 8720n
-let starts[3] = 19520n
-let starts[4] = 32600n
-let starts[5] = 48000n
+let starts[1] = 4240n
+let starts[2] = 12720n
+let starts[3] = 23520n
+let starts[4] = 36600n
+let starts[5] = 52000n
 foreach index 1 2 3 4 5
   let start_edge = starts[$index]
   let from = start_edge + 750n

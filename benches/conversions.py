@@ -12,10 +12,19 @@ from sairamp import tester  # noqa: E402
 
 TEST_LEVELS = ("low", "high")
 CLOCK = 40e-9
+# The references settle for 100 clocks (4 us) after power-up before the first start.
+WAKE_EDGES = 100
+WAKE = WAKE_EDGES * CLOCK
 # Start edges in clocks. The second leaves room for the low level's code at 15 % above the typical
 # gain plus 8 clocks, and the run ends as long after it for the high level.
-START_EDGES = (6, 262)
-END_EDGE = 662
+START_EDGES = (WAKE_EDGES + 6, WAKE_EDGES + 262)
+END_EDGE = WAKE_EDGES + 662
+
+
+def ns(seconds):
+    """A time for a deck, in ns to the picosecond: four significant digits merged the 1 ns
+    steps of the start and tsel pulses once times passed 10 us."""
+    return f"{seconds * 1e9:.3f}n"
 
 
 def read_text(path):
@@ -36,7 +45,7 @@ def rig_deck(header, netlist, stimulus, stop, saves, control):
         "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
         "+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim",
         *stimulus,
-        f".tran 20n {stop:.4g}",
+        f".tran 20n {ns(stop)}",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
@@ -51,8 +60,8 @@ def rig_deck(header, netlist, stimulus, stop, saves, control):
 def start_pulses(starts):
     points = ["0 0"]
     for start in starts:
-        points += [f"{start - 20e-9:.4g} 0", f"{start - 19e-9:.4g} {{vdd}}", f"{start + 20e-9:.4g} {{vdd}}",
-                   f"{start + 21e-9:.4g} 0"]
+        points += [f"{ns(start - 20e-9)} 0", f"{ns(start - 19e-9)} {{vdd}}", f"{ns(start + 20e-9)} {{vdd}}",
+                   f"{ns(start + 21e-9)} 0"]
     return f"vstart_plan start_plan 0 pwl({' '.join(points)})"
 
 
@@ -63,9 +72,9 @@ def test_mode_deck(header, netlist):
     stimulus = [
         "vtm tm_source 0 {vdd}",
         "rtm tm_source tm 1k",
-        f"vtsel tsel_source 0 pwl(0 0 {tsel_edge:.4g} 0 {tsel_edge + 1e-9:.4g} {{vdd}})",
+        f"vtsel tsel_source 0 pwl(0 0 {ns(tsel_edge)} 0 {ns(tsel_edge + 1e-9)} {{vdd}})",
         "rtsel tsel_source tsel 1k",
-        "vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)",
+        f"vbalance balance 0 pwl(0 {{vdd}} 700n {{vdd}} 701n 0) td={ns(WAKE)}",
         "vdtscene dtscene 0 0",
         start_pulses(starts),
     ]
@@ -74,17 +83,17 @@ def test_mode_deck(header, netlist):
     hold_at = starts[0] + (25 + 149) * CLOCK + 0.5 * CLOCK
     control = [
         "meas tran vhigh max v(done)",
-        f"meas tran hold_out find v(ctiaout) at={hold_at:.4g}",
-        f"meas tran hold_threshold find v(xchannel.vth) at={hold_at:.4g}",
+        f"meas tran hold_out find v(ctiaout) at={ns(hold_at)}",
+        f"meas tran hold_threshold find v(xchannel.vth) at={ns(hold_at)}",
         "let hold_error = (hold_out - hold_threshold) * 1000",
         'echo "hold_error_mv = $&hold_error"',
     ]
     for index, start in enumerate(starts):
         ramp_start = start + (25 + 150) * CLOCK
         control += [
-            f"meas tran done_at{index} when v(done)=0.5*vhigh rise=1 td={start:.4g}",
-            f"meas tran crossing_at{index} when v(ctiaout)=v(xchannel.vth) rise=1 td={ramp_start + 0.5 * CLOCK:.4g}",
-            f"let crossing = (crossing_at{index} - {start + 25 * CLOCK:.4g}) * 1e9",
+            f"meas tran done_at{index} when v(done)=0.5*vhigh rise=1 td={ns(start)}",
+            f"meas tran crossing_at{index} when v(ctiaout)=v(xchannel.vth) rise=1 td={ns(ramp_start + 0.5 * CLOCK)}",
+            f"let crossing = (crossing_at{index} - {ns(start + 25 * CLOCK)}) * 1e9",
             f"let read_at = done_at{index} + 20n",
             "let code = 0",
             "let weight = 1",
@@ -102,6 +111,7 @@ def test_mode_deck(header, netlist):
     return rig_deck(header, netlist, stimulus, END_EDGE * CLOCK, saves, control)
 
 
+# 30 clocks of the forward ramp of a conversion started at edge 6; the analog deck adds WAKE to it.
 POWER_WINDOW = (1.4e-6, 2.6e-6)
 
 
@@ -112,15 +122,15 @@ def analog_power_deck(header, netlist):
         "rtm tm_source tm 1k",
         "vtsel tsel_source 0 0",
         "rtsel tsel_source tsel 1k",
-        "vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)",
-        "vdtscene dtscene 0 pwl(0 0 720n 0 820n 1.19048)",
-        start_pulses([START_EDGES[0] * CLOCK]),
+        f"vbalance balance 0 pwl(0 {{vdd}} 700n {{vdd}} 701n 0) td={ns(WAKE)}",
+        f"vdtscene dtscene 0 pwl(0 0 720n 0 820n 1.19048) td={ns(WAKE)}",
+        start_pulses([WAKE + 6 * CLOCK]),
     ]
-    start, stop = POWER_WINDOW
+    start, stop = (edge + WAKE for edge in POWER_WINDOW)
     control = [
         f"meas tran ramp_start when v(rst_ctia)=0.6 fall=1",
-        f"meas tran supply_current avg i(vvdd) from={start:.4g} to={stop:.4g}",
-        f"meas tran supply_volts avg v(vdd) from={start:.4g} to={stop:.4g}",
+        f"meas tran supply_current avg i(vvdd) from={ns(start)} to={ns(stop)}",
+        f"meas tran supply_volts avg v(vdd) from={ns(start)} to={ns(stop)}",
         "let analog_uw = -supply_current * supply_volts * 1e6",
         'echo "analog_uw = $&analog_uw"',
         "let ramp_start_us = ramp_start * 1e6",
@@ -142,14 +152,16 @@ def logic_power_deck(header):
         f'.include "{stdcells}"',
         f'.include "{gates}"',
         "* The kit cells at transistor level stop with 'timestep too small' at clock edges unless every",
-        "* node has a 1 TOhm shunt, about 1 pA a node against the logic's microamperes.",
-        ".options rshunt=1e12",
+        "* node has a 1 TOhm shunt, about 1 pA a node against the logic's microamperes. With that shunt",
+        "* alone they still stopped on rst_n between 1.0 and 2.2 us (with 10 fF on rst_n, with trap, with",
+        "* a 100 GOhm shunt); gmin = 10 pS across each junction, about 12 pA each, lets the run finish.",
+        ".options rshunt=1e12 gmin=1e-11",
         "vvdd vdd 0 {vdd}",
         "* The clock source drives the logic's clock pins directly, so its charge is not counted.",
         "vclock clk 0 pulse(0 {vdd} 0 1n 1n 19n 40n)",
         "vrstn rstn_source 0 pwl(0 0 100n 0 101n {vdd})",
         "rrstn rstn_source rst_n 1k",
-        start_pulses([START_EDGES[0] * CLOCK]).replace("start_plan", "start_source"),
+        start_pulses([6 * CLOCK]).replace("start_plan", "start_source"),
         "rstart start_source start 1k",
         "vtm tm 0 0",
         "vtsel tsel 0 0",
@@ -161,14 +173,14 @@ def logic_power_deck(header):
         "xload_hold hold_load hold vdd 0 sg13g2_buf_2",
         *(f"xload_{name} {name}_load {name} vdd 0 sg13g2_buf_1" for name in ("bias_en", "bridge_in", "test_en", "dis_in", "cmp_en")),
         *(f"cload_{name} {name} 0 5f" for name in [f"code{bit}" for bit in range(9)] + ["done", "ovr"]),
-        f".tran 20n {stop:.4g}",
+        f".tran 20n {ns(stop)}",
         ".save i(vvdd) v(vdd) v(rst_ctia)",
         ".control",
         "set num_threads=1",
         "run",
         "meas tran ramp_start when v(rst_ctia)=0.6 fall=1",
-        f"meas tran supply_current avg i(vvdd) from={start:.4g} to={stop:.4g}",
-        f"meas tran supply_volts avg v(vdd) from={start:.4g} to={stop:.4g}",
+        f"meas tran supply_current avg i(vvdd) from={ns(start)} to={ns(stop)}",
+        f"meas tran supply_volts avg v(vdd) from={ns(start)} to={ns(stop)}",
         "let logic_uw = -supply_current * supply_volts * 1e6",
         'echo "logic_uw = $&logic_uw"',
         "let ramp_start_us = ramp_start * 1e6",
@@ -238,8 +250,9 @@ def main(mode):
     if mode == "power":
         analog = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "ramp_start_us"])
         logic = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"])
-        for label, found in (("analog", analog), ("logic", logic)):
-            if not 1.2 < found[f"{'logic_' * (label == 'logic')}ramp_start_us"] < POWER_WINDOW[0] * 1e6:
+        for label, found, wake in (("analog", analog, WAKE), ("logic", logic, 0)):
+            ramp_start = found[f"{'logic_' * (label == 'logic')}ramp_start_us"] * 1e-6 - wake
+            if not 1.2e-6 < ramp_start < POWER_WINDOW[0]:
                 raise SystemExit(f"the {label} run did not reach the forward ramp before the window")
         print(f"analog_uw = {analog['analog_uw']:.3f}")
         print(f"logic_uw = {logic['logic_uw']:.3f}")

@@ -1,5 +1,4 @@
 sairamp CTIA loop gain in the back-ramp state
-.param vdd=1.2
 .include ../spice/sairamp_core.spice
 
 * SUPPLY AND BIAS

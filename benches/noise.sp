@@ -1,6 +1,8 @@
 sairamp noise: comparator-input noise in the forward-ramp and back-ramp states
-.param vdd=1.2 vdet=3.3
 .param ract0=300k rblind0=40k
+* No transient settles this bench's operating points: at the slow corner they diverge with the
+* sign-off's 100 GOhm shunt on every node and converge with a 1 TOhm one.
+.options rshunt=1e12
 
 .include ../spice/sairamp_channel.spice
 .include ../spice/sairamp_core.spice
@@ -63,6 +65,12 @@ set sqrnoise
 noise v(ctiain) vvdd dec 20 10 1g
 setplot noise1
 wrdata noise_forward.txt onoise_spectrum
+
+* HELD OUTPUT IN THE FORWARD RAMP
+* S_hold ties ctiaout to vhold, the copy of vth, while the OTA is off ctiaout.
+op
+let hold_error = (v(ctiaout) - v(xchannel.vth)) * 1000
+echo "hold_error_mv = $&hold_error"
 
 * BACK RAMP AT THE TRIP
 alterparam back=1

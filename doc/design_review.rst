@@ -2,8 +2,7 @@ Design review of the channel plan
 =================================
 
 The plan was reviewed twice before transistor work, each time from the requirements and the plan
-alone, with no simulation. Every finding below was worked again by hand, the plan was changed where
-it held, and no limit was eased. The last column names the run that covers each case. A case whose
+alone, with no simulation. The plan was changed where a finding held, and no limit was eased. The last column names the run that covers each case. A case whose
 covering bench is not built yet is also on the pending list (``signoff/pending``).
 
 First review
@@ -99,7 +98,8 @@ Second review
      - 85 C. The bolometers' thermal noise was left out of the noise bench, and with it the total is
        about 210 uV.
      - misses noise
-     - The noise bench keeps the bench bolometers' thermal noise in the total.
+     - The noise bench keeps the bench bolometers' thermal noise in the total. The row is still
+       missed (576 uV at tt) and is on the pending list.
      - noise bench
    * - 4
      - A conversion started at done after an overrange keeps about 1.8 pC of the old charge, so a

@@ -57,13 +57,45 @@ retimed to the falling clock edge, and the channel clocks the comparator only wh
 The decision at edge 150 is ignored, and the code is the first deciding edge from 151 on, less one.
 No trip by edge 400 gives code 400 and raises ovr.
 
+The references need 4 us (100 clocks) after the supply and I_ref come up: a conversion started
+sooner reads low, by 11 counts at the fast corner when started 0.24 us after power-up. Every bench
+waits those 100 clocks before its first start.
+
 ## Results
 
 Every figure below comes from the schematic (transistor level, no layout yet), simulated in
 ngspice through `signoff sim` at the corner named. The run that made each is named in the last
 column.
 
-RESULTS_TABLE
+Runs: `signoff sim signoff/sairamp.toml BENCH --corner ...` on 2026-12-20 and 2026-12-21, with
+the benches and options of this commit except that the tester run at tt predates the fix of the
+deck time format (its codes are the ones the fixed deck is expected to give; CI runs the fixed one).
+The mismatch row comes from 4 of the 30 samples so far; the whole set runs in CI.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| code_error (counts) | at most 2 at tt | 1 | 2 | 0 | channel |
+| monotonic | 1 | 1 | 1 | 1 | channel |
+| gain (counts/nA) | stretch | 0.4965 | 0.4962 | 0.4987 | channel |
+| goal gain_spread_pct | at most 12 | 0.44 | | | channel |
+| forward_ramp (own row) | 0.8 to 1.25 | 1.055 | 0.922 | 1.179 | channel |
+| tm_gain (%) | at most 10 | 0.8 (213, 339) | 0.8 (213, 339) | 0.8 (214, 340) | tester |
+| ctiain_max (V) | at most 1.65 | 1.262 | 1.328 | 1.146 | ovr |
+| ctiain_min (V) | at least -0.3 | 0.031 | 0.139 | 0.198 | ovr |
+| zero_current (own row, counts) | 150 to 152 | 150 | 151 | 152 | ovr |
+| ovr_recovery (own row, counts) | 150 to 152 | 151 | 150 | 152 | ovr |
+| overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr |
+| loop_gain (dB) | at least 60 | 87.4 | 86.4 | 71.9 | loop |
+| phase_margin (deg) | at least 55 | 70.0 | 71.3 | 59.5 | loop |
+| noise (uV) | at most 200 | **576, missed** | **608, missed** | **638, missed** | noise |
+| hold_level (own row, mV) | -2 to 2 at tt | 0.00003 | | | noise |
+| power (uW) | at most 120 at tt | 68.7 (analog 47.9, logic 20.9) | | | power |
+| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 0.79, 4.5 (worst of 4 samples) | | mc |
+
+The channel bench's five bridge currents at tt are 48.4, 145.0, 241.4, 337.5 and 409.3 nA, which
+give codes 175, 222, 270, 318 and 354 (`doc/channel_transfer.png`, made by
+`python3 -m sairamp.plots` from that run's log). The model, linearity, logic bench, reset test and
+flow rows are not built yet.
 
 The rows not met, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -78,6 +110,10 @@ sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending lis
 Set up everything and run the whole check (tests, sign-off, pending list), as CI does:
 
     bash .ci/run
+
+Wall time of the last full run: not yet recorded for this commit. From the profile in
+`doc/design_notes.md` (about 945 CPU-minutes) it is near two hours on 8 cores, over the aim of
+30 minutes; the mismatch run takes three quarters of it.
 
 The test command that it ends with can be run on its own once the packages are installed:
 

@@ -89,6 +89,12 @@ come from schematic simulations at the corner named.
   pair when the loop closes at count 150 coupled into vref, which wandered by up to 30 mV during the
   back ramp, and ctiain follows vref there. A 5 pF MIM capacitor on vref beside the OTA holds it
   within 6 mV of its code-0 value, and the low test level then reads 213 (ideal 213).
+- **The first conversion after power-up read 11 counts low at the fast corner** (and 10 % of
+  test-mode gain). The benches started it 240 ns after the supply and I_ref came up, while vhold
+  was still 17 mV above vth; the charge on ctiain is fixed when S_rst opens, so that offset of the
+  held output went straight into the code (8 pF x 17 mV against 12 fC a count). vhold settles to
+  0.3 mV of vth about 2.5 us after power-up at fast. Every bench now lets the references settle
+  for 100 clocks (4 us) before its first start, and the README states that wait.
 - **The comparator clock cost most of the simulation time.** Its latch regenerates on every edge,
   about 100 time points a clock. The comparator is now clocked only while dis_in is high, through a
   kit clock gate, which also saves its dynamic current in the reset and forward ramp. The reset and
@@ -98,10 +104,25 @@ come from schematic simulations at the corner named.
 - **"Timestep too small" stopped runs at switching events** whenever the options were loosened
   to save time: at 0.44 us with `chgtol=1e-13`, at the comparator's decision on the crossing with
   `reltol=1e-3` and a 1 TOhm shunt on every node (`rshunt=1e12`), and 34 clocks into the back ramp
-  of a slow-corner mismatch sample with `reltol=1e-3` alone. Every run made with `reltol=1e-4` and
-  the shunt has finished, and at tt it gives the same test-mode codes (213 and 339) as the looser
-  runs that finished. The sign-off runs with `method=gear reltol=1e-4 rshunt=1e12`, at about one
-  and a half times the CPU time of `reltol=1e-3`.
+  of a slow-corner mismatch sample with `reltol=1e-3` alone. With `reltol=1e-4` and the shunt,
+  the runs at tt gave the same test-mode codes (213 and 339) as the looser runs that finished, at about one and a half times
+  their CPU time. The slow-corner channel run still stopped, at 16.04 us, on the clock edge of
+  count 158 of its second conversion. Run to 20 us from the same deck, it stopped there again with
+  `trtol=1`, and ran through with `gmin=1e-11`, with `abstol=1e-13 vntol=1e-7`, and with a
+  100 GOhm shunt. The sign-off runs with `method=gear reltol=1e-4 rshunt=1e11`: 10 pA a node at
+  1 V, which puts 60 aC on ctiain over a forward ramp against 12 fC a count.
+- **The test-mode decks merged the 1 ns edges of the second start and of tsel.** Times were
+  written with four significant digits, so past 10 us the two points of an edge printed alike and
+  ngspice warned of non-increasing PWL times. The command benches now write every time in ns to
+  the picosecond, and a test checks that the start pulses rise in time.
+- **The sign-off costs about 945 CPU-minutes, of which the mismatch run takes 730.** Profiled on a
+  slow test-mode deck: about 11.5 ms a time point whatever the load (90 % of it device evaluation,
+  3.7 Newton iterations a point), about 40 points a clock in reset and forward ramp (the clock
+  source's breakpoints) and about 170 a clock while the comparator is clocked. Each of the 30
+  mismatch runs simulates its sample and the mismatch-free pair, two 12-minute decks. A looser
+  `reltol=2e-4` gave the same codes 15 % faster on one deck and `trtol=20` changed nothing; neither
+  is used, since looser tolerances had stopped runs before. A sine clock squared by a kit buffer was
+  not faster.
 - **An AND gate on the comparator clock gave a runt pulse at every trip.** dis_in falls about 1 ns
   after the trip edge, while the clock is high, so the latch received a 1 ns clock pulse. A kit
   latch-based clock gate (sg13g2_lgcp_1) removed the runt, but its latch stopped the simulation
@@ -113,3 +134,21 @@ come from schematic simulations at the corner named.
   same 30 clocks of the forward ramp, the phase with every block running: the channel with its
   co-simulated logic, and the synthesised logic alone at transistor level with the same clock and
   start and the channel's buffers as its loads. The channel power is the sum of the two.
+  With the 1 TOhm shunt alone the gate-level deck still stopped with "timestep too small",
+  reported on rst_n, at 1.08 us; it also stopped with 10 fF on rst_n and start (2.2 us), with a
+  100 GOhm shunt (0.24 us), and with trap integration (1.68 us). With gmin raised to 10 pS it ran
+  through the window in 22 minutes of CPU and gave 20.9 uW at tt.
+
+## Noise
+
+- **The comparator-input noise is 576 uV at tt against 200 uV** (noise bench, schematic, tt:
+  forward ramp 440 uV, back ramp 370 uV, reset kT/C 24 uV). Not fixed yet; the row is on the
+  pending list. Splitting the bench's two spectra by device with the same window weighting gives
+  the order of work. In the forward ramp, the flicker noise of the 20 uA sink that sets the active
+  follower's gate (MNX and MNY of `sairamp_bridge_bias`, 2 x 40 um2) gives 215 uV each, the pMOS
+  mirror that feeds it about 95 uV each, and the 40 kOhm blind bolometer 99 uV: the active
+  bolometer current carries the relative noise of that 20 uA bias, because its drop across the
+  75 kOhm rppd sets the bolometer voltage. In the back ramp, vref's class-AB stage (its pMOS source
+  MPL5 206 uV and follower MFR 146 uV of `sairamp_bias`) dominates, broadband, through the 5 pF on
+  vref. The next attempt is larger gate area in the bias chain of the active follower and a
+  quieter or more heavily decoupled vref stage.
