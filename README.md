@@ -64,13 +64,12 @@ waits those 100 clocks before its first start.
 ## Results
 
 Every figure below comes from the schematic (transistor level, no layout yet), simulated in
-ngspice through `signoff sim` at the corner named. The run that made each is named in the last
-column.
-
-Runs: `signoff sim signoff/sairamp.toml BENCH --corner ...` on 2026-12-20 and 2026-12-21, with
-the benches and options of this commit except that the tester run at tt predates the fix of the
-deck time format (its codes are the ones the fixed deck is expected to give; CI runs the fixed one).
-The mismatch row comes from 4 of the 30 samples so far; the whole set runs in CI.
+ngspice. Run: `bash .ci/run` on a clean clone of commit 4cecd5a on 2026-12-21, that is
+`signoff run signoff/sairamp.toml` whole (report in `build/signoff/sairamp/report.json`); the
+bench of each row is named in the last column. The earlier `signoff sim` runs of the same benches
+gave the same figures. That run ended SIGNOFF FAIL: mismatch sample 15 stopped with "timestep too
+small", so the three mismatch rows had no value there, and they were not on the pending list. They
+are on it now, with that reason; the whole run has not been repeated since (it takes two hours).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -89,8 +88,8 @@ The mismatch row comes from 4 of the 30 samples so far; the whole set runs in CI
 | phase_margin (deg) | at least 55 | 70.0 | 71.3 | 59.5 | loop |
 | noise (uV) | at most 200 | **576, missed** | **608, missed** | **638, missed** | noise |
 | hold_level (own row, mV) | -2 to 2 at tt | 0.00003 | | | noise |
-| power (uW) | at most 120 at tt | 68.7 (analog 47.9, logic 20.9) | | | power |
-| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 0.79, 4.5 (worst of 4 samples) | | mc |
+| power (uW) | at most 120 at tt | 68.8 (analog 47.9, logic 20.9) | | | power |
+| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 6.5 (worst of 29 samples; sample 15 stopped, see above) | | mc |
 
 The channel bench's five bridge currents at tt are 48.4, 145.0, 241.4, 337.5 and 409.3 nA, which
 give codes 175, 222, 270, 318 and 354 (`doc/channel_transfer.png`, made by
@@ -111,9 +110,10 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run: not yet recorded for this commit. From the profile in
-`doc/design_notes.md` (about 945 CPU-minutes) it is near two hours on 8 cores, over the aim of
-30 minutes; the mismatch run takes three quarters of it.
+Wall time of the last full run (commit 4cecd5a, clean clone, 8 cores): 124 minutes, of which the
+sign-off took 123. That is over the aim of 30 minutes and not well inside 120: the mismatch run
+takes about three quarters of the CPU time (`doc/design_notes.md`), and the power bench's
+27-minute gate-level deck ran last.
 
 The test command that it ends with can be run on its own once the packages are installed:
 

@@ -123,6 +123,13 @@ come from schematic simulations at the corner named.
   `reltol=2e-4` gave the same codes 15 % faster on one deck and `trtol=20` changed nothing; neither
   is used, since looser tolerances had stopped runs before. A sine clock squared by a kit buffer was
   not faster.
+- **Mismatch sample 15 stopped with "timestep too small" in the full run of 2026-12-21**, at
+  11.6 us, 9 clocks into its first back ramp. The slow-corner channel run had stopped 8 clocks into
+  a back ramp before the shunt was lowered to 100 GOhm, so both stops sit a few clocks before the
+  followers turn off at count 163; the cause is not found yet. The other 29 samples met every
+  mismatch row, and the three rows are on the pending list until that sample runs through. The same
+  run took 124 minutes on 8 cores, and signoff ran the power bench, with its 27-minute gate-level
+  deck, after the mismatch run.
 - **An AND gate on the comparator clock gave a runt pulse at every trip.** dis_in falls about 1 ns
   after the trip edge, while the clock is high, so the latch received a 1 ns clock pulse. A kit
   latch-based clock gate (sg13g2_lgcp_1) removed the runt, but its latch stopped the simulation
