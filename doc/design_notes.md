@@ -126,7 +126,10 @@ come from schematic simulations at the corner named.
 - **Mismatch sample 15 stopped with "timestep too small" in the full run of 2026-12-21**, at
   11.6 us, 9 clocks into its first back ramp. The slow-corner channel run had stopped 8 clocks into
   a back ramp before the shunt was lowered to 100 GOhm, so both stops sit a few clocks before the
-  followers turn off at count 163; the cause is not found yet. The other 29 samples met every
+  followers turn off at count 163; the cause is not found yet. Rerun alone from its deck, the
+  sample stopped at the same time point again; with `gmin=1e-11` added, or with
+  `abstol=1e-13 vntol=1e-7`, it ran through and read 213 and 339. Neither is adopted yet, since a
+  changed option means running every bench again. The other 29 samples met every
   mismatch row, and the three rows are on the pending list until that sample runs through. The same
   run took 124 minutes on 8 cores, and signoff ran the power bench, with its 27-minute gate-level
   deck, after the mismatch run.
