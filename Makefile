@@ -95,9 +95,8 @@ core model linearity:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # SIGN-OFF
-# The whole sign-off, then the list of what is still open.
+# The tests and the whole sign-off; .ci/run prints the list of what is still open after it.
 check: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-tb
-	signoff run signoff/sairamp.toml; status=$$?; \
-	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run signoff/sairamp.toml

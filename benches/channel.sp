@@ -3,6 +3,7 @@ sairamp channel: five bridge currents from 10 to 85 % of full scale
 * The references settle for 4 us (100 clocks) after power-up before the first start; the
 * times of the sources below count from then (td), and the measures add it.
 .param wake=4u
+.csparam wake={wake}
 
 .include ../spice/sairamp_channel.spice
 .include ../spice/sairamp_core.spice
@@ -29,7 +30,7 @@ vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0) td={wake}
 vdtscene dtscene 0 pwl(0 0 720n 0 820n 0.24752 8820n 0.24752 8920n 0.72816 19620n 0.72816 19720n 1.19048
 + 32700n 1.19048 32800n 1.63551 48100n 1.63551 48200n 1.95853) td={wake}
 
-.tran 20n 69.2u
+.tran 20n {65.2u + wake}
 .save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(ctiain) i(vsense_act) i(vsense_blind)
 
@@ -38,11 +39,11 @@ set num_threads=1
 run
 meas tran vhigh max v(done)
 let starts = vector(6)
-let starts[1] = 4240n
-let starts[2] = 12720n
-let starts[3] = 23520n
-let starts[4] = 36600n
-let starts[5] = 52000n
+let starts[1] = 240n + wake
+let starts[2] = 8720n + wake
+let starts[3] = 19520n + wake
+let starts[4] = 32600n + wake
+let starts[5] = 48000n + wake
 foreach index 1 2 3 4 5
   let start_edge = starts[$index]
   let from = start_edge + 750n

@@ -3,6 +3,7 @@ sairamp overrange: zero, four times full scale, zero at once after it, and rever
 * The references settle for 4 us (100 clocks) after power-up before the first start; the
 * times of the sources below count from then (td), and the measures add it.
 .param wake=4u
+.csparam wake={wake}
 
 .include ../spice/sairamp_channel.spice
 .include ../spice/sairamp_core.spice
@@ -26,7 +27,7 @@ vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8020n 0 802
 + 25100n 0 25101n {vdd} 25180n {vdd} 25181n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0) td={wake}
 vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 37120n -2.5) td={wake}
 
-.tran 20n 48.4u
+.tran 20n {44.4u + wake}
 .save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(ctiain) i(vsense_act) i(vsense_blind)
 
@@ -37,8 +38,8 @@ meas tran vhigh max v(done)
 meas tran ctiain_max_v max v(ctiain)
 meas tran ctiain_min_v min v(ctiain)
 let conversion = 0
-foreach start 4240n 12040n 29120n 40920n
-  let start_edge = $start
+foreach start 240n 8040n 25120n 36920n
+  let start_edge = $start + wake
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
   let read_at = done_at + 20n
   let code = 0

@@ -115,7 +115,9 @@ sign-off took 123. That is over the aim of 30 minutes and not well inside 120: t
 takes about three quarters of the CPU time (`doc/design_notes.md`), and the power bench's
 27-minute gate-level deck ran last.
 
-The test command that it ends with can be run on its own once the packages are installed:
+The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
+be run on its own once the packages are installed; `.ci/run` then prints `signoff/pending`,
+whatever the outcome:
 
     make check
 
