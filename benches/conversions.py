@@ -196,17 +196,55 @@ def without_mismatch(header):
     return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", header)
 
 
+# STEP CONTROL
+# The header's own control (reltol 1e-4, trtol 1 as XSPICE sets it) is careful and slow. A run first
+# takes the fast control; where ngspice stops it with a collapsed time step at a comparator clock
+# edge, it runs again with the header's control, then with 10 pS of gmin (name, option line,
+# control line, maximum step). A shorter maximum step with the fast control stopped at the same
+# time point, so it is not tried.
+ATTEMPTS = (
+    ("fast", ".options reltol=2e-4", "set xtrtol=7", ""),
+    ("careful", "", "", ""),
+    ("careful, 10 pS gmin", ".options gmin=1e-11", "", ""),
+)
+
+
+def with_steps(deck_text, attempt):
+    """The deck with one attempt's step control."""
+    _, option, variable, step = attempt
+    head, found, tail = deck_text.partition("\n.tran ")
+    if not found:
+        return deck_text
+    analysis, _, rest = tail.partition("\n")
+    if step:
+        analysis += f" 0 {step}"
+    deck_text = head + (f"\n{option}" if option else "") + found + analysis + "\n" + rest
+    if variable:
+        deck_text = deck_text.replace("\nrun\n", f"\n{variable}\nrun\n", 1)
+    return deck_text
+
+
+def stopped_early(log):
+    return re.search(r"(?i)timestep too small", log) is not None
+
+
 def run_deck(deck_text, folder, name, wanted, optional=()):
     """{name: value} of the figures that one deck printed; any failure ends the bench.
 
     A name in optional may be missing (nan), and so may the measures whose names start with it:
-    a conversion that never crosses the threshold has no crossing time.
+    a conversion that never crosses the threshold has no crossing time. The figure {name}_attempts
+    counts the runs that the step control took, and each earlier run's log is kept.
     """
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    for number, attempt in enumerate(ATTEMPTS, 1):
+        deck.write_text(with_steps(deck_text, attempt))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        if not stopped_early(log) or number == len(ATTEMPTS):
+            break
+        (folder / f"{name}.log").rename(folder / f"{name}.attempt{number}.log")
+    print(f"{name}_attempts = {number}")
     judged = "\n".join(line for line in log.split("\n") if not any(word in line for word in optional))
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", judged):
         raise SystemExit(f"ngspice failed on {name}; see {folder / (name + '.log')}")

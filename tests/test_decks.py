@@ -1,7 +1,10 @@
-"""Times written into the command benches' decks."""
+"""Decks of the command benches and the runs that take them."""
+import os
 import re
 import sys
 from pathlib import Path
+
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -27,3 +30,56 @@ def test_start_pulses_rise_in_time_at_every_start():
 
 def test_first_start_waits_for_the_references():
     assert conversions.START_EDGES[0] * conversions.CLOCK > conversions.WAKE
+
+
+
+DECK = "* t\n.option reltol=1e-4\n.tran 20n 1u\n.control\nset num_threads=1\nrun\nmeas tran x find v(a) at=1n\n.endc\n"
+
+
+def test_fast_step_control_comes_before_the_analysis_and_the_run():
+    lines = conversions.with_steps(DECK, conversions.ATTEMPTS[0]).split("\n")
+    assert lines.index(".options reltol=2e-4") == lines.index(".tran 20n 1u") - 1
+    assert lines.index("set xtrtol=7") == lines.index("run") - 1
+    assert lines.count("set xtrtol=7") == 1
+
+
+def test_maximum_step_is_the_fourth_field_of_the_analysis():
+    lines = conversions.with_steps(DECK, ("short steps", "", "", "13n")).split("\n")
+    assert ".tran 20n 1u 0 13n" in lines
+
+
+def test_careful_step_control_leaves_the_deck_as_written():
+    assert conversions.with_steps(DECK, conversions.ATTEMPTS[1]) == DECK
+    assert ".options gmin=1e-11\n.tran 20n 1u\n" in conversions.with_steps(DECK, conversions.ATTEMPTS[2])
+
+
+def test_deck_without_analysis_is_unchanged():
+    assert conversions.with_steps("* t\n.end\n", conversions.ATTEMPTS[0]) == "* t\n.end\n"
+
+
+def test_a_collapsed_step_is_told_from_other_stops():
+    assert conversions.stopped_early("doAnalyses: TRAN:  Timestep too small; time = 1.16e-05")
+    assert not conversions.stopped_early("Error: measure  done_at0  when(WHEN) : out of interval")
+    assert not conversions.stopped_early("")
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+
+
+def test_run_that_collapses_is_run_again_with_the_careful_control(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch,
+                 'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 1.5"; fi\n')
+    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"]) == {"x": 1.5}
+    assert "deck_attempts = 2" in capsys.readouterr().out
+    assert (tmp_path / "deck.attempt1.log").is_file()
+
+
+def test_run_that_collapses_every_time_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "doAnalyses: TRAN:  Timestep too small"\n')
+    with pytest.raises(SystemExit, match="ngspice failed on deck"):
+        conversions.run_deck(DECK, tmp_path, "deck", ["x"])

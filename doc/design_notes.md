@@ -133,6 +133,33 @@ come from schematic simulations at the corner named.
   mismatch row, and the three rows are on the pending list until that sample runs through. The same
   run took 124 minutes on 8 cores, and signoff ran the power bench, with its 27-minute gate-level
   deck, after the mismatch run.
+- **XSPICE set the truncation-error tolerance to 1, seven times tighter than ngspice's own.**
+  Every run with the co-simulated logic printed "Reducing trtol to 1 for xspice 'A' devices", which
+  is why `trtol=20` had changed nothing. `set xtrtol=7` overrides it. On the tt test-mode deck,
+  `xtrtol=7` with `reltol=2e-4` took 136 s against 253 s for the sign-off's control and read the
+  same code (213); the channel bench at tt gave the same codes, currents and rows in 16 minutes
+  against 28. `reltol=1e-3` is too loose: the same deck read 202 with gear and 207 with trap
+  integration against 213.
+- **With the faster control, "timestep too small" came back in about one run in three.** Of seven
+  slow-corner mismatch decks, two stopped, and so did the channel bench at slow and at fast and the
+  tester deck at fast, while the ovr bench at slow and the channel and tester decks at tt ran
+  through. Every stop is at a clock edge while the comparator is clocked (the first 0.8 ns of a
+  rising edge, or of a falling one), in a back ramp or just after the trip, and Newton iterations
+  then fail at every step down to 2.5e-20 s. It is not the co-simulation: the same deck with the
+  logic replaced by piecewise-linear controls also stopped. It is not the bench's behavioural
+  sources (replaced by plain elements), nor the kit's `rppd` model (replaced by plain resistors),
+  nor the linear solver (KLU stopped at the same time point), nor the iteration limit (`itl4=50`). A
+  smooth clock without breakpoints stopped all four mismatch decks sooner and read 161 against 213
+  on the tt deck. A 3 ns maximum step, `xtrtol=3` and 1 fF on each latch node moved the stops but
+  did not remove them. Without the bench's 100 pF supply capacitor, two of nine mismatch decks still
+  stopped, and the channel bench at fast stopped at the same time point. The cause is not found. The
+  command benches (tester, mc and power) now take the fast control first and run a deck again when
+  ngspice stops it with a collapsed step: with the sign-off's own control, then with 10 pS of gmin.
+  A second fast run with a 13 ns maximum step stopped at the same time point as the first on the
+  tester deck at fast, so it is not tried. Each bench prints how many runs its decks took. The plain
+  decks (channel, ovr) keep the sign-off's control, under which the whole run of 2026-12-21 stopped
+  only mismatch sample 15, so the faster control saves about a third of the mismatch run and nothing
+  on them.
 - **An AND gate on the comparator clock gave a runt pulse at every trip.** dis_in falls about 1 ns
   after the trip edge, while the clock is high, so the latch received a 1 ns clock pulse. A kit
   latch-based clock gate (sg13g2_lgcp_1) removed the runt, but its latch stopped the simulation
