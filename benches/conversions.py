@@ -228,7 +228,7 @@ def stopped_early(log):
     return re.search(r"(?i)timestep too small", log) is not None
 
 
-def run_deck(deck_text, folder, name, wanted, optional=()):
+def run_deck(deck_text, folder, name, wanted, optional=(), attempts=ATTEMPTS):
     """{name: value} of the figures that one deck printed; any failure ends the bench.
 
     A name in optional may be missing (nan), and so may the measures whose names start with it:
@@ -236,12 +236,12 @@ def run_deck(deck_text, folder, name, wanted, optional=()):
     counts the runs that the step control took, and each earlier run's log is kept.
     """
     deck = folder / f"{name}.sp"
-    for number, attempt in enumerate(ATTEMPTS, 1):
+    for number, attempt in enumerate(attempts, 1):
         deck.write_text(with_steps(deck_text, attempt))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
-        if not stopped_early(log) or number == len(ATTEMPTS):
+        if not stopped_early(log) or number == len(attempts):
             break
         (folder / f"{name}.log").rename(folder / f"{name}.attempt{number}.log")
     print(f"{name}_attempts = {number}")
@@ -287,7 +287,10 @@ def main(mode):
 
     if mode == "power":
         analog = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "ramp_start_us"])
-        logic = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"])
+        # The gate-level deck has no co-simulation, so its trtol is 7 already, and its fast run stopped
+        # after 8 minutes in the run of 2026-12-21. It starts with the careful control.
+        logic = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"],
+                         attempts=ATTEMPTS[1:])
         for label, found, wake in (("analog", analog, WAKE), ("logic", logic, 0)):
             ramp_start = found[f"{'logic_' * (label == 'logic')}ramp_start_us"] * 1e-6 - wake
             if not 1.2e-6 < ramp_start < POWER_WINDOW[0]:

@@ -62,7 +62,10 @@ First review
    * - 7
      - One CI run. The mismatch run and the planted faults take about 170 CPU-minutes.
      - CI time
-     - One conversion is timed before the run list is fixed, and faults aim at short rows.
+     - One conversion is timed before the run list is fixed, and faults aim at short rows. Measured:
+       a test-mode deck of two conversions takes about 7 CPU-minutes with the fast step control,
+       and the whole run of commit 63a8070 took 103 minutes on 8 cores, inside 120 and over the
+       30-minute aim (open).
      - CI log, wall time in the README
 
 Second review

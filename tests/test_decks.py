@@ -83,3 +83,11 @@ def test_run_that_collapses_every_time_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'echo "doAnalyses: TRAN:  Timestep too small"\n')
     with pytest.raises(SystemExit, match="ngspice failed on deck"):
         conversions.run_deck(DECK, tmp_path, "deck", ["x"])
+
+
+def test_run_given_fewer_attempts_starts_with_the_first_of_them(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch,
+                 'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 2"; fi\n')
+    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"], attempts=conversions.ATTEMPTS[1:]) == {"x": 2.0}
+    assert "deck_attempts = 1" in capsys.readouterr().out
+    assert not (tmp_path / "deck.attempt1.log").exists()

@@ -64,12 +64,13 @@ waits those 100 clocks before its first start.
 ## Results
 
 Every figure below comes from the schematic (transistor level, no layout yet), simulated in
-ngspice. Run: `bash .ci/run` on a clean clone of commit 4cecd5a on 2026-12-21, that is
-`signoff run signoff/sairamp.toml` whole (report in `build/signoff/sairamp/report.json`); the
-bench of each row is named in the last column. The earlier `signoff sim` runs of the same benches
-gave the same figures. That run ended SIGNOFF FAIL: mismatch sample 15 stopped with "timestep too
-small", so the three mismatch rows had no value there, and they were not on the pending list. The
-command benches now run such a deck again with another step control (below).
+ngspice. Run: `bash .ci/run` on a clean clone of commit 63a8070 on 2026-12-21, that is
+`signoff run signoff/sairamp.toml` whole (report in `build/signoff/sairamp/report.json`), which
+ended SIGNOFF OPEN; the bench of each row is named in the last column. The plain decks gave the
+same figures as the earlier run of commit 4cecd5a. Of the command benches' decks, the tester deck
+at fast, 8 of the 30 mismatch samples and the gate-level power deck were stopped by ngspice with
+the fast step control and ran through with the careful one (below); the tester codes are those of
+the earlier run.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -89,7 +90,7 @@ command benches now run such a deck again with another step control (below).
 | noise (uV) | at most 200 | **576, missed** | **608, missed** | **638, missed** | noise |
 | hold_level (own row, mV) | -2 to 2 at tt | 0.00003 | | | noise |
 | power (uW) | at most 120 at tt | 68.8 (analog 47.9, logic 20.9) | | | power |
-| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 6.5 (worst of 29 samples; sample 15 stopped, see above) | | mc |
+| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 6.5 (worst of 30 samples) | | mc |
 
 The channel bench's five bridge currents at tt are 48.4, 145.0, 241.4, 337.5 and 409.3 nA, which
 give codes 175, 222, 270, 318 and 354 (`doc/channel_transfer.png`, made by
@@ -118,10 +119,12 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 4cecd5a, clean clone, 8 cores): 124 minutes, of which the
-sign-off took 123. That is over the aim of 30 minutes and not well inside 120: the mismatch run
-takes about three quarters of the CPU time (`doc/design_notes.md`), and the power bench's
-27-minute gate-level deck ran last.
+Wall time of the last full run (commit 63a8070, clean clone, 8 cores): 103 minutes, of which the
+sign-off took 103 (6192 s). That is inside 120 but far over the aim of 30. The mismatch run is most
+of the CPU time: 60 test-mode decks of about 7 CPU-minutes each with the fast step control, and 12
+where a deck needs the careful one (`doc/design_notes.md`). The power bench ran last, and its
+gate-level deck lost 8 minutes to a stopped fast run. That deck now starts with the careful control;
+the whole run has not been repeated since.
 
 The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
 be run on its own once the packages are installed; `.ci/run` then prints `signoff/pending`,

@@ -160,6 +160,13 @@ come from schematic simulations at the corner named.
   decks (channel, ovr) keep the sign-off's control, under which the whole run of 2026-12-21 stopped
   only mismatch sample 15, so the faster control saves about a third of the mismatch run and nothing
   on them.
+- **The whole run of commit 63a8070 took 103 minutes and ended SIGNOFF OPEN.** With the fast
+  control first, 8 of the 30 mismatch sample decks, the tester deck at fast and the gate-level
+  power deck were stopped and ran through with the careful control. Every mismatch-free deck, the
+  other tester decks and the analog power deck ran through with the fast one. Mismatch sample 15
+  ran through at the first try and read 213 and 339. The gate-level deck has no co-simulation, so
+  its trtol is 7 under both controls and the fast run only loosened reltol; it stopped after
+  8 minutes at the end of the run, and that deck now starts with the careful control.
 - **An AND gate on the comparator clock gave a runt pulse at every trip.** dis_in falls about 1 ns
   after the trip edge, while the clock is high, so the latch received a 1 ns clock pulse. A kit
   latch-based clock gate (sg13g2_lgcp_1) removed the runt, but its latch stopped the simulation
