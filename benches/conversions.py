@@ -200,25 +200,22 @@ def without_mismatch(header):
 # The header's own control (reltol 1e-4, trtol 1 as XSPICE sets it) is careful and slow. A run first
 # takes the fast control; where ngspice stops it with a collapsed time step at a comparator clock
 # edge, it runs again with the header's control, then with 10 pS of gmin (name, option line,
-# control line, maximum step). A shorter maximum step with the fast control stopped at the same
-# time point, so it is not tried.
+# control line). A shorter maximum step with the fast control stopped at the same time point, so
+# it is not tried.
 ATTEMPTS = (
-    ("fast", ".options reltol=2e-4", "set xtrtol=7", ""),
-    ("careful", "", "", ""),
-    ("careful, 10 pS gmin", ".options gmin=1e-11", "", ""),
+    ("fast", ".options reltol=2e-4", "set xtrtol=7"),
+    ("careful", "", ""),
+    ("careful, 10 pS gmin", ".options gmin=1e-11", ""),
 )
 
 
 def with_steps(deck_text, attempt):
     """The deck with one attempt's step control."""
-    _, option, variable, step = attempt
+    _, option, variable = attempt
     head, found, tail = deck_text.partition("\n.tran ")
     if not found:
         return deck_text
-    analysis, _, rest = tail.partition("\n")
-    if step:
-        analysis += f" 0 {step}"
-    deck_text = head + (f"\n{option}" if option else "") + found + analysis + "\n" + rest
+    deck_text = head + (f"\n{option}" if option else "") + found + tail
     if variable:
         deck_text = deck_text.replace("\nrun\n", f"\n{variable}\nrun\n", 1)
     return deck_text
@@ -229,11 +226,11 @@ def stopped_early(log):
 
 
 def run_deck(deck_text, folder, name, wanted, optional=(), attempts=ATTEMPTS):
-    """{name: value} of the figures that one deck printed; any failure ends the bench.
+    """({name: value} of the figures that one deck printed, the runs it took); any failure ends the bench.
 
     A name in optional may be missing (nan), and so may the measures whose names start with it:
-    a conversion that never crosses the threshold has no crossing time. The figure {name}_attempts
-    counts the runs that the step control took, and each earlier run's log is kept.
+    a conversion that never crosses the threshold has no crossing time. Each earlier run's log is
+    kept.
     """
     deck = folder / f"{name}.sp"
     for number, attempt in enumerate(attempts, 1):
@@ -244,7 +241,6 @@ def run_deck(deck_text, folder, name, wanted, optional=(), attempts=ATTEMPTS):
         if not stopped_early(log) or number == len(attempts):
             break
         (folder / f"{name}.log").rename(folder / f"{name}.attempt{number}.log")
-    print(f"{name}_attempts = {number}")
     judged = "\n".join(line for line in log.split("\n") if not any(word in line for word in optional))
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", judged):
         raise SystemExit(f"ngspice failed on {name}; see {folder / (name + '.log')}")
@@ -259,16 +255,18 @@ def run_deck(deck_text, folder, name, wanted, optional=(), attempts=ATTEMPTS):
             found[word] = float("nan")
         else:
             raise SystemExit(f"{name}: no line '{word} = number'; see {folder / (name + '.log')}")
-    return found
+    return found, number
 
 
-def simulate(deck_text, folder, name):
-    """{level: (code, ovr flag, crossing time after code 0 in ns)} of a test-mode deck."""
+def simulate(deck_text, folder, name, first=0):
+    """{level: (code, ovr flag, crossing time after code 0 in ns)} of a test-mode deck, its held
+    output error, and the index in ATTEMPTS of the step control that finished it."""
     words = [f"{word}{index}" for index in range(len(TEST_LEVELS)) for word in ("code", "ovr", "crossing")]
-    found = run_deck(deck_text, folder, name, words + ["hold_error_mv"], optional=("crossing",))
+    found, runs = run_deck(deck_text, folder, name, words + ["hold_error_mv"], optional=("crossing",),
+                           attempts=ATTEMPTS[first:])
     results = {level: (round(found[f"code{index}"]), round(found[f"ovr{index}"]), found[f"crossing{index}"])
                for index, level in enumerate(TEST_LEVELS)}
-    return results, found["hold_error_mv"]
+    return results, found["hold_error_mv"], first + runs - 1
 
 
 def write_codes(results, path):
@@ -286,11 +284,13 @@ def main(mode):
     limits = ROOT / "tester.toml"
 
     if mode == "power":
-        analog = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "ramp_start_us"])
+        analog, runs = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "ramp_start_us"])
+        print(f"analog_attempts = {runs}")
         # The gate-level deck has no co-simulation, so its trtol is 7 already, and its fast run stopped
         # after 8 minutes in the run of 2026-12-21. It starts with the careful control.
-        logic = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"],
-                         attempts=ATTEMPTS[1:])
+        logic, runs = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"],
+                               attempts=ATTEMPTS[1:])
+        print(f"logic_attempts = {runs}")
         for label, found, wake in (("analog", analog, WAKE), ("logic", logic, 0)):
             ramp_start = found[f"{'logic_' * (label == 'logic')}ramp_start_us"] * 1e-6 - wake
             if not 1.2e-6 < ramp_start < POWER_WINDOW[0]:
@@ -301,7 +301,8 @@ def main(mode):
         return
 
     if mode == "tester":
-        results, hold_error = simulate(test_mode_deck(header, netlist), folder, "test_mode")
+        results, hold_error, control = simulate(test_mode_deck(header, netlist), folder, "test_mode")
+        print(f"step_control = {control + 1}")
         print(f"hold_error_mv = {hold_error:.4f}")
         write_codes(results, folder / "codes.csv")
         for level, (code, _, crossing) in results.items():
@@ -315,8 +316,17 @@ def main(mode):
             raise SystemExit(f"the tester script failed: {done.stderr.strip()}")
         return
 
-    mismatched, _ = simulate(test_mode_deck(header, netlist), folder, "sample")
-    nominal, _ = simulate(test_mode_deck(without_mismatch(header), netlist), folder, "nominal")
+    # The sample and its mismatch-free pair are compared under one step control: where either deck
+    # needs a more careful one, both run with it.
+    control = 0
+    while True:
+        mismatched, _, control = simulate(test_mode_deck(header, netlist), folder, "sample", control)
+        nominal, _, nominal_control = simulate(test_mode_deck(without_mismatch(header), netlist), folder, "nominal",
+                                               control)
+        if nominal_control == control:
+            break
+        control = nominal_control
+    print(f"step_control = {control + 1}")
     settings = tester.read_limits(limits)
     sample_fit, _ = tester.evaluate({level: code for level, (code, _, _) in mismatched.items()}, settings)
     nominal_fit, _ = tester.evaluate({level: code for level, (code, _, _) in nominal.items()}, settings)

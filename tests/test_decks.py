@@ -32,7 +32,6 @@ def test_first_start_waits_for_the_references():
     assert conversions.START_EDGES[0] * conversions.CLOCK > conversions.WAKE
 
 
-
 DECK = "* t\n.option reltol=1e-4\n.tran 20n 1u\n.control\nset num_threads=1\nrun\nmeas tran x find v(a) at=1n\n.endc\n"
 
 
@@ -41,11 +40,6 @@ def test_fast_step_control_comes_before_the_analysis_and_the_run():
     assert lines.index(".options reltol=2e-4") == lines.index(".tran 20n 1u") - 1
     assert lines.index("set xtrtol=7") == lines.index("run") - 1
     assert lines.count("set xtrtol=7") == 1
-
-
-def test_maximum_step_is_the_fourth_field_of_the_analysis():
-    lines = conversions.with_steps(DECK, ("short steps", "", "", "13n")).split("\n")
-    assert ".tran 20n 1u 0 13n" in lines
 
 
 def test_careful_step_control_leaves_the_deck_as_written():
@@ -71,11 +65,10 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
 
 
-def test_run_that_collapses_is_run_again_with_the_careful_control(tmp_path, monkeypatch, capsys):
+def test_run_that_collapses_is_run_again_with_the_careful_control(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch,
                  'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 1.5"; fi\n')
-    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"]) == {"x": 1.5}
-    assert "deck_attempts = 2" in capsys.readouterr().out
+    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"]) == ({"x": 1.5}, 2)
     assert (tmp_path / "deck.attempt1.log").is_file()
 
 
@@ -85,9 +78,30 @@ def test_run_that_collapses_every_time_fails(tmp_path, monkeypatch):
         conversions.run_deck(DECK, tmp_path, "deck", ["x"])
 
 
-def test_run_given_fewer_attempts_starts_with_the_first_of_them(tmp_path, monkeypatch, capsys):
+def test_run_given_fewer_attempts_starts_with_the_first_of_them(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch,
                  'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 2"; fi\n')
-    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"], attempts=conversions.ATTEMPTS[1:]) == {"x": 2.0}
-    assert "deck_attempts = 1" in capsys.readouterr().out
+    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"], attempts=conversions.ATTEMPTS[1:]) == ({"x": 2.0}, 1)
     assert not (tmp_path / "deck.attempt1.log").exists()
+
+
+def test_mismatch_pair_shares_the_step_control_of_its_more_careful_deck(tmp_path, monkeypatch, capsys):
+    # The mismatch-free deck (no _mismatch model section) stops under the fast control, the sample
+    # does not; both must end on the careful control, with unequal codes kept apart.
+    fake_ngspice(tmp_path, monkeypatch, '''if grep -q "mos_ss_mismatch" "$2"; then low=212; high=340; else low=213; high=339
+  if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; exit 0; fi; fi
+for i in 0 1; do echo "ovr$i = 0"; echo "crossing$i = 100"; done
+echo "code0 = $low"; echo "code1 = $high"; echo "hold_error_mv = 0.1"
+''')
+    header = tmp_path / "header.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_ss_mismatch\n.option reltol=1e-4\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    conversions.main("mc")
+    out = capsys.readouterr().out
+    assert "step_control = 2" in out
+    assert "xtrtol" not in (tmp_path / "sample.sp").read_text()
+    assert "sample_code_low = 212" in out and "nominal_code_low = 213" in out

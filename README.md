@@ -105,8 +105,9 @@ The plain decks (channel, ovr, loop, noise) run with the sign-off's step control
 command benches (tester, mc, power) first run each deck with a faster control (`reltol=2e-4`,
 trtol 7), which gave the same codes at about half the CPU time. Where ngspice stops such a run
 with "timestep too small" at a comparator clock edge, the deck is run again with the sign-off's
-control, then with 10 pS of gmin, and the bench prints how many runs each deck took
-(`doc/design_notes.md`).
+control, then with 10 pS of gmin. The tester and mismatch benches print the control that finished
+(`step_control`: 1 fast, 2 careful, 3 with gmin), and a mismatch sample and its mismatch-free pair
+always run under the same one (`doc/design_notes.md`).
 
 ## Setting up and running
 

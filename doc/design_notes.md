@@ -156,10 +156,11 @@ come from schematic simulations at the corner named.
   command benches (tester, mc and power) now take the fast control first and run a deck again when
   ngspice stops it with a collapsed step: with the sign-off's own control, then with 10 pS of gmin.
   A second fast run with a 13 ns maximum step stopped at the same time point as the first on the
-  tester deck at fast, so it is not tried. Each bench prints how many runs its decks took. The plain
-  decks (channel, ovr) keep the sign-off's control, under which the whole run of 2026-12-21 stopped
-  only mismatch sample 15, so the faster control saves about a third of the mismatch run and nothing
-  on them.
+  tester deck at fast, so it is not tried. Each bench prints which control finished its decks, and a
+  mismatch sample and its mismatch-free pair run under the same one, so that their difference is not
+  one of step control. The plain decks (channel, ovr) keep the sign-off's control, under which the
+  whole run of 2026-12-21 stopped only mismatch sample 15, so the faster control saves about a third
+  of the mismatch run and nothing on them.
 - **The whole run of commit 63a8070 took 103 minutes and ended SIGNOFF OPEN.** With the fast
   control first, 8 of the 30 mismatch sample decks, the tester deck at fast and the gate-level
   power deck were stopped and ran through with the careful control. Every mismatch-free deck, the
