@@ -125,8 +125,11 @@ sign-off took 103 (6192 s). That is inside 120 but far over the aim of 30. The m
 of the CPU time: 60 test-mode decks of about 7 CPU-minutes each with the fast step control, and 12
 where a deck needs the careful one (`doc/design_notes.md`). The power bench ran last, and its
 gate-level deck lost 8 minutes to a stopped fast run. That deck now starts with the careful control,
-and the power bench alone (`signoff sim`, commit 0268dfb) gave the same 68.769 uW with it; the whole
-run has not been repeated since.
+and the power bench alone (`signoff sim`, commit 0268dfb) gave the same 68.769 uW with it. Since
+then, a mismatch sample whose deck needs the careful control also runs its mismatch-free pair under
+it (in that run the pair ran under the fast control, and both controls gave the same mismatch-free
+codes, 213 and 339), which adds about 6 CPU-minutes for each such sample. The whole run has not been
+repeated since these two changes.
 
 The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
 be run on its own once the packages are installed; `.ci/run` then prints `signoff/pending`,
