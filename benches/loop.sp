@@ -10,6 +10,9 @@ icmp ibias_cmp 0 1u
 * REFERENCES THROUGH FOLLOWER OUTPUT IMPEDANCE
 vrefsrc vref_src 0 0.4
 rref vref_src vref 2k
+* vref_f is vref through the reference block's filter
+rref_f vref vref_f 2meg
+cref_f vref_f 0 10p
 vthsrc vth_src 0 0.7
 rth vth_src vth 2k
 vholdsrc vhold_src 0 0.7
@@ -18,6 +21,7 @@ rhold vhold_src vhold 500
 * CONTROLS FROM KIT BUFFERS, BACK-RAMP STATE
 vlow low 0 0
 xbufrst rst low vbuf 0 sg13g2_buf_1
+xbuffine rst_fine low vbuf 0 sg13g2_buf_1
 xbufhold hold low vbuf 0 sg13g2_buf_1
 xbufclk clk low vbuf 0 sg13g2_buf_4
 
@@ -25,7 +29,7 @@ xbufclk clk low vbuf 0 sg13g2_buf_4
 * steering switches, discharge and bridge drains and the clamp add about 0.5 pF
 cchannel ctiain 0 0.5p
 
-xcore vdd 0 vref vth vhold ctiain ctiaout clk rst hold cmp ibias_ota ibias_cmp sairamp_core
+xcore vdd 0 vref vref_f vth vhold ctiain ctiaout clk rst rst_fine hold cmp ibias_ota ibias_cmp sairamp_core
 
 * DC PATH
 * ctiain has no DC path in this state. 100 MOhm from ctiaout to ctiain sets the operating point

@@ -1,80 +1,210 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-C_INT = 8.0e-12
-C_TOTAL = 8.7e-12
 T_FORWARD = 6e-6
+# Back ramp at full scale, the longest, and the trip's distance from the opening of S_rst.
 T_BACK = 10e-6
+T_CONVERSION = T_FORWARD + T_BACK
+
+SPECTRA = {
+    "forward": "noise_forward.raw",
+    "hold": "noise_hold.raw",
+    "threshold": "noise_threshold.raw",
+    "reference": "noise_reference.raw",
+    "back": "noise_back.raw",
+    "preamp": "noise_preamp.raw",
+}
+FIGURES = ("ctotal_pf", "cint_pf", "preamp_gain")
+
+# Blocks of the budget table, by instance path in the bench.
+GROUPS = (
+    ("bolometers", r"^(ract|rblind)$"),
+    ("bridge_bias", r"^xchannel\.xbridge\."),
+    ("references", r"^xchannel\.xbias\."),
+    ("ota", r"^xchannel\.xcore\.xota\."),
+    ("comparator", r"^xchannel\.xcore\.xcmp\."),
+    ("discharge", r"^xchannel\.xdischarge\."),
+    ("switches", r"^xchannel\.xcore\.xswitch\."),
+)
 
 
-def read_spectrum(path):
-    """Frequency and noise power density (V^2/Hz) from an ngspice wrdata file."""
+def read_raw(path):
+    """Frequency and {device: noise power density} from an ngspice ASCII noise file.
+
+    Each device's total is the vector whose name no other vector extends, and the totals must
+    add up to the file's onoise_spectrum.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such spectrum")
+    lines = path.read_text().split("\n")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: not a two-column spectrum ({error})") from None
-    if data.shape[1] < 2 or len(data) < 10:
-        raise ValueError(f"{path}: not a two-column spectrum of ten or more points")
-    frequency, density = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])) or np.any(density < 0) or np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: frequencies must rise and densities be finite and not negative")
-    return frequency, density
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values_at:] if line.strip()]
+        data = np.array(numbers).reshape(points, count)
+    except (StopIteration, IndexError, ValueError) as error:
+        raise ValueError(f"{path}: not an ngspice ASCII noise file ({error})") from None
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise ValueError(f"{path}: no frequency or onoise_spectrum vector")
+    frequency = data[:, 0]
+    if points < 10 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: frequencies must rise over ten or more points and values be finite")
+
+    parts = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(parts)
+    totals = [name for name in parts
+              if not any(name[:index] in known for index, letter in enumerate(name) if letter == "_" and index > 7)]
+    devices = {name[len("onoise_"):]: data[:, names.index(name)] for name in totals}
+    total = data[:, names.index("onoise_spectrum")]
+    added = sum(devices.values()) if devices else np.zeros_like(total)
+    if np.any(total < 0) or not np.allclose(added, total, rtol=1e-6, atol=1e-40):
+        raise ValueError(f"{path}: the device spectra do not add up to onoise_spectrum")
+    return frequency, devices
+
+
+def instance(device):
+    """xchannel.xbias.xmfr from n.xchannel.xbias.xmfr.nsg13_lv_nmos, ract from ract."""
+    parts = device.split(".")
+    if len(parts) > 2 and len(parts[0]) == 1:
+        return ".".join(parts[1:-1])
+    return device
+
+
+def group_of(device):
+    name = instance(device)
+    for group, pattern in GROUPS:
+        if re.search(pattern, name):
+            return group
+    return "other"
+
+
+def band_power(frequency, density, weight=1.0):
+    values = density * weight
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(frequency)))
 
 
 def difference_weight(frequency, interval):
     """|H|^2 of x(t + interval) - x(t), 4 sin^2(pi f interval), taken at its mean of 2 where a log grid can't follow it."""
-    phase = np.pi * frequency * interval
-    return np.where(frequency * interval < 1, 4 * np.sin(phase) ** 2, 2.0)
+    return np.where(frequency * interval < 1, 4 * np.sin(np.pi * frequency * interval) ** 2, 2.0)
 
 
-def weighted_variance(frequency, density, interval):
-    """Variance of a sampled difference over the interval, by the trapezoid rule."""
-    values = density * difference_weight(frequency, interval)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(frequency)))
+def sampled_pair(frequency, later, earlier, interval):
+    """Power of a(t + interval) - b(t) for two spectra of one source that move in phase."""
+    correlation = np.where(frequency * interval < 1, np.cos(2 * np.pi * frequency * interval), 0.0)
+    return later + earlier - 2 * np.sqrt(later * earlier) * correlation
 
 
-def comparator_noise(forward, back, temperature_c):
-    """{name: rms in V} at the comparator input, and the total."""
+def read_figures(log, names=FIGURES):
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^{name} = ([0-9.eE+-]+)\s*$", log)
+        if not match:
+            raise ValueError(f"the run printed no '{name} = number'")
+        value = float(match[1])
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} = {value} is not a positive number")
+        found[name] = value
+    return found
+
+
+def contributions(spectra, figures):
+    """{device: variance in V^2 at the comparator input} for each mechanism of the charge balance.
+
+    forward: the charge on ctiain over the forward ramp, less what ctiaout moves through C_int.
+    references: vref_f as a sampled difference over the conversion, and vth at the trip against
+        ctiaout at the opening of the reset switch.
+    back: ctiaout less what vref_f moves, the discharge over the back ramp and the OTA once, at the trip.
+    comparator: the preamplifier's output noise over its gain.
+    """
+    frequency = spectra["forward"][0]
+    for name, (other, _) in spectra.items():
+        if len(other) != len(frequency) or not np.allclose(other, frequency):
+            raise ValueError(f"the {name} spectrum has another frequency grid")
+    ratio = figures["ctotal_pf"] / figures["cint_pf"]
+    forward_weight = difference_weight(frequency, T_FORWARD)
+    back_weight = difference_weight(frequency, T_BACK)
+    conversion_weight = difference_weight(frequency, T_CONVERSION)
+    zero = np.zeros_like(frequency)
+
+    def spectrum(name, device):
+        return spectra[name][1].get(device, zero)
+
+    parts = {}
+    devices = set().union(*(devices for _, devices in spectra.values()))
+    for device in devices:
+        group = group_of(device)
+        if group == "comparator":
+            parts[device] = {"comparator": band_power(frequency, spectrum("preamp", device)) / figures["preamp_gain"] ** 2}
+            continue
+        hold, threshold, reference = (spectrum(name, device) for name in ("hold", "threshold", "reference"))
+        forward = ratio ** 2 * band_power(frequency, spectrum("forward", device), forward_weight)
+        references = ratio ** 2 * band_power(frequency, reference, conversion_weight)
+        references += band_power(frequency, sampled_pair(frequency, threshold, hold, T_CONVERSION))
+        back = band_power(frequency, spectrum("back", device), 1.0 if group == "ota" else back_weight)
+        parts[device] = {"forward": forward, "references": references, "back": back}
+    return parts
+
+
+def budget(parts, figures, temperature_c):
+    """rms in V by mechanism, by block and in all, with the reset's kT/C."""
     kelvin = temperature_c + 273.15
     if kelvin <= 0:
         raise ValueError("temperature below absolute zero")
-    scale = (C_TOTAL / C_INT) ** 2
-    parts = {
-        "forward": weighted_variance(*forward, T_FORWARD) * scale,
-        "back": weighted_variance(*back, T_BACK),
-        "reset_ktc": BOLTZMANN * kelvin * C_TOTAL / C_INT ** 2,
-    }
-    parts["total"] = sum(parts.values())
-    return {name: math.sqrt(value) for name, value in parts.items()}
+    capacitance_total, capacitance_int = figures["ctotal_pf"] * 1e-12, figures["cint_pf"] * 1e-12
+    reset = BOLTZMANN * kelvin * capacitance_total / capacitance_int ** 2
+    mechanisms = {"forward": 0.0, "references": 0.0, "back": 0.0, "comparator": 0.0}
+    groups = {group: 0.0 for group, _ in GROUPS} | {"other": 0.0}
+    devices = {}
+    for device, shares in parts.items():
+        for mechanism, variance in shares.items():
+            mechanisms[mechanism] += variance
+        devices[device] = sum(shares.values())
+        groups[group_of(device)] += devices[device]
+    mechanisms["reset_ktc"] = reset
+    total = sum(mechanisms.values())
+    rms = lambda table: {name: math.sqrt(value) for name, value in table.items()}
+    return rms(mechanisms), rms(groups), rms(devices), math.sqrt(total)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator-input noise from the noise bench's spectra")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--devices", type=int, default=12, help="how many of the largest devices to print")
     args = parser.parse_args(argv)
     temperature = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
     try:
         if temperature is None:
             raise ValueError("no temperature: give --temp or set SIGNOFF_TEMP")
         folder = Path(args.folder)
-        noise = comparator_noise(read_spectrum(folder / "noise_forward.txt"), read_spectrum(folder / "noise_back.txt"),
-                                 float(temperature))
+        log = folder / "run.log"
+        if not log.is_file():
+            raise ValueError(f"{log}: no such log")
+        figures = read_figures(log.read_text())
+        spectra = {name: read_raw(folder / file) for name, file in SPECTRA.items()}
+        mechanisms, groups, devices, total = budget(contributions(spectra, figures), figures, float(temperature))
     except ValueError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
-    for name in ("forward", "back", "reset_ktc"):
-        print(f"{name}_uv = {noise[name] * 1e6:.3f}")
-    print(f"vn_uv = {noise['total'] * 1e6:.3f}")
+    for name, value in mechanisms.items():
+        print(f"{name}_uv = {value * 1e6:.3f}")
+    for name, value in groups.items():
+        print(f"block_{name}_uv = {value * 1e6:.3f}")
+    largest = sorted(devices.items(), key=lambda item: -item[1])[:args.devices]
+    for device, value in largest:
+        print(f"# {instance(device):40s} {value * 1e6:9.3f} uV")
+    print(f"vn_uv = {total * 1e6:.3f}")
     return 0
 
 

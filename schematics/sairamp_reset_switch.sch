@@ -8,11 +8,13 @@ C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=ctiain}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=vref}
-C {iopin.sym} -400 -320 0 0 {name=p4 lab=ctiaout}
-C {iopin.sym} -400 -300 0 0 {name=p5 lab=vhold}
-C {iopin.sym} -400 -280 0 0 {name=p6 lab=otaout}
-C {ipin.sym} -400 -260 0 0 {name=p7 lab=rst}
-C {ipin.sym} -400 -240 0 0 {name=p8 lab=hold}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=vref_f}
+C {iopin.sym} -400 -300 0 0 {name=p5 lab=ctiaout}
+C {iopin.sym} -400 -280 0 0 {name=p6 lab=vhold}
+C {iopin.sym} -400 -260 0 0 {name=p7 lab=otaout}
+C {ipin.sym} -400 -240 0 0 {name=p8 lab=rst}
+C {ipin.sym} -400 -220 0 0 {name=p9 lab=rst_fine}
+C {ipin.sym} -400 -200 0 0 {name=p10 lab=hold}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 lab=rst_n}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=rst}
@@ -40,7 +42,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l16 lab=ctiain}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=rst}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vref}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
-T {S_rst: nMOS only, vref is low. 4.3 kOhm at slow} 1260 40 0 0 0.2 0.2 {}
+T {coarse S_rst: nMOS only, vref is low. 4.3 kOhm at slow} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNRD w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l20 lab=ctiain}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=rst_n}
@@ -71,3 +73,26 @@ C {lab_pin.sym} 880 200 0 0 {name=l37 lab=hold}
 C {lab_pin.sym} 920 170 0 1 {name=l38 lab=otaout}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
 T {S_ota: 3.2 kOhm at slow with MNO} 960 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPI3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l40 lab=rst_fine_n}
+C {lab_pin.sym} -20 400 0 0 {name=l41 lab=rst_fine}
+C {lab_pin.sym} 20 370 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l43 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNI3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l44 lab=rst_fine_n}
+C {lab_pin.sym} 280 400 0 0 {name=l45 lab=rst_fine}
+C {lab_pin.sym} 320 430 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 320 400 0 1 {name=l47 lab=vss}
+T {local complement of rst_fine} 360 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNF w=2u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l48 lab=ctiain}
+C {lab_pin.sym} 580 400 0 0 {name=l49 lab=rst_fine}
+C {lab_pin.sym} 620 430 0 1 {name=l50 lab=vref_f}
+C {lab_pin.sym} 620 400 0 1 {name=l51 lab=vss}
+T {fine S_rst to vref_f: about 2 kOhm, so 16.7 pF settles in 7 clocks} 660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNFD w=1u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=l52 lab=ctiain}
+C {lab_pin.sym} 880 400 0 0 {name=l53 lab=rst_fine_n}
+C {lab_pin.sym} 920 430 0 1 {name=l54 lab=ctiain}
+C {lab_pin.sym} 920 400 0 1 {name=l55 lab=vss}
+T {dummy, half of MNF, driven by rst_fine_n} 960 440 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 * sairamp channel
 
-.subckt sairamp_channel vdd vss vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel
-+ dis_in cmp_en cmp ctiain ctiaout
+.subckt sairamp_channel vdd vss vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en
++ tsel dis_in cmp_en cmp ctiain ctiaout
 
 * CONTROL BUFFERS
 * Kit cells stand between the logic and every analog control, so each control has real edges.
@@ -10,6 +10,7 @@
 xbuffer_cmp_en cmp_en_buffered cmp_en vdd vss sg13g2_buf_1
 xgate_clk clk_comparator clk cmp_en_buffered vdd vss sg13g2_and2_2
 xbuffer_rst rst_buffered rst_ctia vdd vss sg13g2_buf_2
+xbuffer_fine fine_buffered rst_fine vdd vss sg13g2_buf_2
 xbuffer_hold hold_buffered hold vdd vss sg13g2_buf_2
 xbuffer_bias bias_en_buffered bias_en vdd vss sg13g2_buf_1
 xbuffer_bridge bridge_in_buffered bridge_in vdd vss sg13g2_buf_1
@@ -20,11 +21,11 @@ xbuffer_cmp cmp cmp_core vdd vss sg13g2_buf_2
 
 * REFERENCES AND BIAS
 * iref is the gate of the master nMOS mirror, shared by the discharge mirror and the bridge replicas.
-xbias vdd vss iref vref vth vhold vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
+xbias vdd vss iref vref vref_f vth vhold vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
 
 * CTIA CORE
-xcore vdd vss vref vth vhold ctiain ctiaout clk_comparator rst_buffered hold_buffered cmp_core ib_ota ib_cmp
-+ sairamp_core
+xcore vdd vss vref vref_f vth vhold ctiain ctiaout clk_comparator rst_buffered fine_buffered hold_buffered cmp_core
++ ib_ota ib_cmp sairamp_core
 
 * CURRENTS INTO CTIAIN
 xclamp vdd vss ctiain vth sairamp_input_clamp
@@ -40,6 +41,7 @@ xwire_vbnc vbnc vss cparasitic c=30f
 xwire_vbp vbp vdd cparasitic c=30f
 xwire_vbpc vbpc vdd cparasitic c=30f
 xwire_vref vref vss cparasitic c=20f
+xwire_vref_f vref_f vss cparasitic c=20f
 xwire_vth vth vss cparasitic c=20f
 xwire_ctiain ctiain vss cparasitic c=15f
 

@@ -1,24 +1,28 @@
-.subckt sairamp_core vdd vss vref vth vhold ctiain ctiaout clk rst hold cmp ibias_ota ibias_cmp
+.subckt sairamp_core vdd vss vref vref_f vth vhold ctiain ctiaout clk rst rst_fine hold cmp ibias_ota ibias_cmp
 
 * INTEGRATOR
-* 5 pF on vref, beside the OTA input: without it the tail swing at the loop closing couples
-* through the input pair into the vref follower, and vref wandered by 30 mV during the back ramp.
-xcref vref vss cap_cmim w=58u l=58u m=1
-xota vdd vss vref ctiain otaout ibias_ota sairamp_ota
-* C_int 8 pF, one MIM block of 73 um x 73 um at 1.5 fF/um2, top plate on ctiain
-xcint ctiain ctiaout cap_cmim w=73u l=73u m=1
-xswitch vdd vss ctiain vref ctiaout vhold otaout rst hold sairamp_reset_switch
-* 2.2 pF on ctiaout sets the loop unity gain near 10 MHz. It sits behind S_ota, so the
-* OTA output node stays small and does not pull ctiaout when S_ota closes.
-xccomp ctiaout vss cap_cmim w=38u l=38u m=1
+* The OTA's non-inverting input and the end of reset both sit on vref_f. 5 pF beside the OTA
+* input takes the tail's kick when the loop closes at count 150, which would otherwise move
+* vref_f, and ctiain with it, during the back ramp.
+xcref vref_f vss cap_cmim w=58u l=58u m=1
+xota vdd vss vref_f ctiain otaout ibias_ota sairamp_ota
+* C_int 16 pF as two MIM blocks of 73 um x 73 um at 1.5 fF/um2, top plates on ctiain. The
+* bench bolometers' own noise alone is about 150 uV on 8 pF at 85 C.
+xcint1 ctiain ctiaout cap_cmim w=73u l=73u m=1
+xcint2 ctiain ctiaout cap_cmim w=73u l=73u m=1
+xswitch vdd vss ctiain vref vref_f ctiaout vhold otaout rst rst_fine hold sairamp_reset_switch
+* 4.7 pF on ctiaout sets the loop unity gain near 6 MHz, which bounds the OTA's noise at the
+* trip. It sits behind S_ota, so the OTA output node stays small and does not pull ctiaout when
+* S_ota closes. At the trip the OTA also charges it, so the OTA term grows by C_L / C_int.
+xccomp ctiaout vss cap_cmim w=56u l=56u m=1
 
 * COMPARATOR
 xcmp vdd vss ctiaout vth clk cmp ibias_cmp sairamp_comparator
 
 * ESTIMATED WIRE LOADS
-xwire_in ctiain vss cparasitic c=15f
-xwire_out ctiaout vss cparasitic c=20f
+xwire_in ctiain vss cparasitic c=20f
+xwire_out ctiaout vss cparasitic c=25f
 xwire_ota otaout vss cparasitic c=5f
-* bottom plate of C_int to substrate, about 0.03 fF/um2 under the MIM block
-xplate ctiaout vss cparasitic c=160f
+* bottom plates of C_int to substrate, about 0.03 fF/um2 under the two MIM blocks
+xplate ctiaout vss cparasitic c=320f
 .ends

@@ -5,69 +5,157 @@ import pytest
 
 from sairamp import noise
 
+FREQUENCY = np.logspace(1, 9, 8001)
+FIGURES = {"ctotal_pf": 16.7, "cint_pf": 16.0, "preamp_gain": 5.0}
 
-def write(path, frequency, density):
-    np.savetxt(path, np.column_stack([frequency, density]))
+
+def write_raw(path, frequency, vectors, total=None):
+    """An ngspice ASCII noise file with the given vectors besides frequency and onoise_spectrum."""
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", *vectors]
+    if total is None:
+        total = sum(values for name, values in vectors.items() if not name.endswith(("_thermal", "_flicker")))
+    columns = [frequency, np.zeros_like(frequency), total, *vectors.values()]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(frequency)):
+        lines.append(f" {point}\t{columns[0][point]:.12e}")
+        lines += [f"\t{column[point]:.12e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def spectra_with(**devices):
+    """Every spectrum of the bench, zero but for {spectrum: {device: density}}."""
+    spectra = {name: (FREQUENCY, {}) for name in noise.SPECTRA}
+    for name, table in devices.items():
+        spectra[name] = (FREQUENCY, table)
+    return spectra
+
+
+def test_device_totals_are_read_without_their_parts(tmp_path):
+    frequency = np.logspace(1, 9, 20)
+    path = write_raw(tmp_path / "n.raw", frequency, {
+        "onoise_n.xchannel.xbias.xmfr.nsg13_lv_nmos": np.full(20, 3e-16),
+        "onoise_n.xchannel.xbias.xmfr.nsg13_lv_nmos_flicker": np.full(20, 1e-16),
+        "onoise_n.xchannel.xbias.xmfr.nsg13_lv_nmos_thermal": np.full(20, 2e-16),
+        "onoise_ract": np.full(20, 5e-16),
+    })
+    read, devices = noise.read_raw(path)
+    assert np.allclose(read, frequency)
+    assert set(devices) == {"n.xchannel.xbias.xmfr.nsg13_lv_nmos", "ract"}
+    assert devices["ract"][0] == pytest.approx(5e-16)
+
+
+def test_device_totals_must_add_up(tmp_path):
+    frequency = np.logspace(1, 9, 20)
+    path = write_raw(tmp_path / "n.raw", frequency, {"onoise_ract": np.full(20, 5e-16)}, total=np.full(20, 1e-15))
+    with pytest.raises(ValueError, match="add up"):
+        noise.read_raw(path)
+
+
+def test_garbled_or_missing_spectrum_fails(tmp_path):
+    path = tmp_path / "n.raw"
+    path.write_text("Title: x\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\tfrequency\tf\nValues:\n 0 1\n")
+    with pytest.raises(ValueError):
+        noise.read_raw(path)
+    with pytest.raises(ValueError, match="no such spectrum"):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+def test_instance_names():
+    assert noise.instance("n.xchannel.xbias.xmfr.nsg13_lv_nmos") == "xchannel.xbias.xmfr"
+    assert noise.instance("ract") == "ract"
+    assert noise.group_of("n.xchannel.xcore.xota.xmp1.nsg13_lv_pmos") == "ota"
+    assert noise.group_of("rblind") == "bolometers"
 
 
 def test_white_noise_difference_doubles_the_band_power():
     frequency = np.linspace(1, 1e6, 200001)
     density = np.full_like(frequency, 1e-16)
-    variance = noise.weighted_variance(frequency, density, 6e-6)
+    variance = noise.band_power(frequency, density, noise.difference_weight(frequency, 6e-6))
     assert variance == pytest.approx(2 * 1e-16 * 1e6, rel=0.01)
 
 
-def test_integrated_current_gives_charge_variance():
-    frequency = np.logspace(1, 9, 8001)
-    current_density, capacitance, interval = 1e-26, 8e-12, 6e-6
-    density = current_density / (2 * math.pi * frequency * capacitance) ** 2
-    variance = noise.weighted_variance(frequency, density, interval)
-    assert variance == pytest.approx(current_density * interval / 2 / capacitance ** 2, rel=0.05)
+def test_forward_current_gives_its_charge_over_c_int():
+    current, total = 1e-26, FIGURES["ctotal_pf"] * 1e-12
+    density = current / (2 * math.pi * FREQUENCY * total) ** 2
+    parts = noise.contributions(spectra_with(forward={"n.xchannel.xbridge.xmny.nsg13_hv_nmos": density}), FIGURES)
+    variance = parts["n.xchannel.xbridge.xmny.nsg13_hv_nmos"]["forward"]
+    assert variance == pytest.approx(current * noise.T_FORWARD / 2 / (FIGURES["cint_pf"] * 1e-12) ** 2, rel=0.05)
 
 
-def test_longer_interval_weighs_more_low_frequency_noise():
-    frequency = np.logspace(1, 9, 8001)
-    density = 1e-10 / frequency ** 2
-    assert noise.weighted_variance(frequency, density, 10e-6) > noise.weighted_variance(frequency, density, 6e-6)
+def test_discharge_integrates_over_the_back_ramp_and_the_ota_counts_once():
+    current, cint = 1e-26, FIGURES["cint_pf"] * 1e-12
+    density = current / (2 * math.pi * FREQUENCY * cint) ** 2
+    parts = noise.contributions(spectra_with(back={"n.xchannel.xdischarge.xmd0.nsg13_lv_nmos": density}), FIGURES)
+    assert parts["n.xchannel.xdischarge.xmd0.nsg13_lv_nmos"]["back"] == pytest.approx(
+        current * noise.T_BACK / 2 / cint ** 2, rel=0.05)
+
+    flat = np.where(FREQUENCY < 1e6, 1e-16, 0.0)
+    parts = noise.contributions(spectra_with(back={"n.xchannel.xcore.xota.xmp1.nsg13_lv_pmos": flat,
+                                                  "n.xchannel.xdischarge.xmd0.nsg13_lv_nmos": flat}), FIGURES)
+    ota = parts["n.xchannel.xcore.xota.xmp1.nsg13_lv_pmos"]["back"]
+    discharge = parts["n.xchannel.xdischarge.xmd0.nsg13_lv_nmos"]["back"]
+    assert ota == pytest.approx(1e-16 * 1e6, rel=0.01)
+    assert discharge == pytest.approx(2 * ota, rel=0.02)
 
 
-def test_reset_noise_at_room_temperature():
-    flat = (np.logspace(1, 9, 100), np.zeros(100))
-    parts = noise.comparator_noise(flat, flat, 27)
-    assert parts["reset_ktc"] == pytest.approx(23.7e-6, rel=0.01)
-    assert parts["total"] == pytest.approx(parts["reset_ktc"])
+def test_shared_slow_reference_noise_cancels_and_private_noise_counts_whole():
+    slow = np.where(FREQUENCY < 100, 1e-12, 0.0)
+    shared = noise.contributions(spectra_with(hold={"n.xchannel.xbias.xrth.nr": slow},
+                                              threshold={"n.xchannel.xbias.xrth.nr": slow}), FIGURES)
+    private = noise.contributions(spectra_with(threshold={"n.xchannel.xbias.xmft.nsg13_lv_pmos": slow}), FIGURES)
+    assert shared["n.xchannel.xbias.xrth.nr"]["references"] < 0.01 * noise.band_power(FREQUENCY, slow)
+    assert private["n.xchannel.xbias.xmft.nsg13_lv_pmos"]["references"] == pytest.approx(
+        noise.band_power(FREQUENCY, slow))
 
 
-def test_forward_and_back_add_in_power(tmp_path):
-    frequency = np.logspace(1, 9, 2001)
-    forward = write(tmp_path / "noise_forward.txt", frequency, np.full_like(frequency, 1e-18))
-    back = write(tmp_path / "noise_back.txt", frequency, np.full_like(frequency, 4e-18))
-    parts = noise.comparator_noise(noise.read_spectrum(forward), noise.read_spectrum(back), 27)
-    assert parts["back"] / parts["forward"] == pytest.approx(2 / (8.7 / 8.0), rel=0.01)
-    assert parts["total"] ** 2 == pytest.approx(parts["forward"] ** 2 + parts["back"] ** 2 + parts["reset_ktc"] ** 2)
+def test_filtered_reference_counts_as_a_difference_over_the_conversion():
+    flat = np.where(FREQUENCY < 1e6, 1e-16, 0.0)
+    parts = noise.contributions(spectra_with(reference={"n.xchannel.xbias.xrf.nr": flat}), FIGURES)
+    ratio = FIGURES["ctotal_pf"] / FIGURES["cint_pf"]
+    assert parts["n.xchannel.xbias.xrf.nr"]["references"] == pytest.approx(2 * ratio ** 2 * 1e-16 * 1e6, rel=0.02)
 
 
-def test_missing_spectrum_fails(tmp_path, capsys):
+def test_comparator_noise_is_referred_through_the_preamplifier_gain():
+    flat = np.where(FREQUENCY < 1e6, 1e-16, 0.0)
+    parts = noise.contributions(spectra_with(preamp={"n.xchannel.xcore.xcmp.xmn1.nsg13_lv_nmos": flat}), FIGURES)
+    assert parts["n.xchannel.xcore.xcmp.xmn1.nsg13_lv_nmos"]["comparator"] == pytest.approx(
+        1e-16 * 1e6 / FIGURES["preamp_gain"] ** 2, rel=0.01)
+
+
+def test_reset_noise_and_totals():
+    mechanisms, groups, devices, total = noise.budget({"rblind": {"forward": 4e-9, "references": 0.0, "back": 0.0},
+                                                       "n.xchannel.xcore.xota.xmp1.nsg13_lv_pmos":
+                                                           {"forward": 0.0, "references": 0.0, "back": 1e-9}},
+                                                      FIGURES, 27)
+    assert mechanisms["reset_ktc"] == pytest.approx(16.4e-6, rel=0.01)
+    assert groups["bolometers"] == pytest.approx(math.sqrt(4e-9))
+    assert groups["ota"] == pytest.approx(math.sqrt(1e-9))
+    assert total ** 2 == pytest.approx(5e-9 + mechanisms["reset_ktc"] ** 2)
+
+
+def test_figures_must_be_printed_and_positive():
+    assert noise.read_figures("ctotal_pf = 16.7\ncint_pf = 16\npreamp_gain = 5\n") == FIGURES
+    with pytest.raises(ValueError, match="preamp_gain"):
+        noise.read_figures("ctotal_pf = 16.7\ncint_pf = 16\n")
+    with pytest.raises(ValueError, match="positive"):
+        noise.read_figures("ctotal_pf = 16.7\ncint_pf = -16\npreamp_gain = 5\n")
+
+
+def test_grids_must_agree():
+    other = (np.logspace(1, 8, 8001), {})
+    spectra = spectra_with()
+    spectra["back"] = other
+    with pytest.raises(ValueError, match="grid"):
+        noise.contributions(spectra, FIGURES)
+
+
+def test_missing_log_or_temperature_fails(tmp_path, monkeypatch, capsys):
     assert noise.main([str(tmp_path), "--temp", "27"]) == 2
-    assert "no such spectrum" in capsys.readouterr().err
-
-
-def test_garbled_spectrum_fails(tmp_path):
-    path = tmp_path / "noise_forward.txt"
-    path.write_text("frequency density\n1 x\n")
-    with pytest.raises(ValueError):
-        noise.read_spectrum(path)
-
-
-def test_falling_frequencies_fail(tmp_path):
-    frequency = np.logspace(9, 1, 50)
-    path = write(tmp_path / "noise_forward.txt", frequency, np.ones(50))
-    with pytest.raises(ValueError):
-        noise.read_spectrum(path)
-
-
-def test_missing_temperature_fails(tmp_path, monkeypatch, capsys):
+    assert "no such log" in capsys.readouterr().err
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert noise.main([str(tmp_path)]) == 2
     assert "temperature" in capsys.readouterr().err
