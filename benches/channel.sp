@@ -11,8 +11,10 @@ sairamp channel: five bridge currents from 10 to 85 % of full scale
 .include rig.spice
 
 * LOGIC
-xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim
+* test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig), and the
+* bench drives the logic's own tsel pin on tsel_pin. rst_fine is not loaded yet.
+xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
++ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en sairamp_logic_cosim
 
 * STIMULUS
 * Conversions run back to back. Each start edge leaves room for the previous code at 15 % above the
@@ -22,7 +24,7 @@ xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 cod
 vtm tm_source 0 0
 rtm tm_source tm 1k
 vtsel tsel_source 0 0
-rtsel tsel_source tsel 1k
+rtsel tsel_source tsel_pin 1k
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8700n 0 8701n {vdd} 8740n {vdd} 8741n 0
 + 19500n 0 19501n {vdd} 19540n {vdd} 19541n 0 32580n 0 32581n {vdd} 32620n {vdd} 32621n 0
 + 47980n 0 47981n {vdd} 48020n {vdd} 48021n 0) td={wake}

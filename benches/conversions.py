@@ -42,8 +42,10 @@ def rig_deck(header, netlist, stimulus, stop, saves, control):
         read_text(ROOT / "spice/sairamp_logic_cosim.spice"),
         ".param ract0=300k tcr=0.04",
         read_text(ROOT / "benches/rig.spice"),
-        "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
-        "+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim",
+        "* test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig),",
+        "* and the bench drives the logic's own tsel pin on tsel_pin. rst_fine is not loaded yet.",
+        "xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
+        "+ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en sairamp_logic_cosim",
         *stimulus,
         f".tran 20n {ns(stop)}",
         ".save " + " ".join(saves),
@@ -68,12 +70,13 @@ def start_pulses(starts):
 def test_mode_deck(header, netlist):
     """Two test-mode conversions back to back, tsel low then high."""
     starts = [edge * CLOCK for edge in START_EDGES]
-    tsel_edge = starts[1] + 100e-9
+    # The logic takes tsel when it accepts start, so the pin rises 5 clocks before the second one.
+    tsel_edge = starts[1] - 5 * CLOCK
     stimulus = [
         "vtm tm_source 0 {vdd}",
         "rtm tm_source tm 1k",
         f"vtsel tsel_source 0 pwl(0 0 {ns(tsel_edge)} 0 {ns(tsel_edge + 1e-9)} {{vdd}})",
-        "rtsel tsel_source tsel 1k",
+        "rtsel tsel_source tsel_pin 1k",
         f"vbalance balance 0 pwl(0 {{vdd}} 700n {{vdd}} 701n 0) td={ns(WAKE)}",
         "vdtscene dtscene 0 0",
         start_pulses(starts),
@@ -121,7 +124,7 @@ def analog_power_deck(header, netlist):
         "vtm tm_source 0 0",
         "rtm tm_source tm 1k",
         "vtsel tsel_source 0 0",
-        "rtsel tsel_source tsel 1k",
+        "rtsel tsel_source tsel_pin 1k",
         f"vbalance balance 0 pwl(0 {{vdd}} 700n {{vdd}} 701n 0) td={ns(WAKE)}",
         f"vdtscene dtscene 0 pwl(0 0 720n 0 820n 1.19048) td={ns(WAKE)}",
         start_pulses([WAKE + 6 * CLOCK]),
@@ -167,11 +170,13 @@ def logic_power_deck(header):
         "vtsel tsel 0 0",
         "vcmp cmp 0 0",
         "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
-        "+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_gates",
+        "+ rst_ctia rst_fine hold bias_en bridge_in test_en test_level dis_in cmp_en sairamp_logic_gates",
         "* Each control drives the kit buffer that it drives in the channel.",
         "xload_rst rst_load rst_ctia vdd 0 sg13g2_buf_2",
+        "xload_rst_fine rst_fine_load rst_fine vdd 0 sg13g2_buf_2",
         "xload_hold hold_load hold vdd 0 sg13g2_buf_2",
-        *(f"xload_{name} {name}_load {name} vdd 0 sg13g2_buf_1" for name in ("bias_en", "bridge_in", "test_en", "dis_in", "cmp_en")),
+        *(f"xload_{name} {name}_load {name} vdd 0 sg13g2_buf_1"
+          for name in ("bias_en", "bridge_in", "test_en", "test_level", "dis_in", "cmp_en")),
         *(f"cload_{name} {name} 0 5f" for name in [f"code{bit}" for bit in range(9)] + ["done", "ovr"]),
         f".tran 20n {ns(stop)}",
         ".save i(vvdd) v(vdd) v(rst_ctia)",

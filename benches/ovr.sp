@@ -11,8 +11,10 @@ sairamp overrange: zero, four times full scale, zero at once after it, and rever
 .include rig.spice
 
 * LOGIC
-xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim
+* test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig), and the
+* bench drives the logic's own tsel pin on tsel_pin. rst_fine is not loaded yet.
+xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
++ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en sairamp_logic_cosim
 
 * STIMULUS
 * The third conversion's start is high across the two edges after the overrange conversion's done,
@@ -21,10 +23,10 @@ xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 cod
 vtm tm_source 0 0
 rtm tm_source tm 1k
 vtsel tsel_source 0 0
-rtsel tsel_source tsel 1k
+rtsel tsel_source tsel_pin 1k
 vbalance balance 0 pwl(0 {vdd} 1100n {vdd} 1101n 0) td={wake}
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8020n 0 8021n {vdd} 8060n {vdd} 8061n 0
-+ 25100n 0 25101n {vdd} 25180n {vdd} 25181n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0) td={wake}
++ 25140n 0 25141n {vdd} 25220n {vdd} 25221n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0) td={wake}
 vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 37120n -2.5) td={wake}
 
 .tran 20n {44.4u + wake}
@@ -38,7 +40,7 @@ meas tran vhigh max v(done)
 meas tran ctiain_max_v max v(ctiain)
 meas tran ctiain_min_v min v(ctiain)
 let conversion = 0
-foreach start 240n 8040n 25120n 36920n
+foreach start 240n 8040n 25160n 36920n
   let start_edge = $start + wake
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
   let read_at = done_at + 20n

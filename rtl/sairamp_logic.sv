@@ -4,16 +4,18 @@ module sairamp_logic (
   input  logic       rst_n,       // asynchronous, active low
   input  logic       start,
   input  logic       tm,
-  input  logic       tsel,        // drives the test source directly, unused here
+  input  logic       tsel,
   input  logic       cmp,
   output logic [8:0] code,
   output logic       done,
   output logic       ovr,
   output logic       rst_ctia,
+  output logic       rst_fine,
   output logic       hold,
   output logic       bias_en,
   output logic       bridge_in,
   output logic       test_en,
+  output logic       test_level,  // tsel captured at start
   output logic       dis_in,
   output logic       cmp_en       // dis_in retimed to the falling edge
 );
@@ -37,6 +39,7 @@ module sairamp_logic (
     .rst_n        (rst_n),
     .start        (start),
     .tm           (tm),
+    .tsel         (tsel),
     .cmp          (cmp),
     .count        (count),
     .count_load   (count_load),
@@ -46,10 +49,12 @@ module sairamp_logic (
     .done         (done),
     .ovr          (ovr),
     .rst_ctia     (rst_ctia),
+    .rst_fine     (rst_fine),
     .hold         (hold),
     .bias_en      (bias_en),
     .bridge_in    (bridge_in),
     .test_en      (test_en),
+    .test_level   (test_level),
     .dis_in       (dis_in)
   );
 
@@ -61,8 +66,5 @@ module sairamp_logic (
       cmp_en <= 1'b0;
     else
       cmp_en <= dis_in;
-
-  logic unused;
-  assign unused = tsel;
 
 endmodule

@@ -4,6 +4,7 @@ module sairamp_sequencer (
   input  logic       rst_n,
   input  logic       start,
   input  logic       tm,
+  input  logic       tsel,
   input  logic       cmp,
   input  logic [8:0] count,
   output logic       count_load,
@@ -13,25 +14,33 @@ module sairamp_sequencer (
   output logic       done,
   output logic       ovr,
   output logic       rst_ctia,
+  output logic       rst_fine,
   output logic       hold,
   output logic       bias_en,
   output logic       bridge_in,
   output logic       test_en,
+  output logic       test_level,
   output logic       dis_in
 );
 
   // PHASES AND COUNT MARKS
   typedef enum logic [1:0] {IDLE, RESET, FORWARD, BACK} phase_t;
 
+  localparam int         FINE_CLOCKS    = 8;     // rst_ctia opens this many clocks before count 0
   localparam logic [8:0] RESET_LAST     = 9'd124;
   localparam logic [8:0] RESET_SHORT    = 9'd100;
+  localparam logic [8:0] COARSE_LAST    = RESET_LAST - 9'(FINE_CLOCKS);
   localparam logic [8:0] FORWARD_LAST   = 9'd149;
   localparam logic [8:0] FIRST_DECISION = 9'd151;
   localparam logic [8:0] BIAS_LAST      = 9'd162;
+  localparam logic [8:0] ZERO_CODE      = 9'd150;
   localparam logic [8:0] FULL_SCALE     = 9'd400;
+  localparam logic [8:0] OTA_COUNTS     = 9'd2;  // (C_int + C_p) / (gm * T_clk), rounded up
+  localparam logic [8:0] LAST_DECISION  = FULL_SCALE + OTA_COUNTS - 9'd1;
 
   phase_t phase;
-  logic   decision;   // cmp as decided at the previous rising edge
+  logic   decision;    // cmp as decided at the previous rising edge
+  logic   test_mode;   // tm captured at start
 
   // COMPARATOR SAMPLE
   // cmp settles a few ns after a rising edge and holds past the next one,
@@ -43,12 +52,14 @@ module sairamp_sequencer (
       decision <= cmp;
 
   // EVENTS
-  logic launch, reset_end, trip, overrange;
+  logic launch, coarse_end, fine_start, reset_end, trip, overrange;
 
-  assign launch    = phase == IDLE && start;
-  assign reset_end = phase == RESET && count == RESET_LAST;
-  assign trip      = phase == BACK && count >= FIRST_DECISION && decision;
-  assign overrange = phase == BACK && count == FULL_SCALE && !decision;
+  assign launch     = phase == IDLE && start;
+  assign coarse_end = phase == RESET && count == COARSE_LAST;
+  assign fine_start = phase == RESET && count == COARSE_LAST + 9'd1;
+  assign reset_end  = phase == RESET && count == RESET_LAST;
+  assign trip       = phase == BACK && count >= FIRST_DECISION && decision;
+  assign overrange  = phase == BACK && count == LAST_DECISION && !decision;
 
   // COUNTER CONTROL
   // The reset phase counts from 100 to 124 (25 clocks). After an overrange
@@ -57,19 +68,29 @@ module sairamp_sequencer (
   assign count_value  = launch && !ovr ? RESET_SHORT : 9'd0;
   assign count_enable = phase != IDLE || bias_en;
 
+  // TRIP CODE
+  // At the trip edge the count still holds the index of the deciding edge. The comparator sees the
+  // crossing about OTA_COUNTS late, so they are taken off, and a trip decided at edge 151 (negative
+  // input) reads 150.
+  logic [8:0] trip_code;
+  assign trip_code = count >= ZERO_CODE + OTA_COUNTS ? count - OTA_COUNTS : ZERO_CODE;
+
   // PHASE SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase     <= IDLE;
-      code      <= '0;
-      done      <= 1'b0;
-      ovr       <= 1'b0;
-      rst_ctia  <= 1'b1;
-      hold      <= 1'b1;
-      bias_en   <= 1'b0;
-      bridge_in <= 1'b0;
-      test_en   <= 1'b0;
-      dis_in    <= 1'b0;
+      phase      <= IDLE;
+      code       <= '0;
+      done       <= 1'b0;
+      ovr        <= 1'b0;
+      rst_ctia   <= 1'b1;
+      rst_fine   <= 1'b0;
+      hold       <= 1'b1;
+      bias_en    <= 1'b0;
+      bridge_in  <= 1'b0;
+      test_en    <= 1'b0;
+      test_mode  <= 1'b0;
+      test_level <= 1'b0;
+      dis_in     <= 1'b0;
     end else begin
       // The followers stay on for 0.5 us after count 150, also when the trip comes first.
       if (count == BIAS_LAST)
@@ -78,20 +99,29 @@ module sairamp_sequencer (
       case (phase)
         IDLE:
           if (launch) begin
-            phase   <= RESET;
-            code    <= '0;
-            done    <= 1'b0;
-            ovr     <= 1'b0;
-            bias_en <= 1'b1;
+            phase      <= RESET;
+            code       <= '0;
+            done       <= 1'b0;
+            ovr        <= 1'b0;
+            bias_en    <= 1'b1;
+            test_mode  <= tm;
+            test_level <= tsel;
           end
 
-        RESET:
+        // The coarse switch opens one clock before the fine one closes, so the two
+        // never connect vref to its filtered copy.
+        RESET: begin
+          if (coarse_end)
+            rst_ctia <= 1'b0;
+          if (fine_start)
+            rst_fine <= 1'b1;
           if (reset_end) begin
             phase     <= FORWARD;
-            rst_ctia  <= 1'b0;
-            bridge_in <= !tm;
-            test_en   <= tm;
+            rst_fine  <= 1'b0;
+            bridge_in <= !test_mode;
+            test_en   <= test_mode;
           end
+        end
 
         FORWARD:
           if (count == FORWARD_LAST) begin
@@ -110,8 +140,7 @@ module sairamp_sequencer (
             rst_ctia <= 1'b1;
             hold     <= 1'b1;
             dis_in   <= 1'b0;
-            // One count for the sampling pipeline and one for the OTA term.
-            code     <= trip ? count - 9'd1 : FULL_SCALE;
+            code     <= trip ? trip_code : FULL_SCALE;
           end
 
         default: phase <= IDLE;

@@ -22,7 +22,7 @@ def read_limits(path):
         raise InputError(f"limits {path} is not valid TOML: {error}") from error
 
     keys = [("levels", "low_na"), ("levels", "high_na"), ("nominal", "gain_counts_per_na"),
-            ("nominal", "offset_counts"), ("limits", "gain_error_pct")]
+            ("nominal", "offset_counts"), ("limits", "gain_error_pct"), ("limits", "offset_error_counts")]
     values = {}
     for table, key in keys:
         value = limits.get(table, {}).get(key)
@@ -33,6 +33,9 @@ def read_limits(path):
         raise InputError(f"limits {path}: levels.high_na must be above levels.low_na")
     if values["gain_counts_per_na"] <= 0:
         raise InputError(f"limits {path}: nominal.gain_counts_per_na must be positive")
+    for key in ("gain_error_pct", "offset_error_counts"):
+        if values[key] <= 0:
+            raise InputError(f"limits {path}: limits.{key} must be positive")
     return values
 
 
@@ -67,6 +70,8 @@ def read_codes(path):
             code = float(text)
         except ValueError:
             raise InputError(f"codes {path} line {number}: code '{text}' is not a number") from None
+        if not code.is_integer():
+            raise InputError(f"codes {path} line {number}: code {text} is not a whole number")
         if not CODE_RANGE[0] <= code <= CODE_RANGE[1]:
             raise InputError(f"codes {path} line {number}: code {text} is outside the 9-bit range")
         codes[level].append(code)
@@ -88,6 +93,8 @@ def evaluate(codes, limits):
         reason = f"high level reads {high_code:g}, not above low level {low_code:g}: levels swapped or dead"
     elif gain_error_pct > limits["gain_error_pct"]:
         reason = f"gain error {gain_error_pct:.3g}% exceeds {limits['gain_error_pct']:g}%"
+    elif offset_error > limits["offset_error_counts"]:
+        reason = f"offset error {offset_error:.3g} counts exceeds {limits['offset_error_counts']:g} counts"
     else:
         reason = None
 

@@ -54,6 +54,44 @@ def test_double_gain_and_offset_error(tmp_path, capsys):
     assert "offset_error_counts = 150\n" in out
 
 
+def test_known_codes_give_known_gain_and_offset(capsys):
+    status, figures, captured = run("tester_known.csv", capsys)
+    assert status == 0
+    assert figures["gain_counts_per_na"] == pytest.approx(0.52)
+    assert figures["offset_counts"] == pytest.approx(140.0)
+    assert figures["gain_error_pct"] == pytest.approx(4.0)
+    assert figures["offset_error_counts"] == pytest.approx(10.0)
+    assert captured.out.splitlines()[-1] == "PASS"
+
+
+def test_offset_far_from_nominal_fails(capsys):
+    status, figures, captured = run("tester_offset_low.csv", capsys)
+    assert status == 1
+    assert figures["gain_counts_per_na"] == pytest.approx(0.5)
+    assert figures["offset_counts"] == pytest.approx(17.5)
+    assert figures["offset_error_counts"] == pytest.approx(132.5)
+    assert captured.out.splitlines()[-1].startswith("FAIL: offset error")
+
+
+@pytest.mark.parametrize("case, status, offset", [
+    ("tester_offset_inside_high.csv", 0, 164.5),
+    ("tester_offset_outside_high.csv", 1, 165.5),
+    ("tester_offset_inside_low.csv", 0, 135.5),
+    ("tester_offset_outside_low.csv", 1, 134.5),
+    ("tester_offset_at_limit.csv", 0, 165.0),
+])
+def test_offset_limit_on_both_sides(case, status, offset, capsys):
+    code, figures, captured = run(case, capsys)
+    assert code == status
+    assert figures["gain_counts_per_na"] == pytest.approx(0.5)
+    assert figures["offset_counts"] == pytest.approx(offset)
+    verdict = captured.out.splitlines()[-1]
+    if status == 0:
+        assert verdict == "PASS"
+    else:
+        assert verdict.startswith("FAIL: offset error")
+
+
 def test_swapped_levels_fail(capsys):
     status, figures, captured = run("tester_swapped.csv", capsys)
     assert status == 1
@@ -66,6 +104,7 @@ def test_swapped_levels_fail(capsys):
     ("tester_missing_code.csv", "'code' column"),
     ("tester_missing_level.csv", "'level' column"),
     ("tester_garbled_code.csv", "not a number"),
+    ("tester_fractional_code.csv", "code 213.5 is not a whole number"),
     ("tester_unknown_level.csv", "unknown level"),
     ("tester_no_high.csv", "no row for level 'high'"),
     ("no_such_file.csv", "cannot read codes"),
@@ -83,6 +122,22 @@ def test_bad_limits_exit_2(tmp_path, capsys):
     status, _, captured = run("tester_nominal.csv", capsys, limits)
     assert status == 2
     assert "nominal.offset_counts" in captured.err
+
+
+def test_limits_without_offset_limit_exit_2(capsys):
+    status, figures, captured = run("tester_nominal.csv", capsys, CASES / "tester_limits_no_offset.toml")
+    assert status == 2
+    assert figures == {}
+    assert "limits.offset_error_counts" in captured.err
+
+
+@pytest.mark.parametrize("key", ["gain_error_pct", "offset_error_counts"])
+def test_limits_that_are_not_positive_exit_2(key, tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace(f"{key} = ", f"{key} = -"))
+    status, _, captured = run("tester_nominal.csv", capsys, limits)
+    assert status == 2
+    assert f"limits.{key} must be positive" in captured.err
 
 
 def test_command_line_exit_codes():
