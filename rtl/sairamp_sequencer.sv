@@ -36,7 +36,7 @@ module sairamp_sequencer (
   localparam logic [8:0] ZERO_CODE      = 9'd150;
   localparam logic [8:0] FULL_SCALE     = 9'd400;
   localparam logic [8:0] OTA_COUNTS     = 9'd2;  // (C_int + C_p) / (gm * T_clk), rounded up
-  localparam logic [8:0] LAST_DECISION  = FULL_SCALE + OTA_COUNTS - 9'd1;
+  localparam logic [8:0] LAST_DECISION  = FULL_SCALE + OTA_COUNTS - 9'd1;  // reads 399
 
   phase_t phase;
   logic   decision;    // cmp as decided at the previous rising edge

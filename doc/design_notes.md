@@ -68,6 +68,22 @@ come from schematic simulations at the corner named.
 - **Yosys left the mapped flop outputs undriven** until the Liberty file was read with
   `read_liberty -lib` before synthesis.
 - **vlnggen names its library after the first .v source**, so with .sv sources it writes a bare
+- **A tester that changed tsel during a conversion changed the test current inside the forward
+  ramp**, because tsel drove the test source straight from its pin, and tm was read at the end of
+  reset. The logic now captures both when it accepts start, and its output test_level drives the
+  channel's tsel pin. A pin that changes during a conversion acts on the next one.
+- **One count taken off for the OTA term left 0.67 count at 16 pF.** With C_int = 16 pF the term
+  (C_int + C_p) / (gm * T_clk) is 1.5 to 2.0 counts at tt, so the logic takes two counts off the
+  deciding edge (code = k - 2 for a decision at edge k). A decision at edge 151, the first one that
+  counts, would then read 149 for a negative input, so trip codes under 150 read 150.
+- **Two counts off with the overrange judged at edge 400 would have lost code 399.** A crossing
+  between 398 and 399 counts is decided at edge 401, so the last decision is now taken at edge 401
+  and no trip by then gives 400 with ovr, as the ideal transfer does. An overrange conversion ends
+  one clock later than before, so the ovr bench's recovery start and its measure moved by 40 ns.
+- **The tester script passed codes 80 and 205 (offset 132 counts from nominal) and took 213.5 as a
+  code.** It judged gain alone and read codes as real numbers. It now fails an offset more than the
+  15 counts of the untrimmed offset limit from nominal (`offset_error_counts` in its limits file,
+  which must be there) and refuses a code that is not a whole number as an input error.
   `.so`. The Makefile renames it.
 
 ## Channel
