@@ -94,7 +94,7 @@ def evaluate(codes, limits):
     elif gain_error_pct > limits["gain_error_pct"]:
         reason = f"gain error {gain_error_pct:.3g}% exceeds {limits['gain_error_pct']:g}%"
     elif offset_error > limits["offset_error_counts"]:
-        reason = f"offset error {offset_error:.3g} counts exceeds {limits['offset_error_counts']:g} counts"
+        reason = f"offset error {offset_error:.4g} counts exceeds {limits['offset_error_counts']:g} counts"
     else:
         reason = None
 
