@@ -8,6 +8,7 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=iref}
 C {opin.sym} -400 120 0 0 {name=p4 lab=vref}
+C {opin.sym} -400 140 0 0 {name=p4f lab=vref_f}
 C {opin.sym} -400 160 0 0 {name=p5 lab=vth}
 C {opin.sym} -400 200 0 0 {name=p6 lab=vhold}
 C {opin.sym} -400 240 0 0 {name=p7 lab=vdump}
@@ -144,12 +145,12 @@ C {sg13g2_pr/rppd.sym} 1800 960 0 0 {name=RREF w=0.5e-6 l=778.19e-6 model=rppd b
 C {lab_pin.sym} 1800 930 0 0 {name=l87 lab=tref}
 C {lab_pin.sym} 1800 990 0 0 {name=l88 lab=vss}
 T {1 uA, 0.4 V} 1740 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1280 0 0 {name=MDP l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1280 0 0 {name=MDP l=6u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1250 0 0 {name=l89 lab=tth}
 C {lab_pin.sym} 180 1280 0 0 {name=l90 lab=gp}
 C {lab_pin.sym} 220 1310 0 0 {name=l91 lab=gp}
 C {lab_pin.sym} 220 1280 0 0 {name=l92 lab=tth}
-T {level-shift replica of the followers} 140 1340 0 0 0.2 0.2 {}
+T {level-shift replica of the followers, at their density and finger width} 140 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1280 0 0 {name=RFP w=0.5e-6 l=3892.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1250 0 0 {name=l93 lab=gp}
 C {lab_pin.sym} 520 1310 0 0 {name=l94 lab=gpf}
@@ -157,10 +158,10 @@ T {2 MOhm, 10 pF: 8 kHz} 460 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1280 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1250 0 0 {name=l95 lab=gpf}
 C {lab_pin.sym} 840 1310 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1160 1280 0 0 {name=CTH model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 1280 0 0 {name=CTH model=cap_cmim w=137e-6 l=137e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1250 0 0 {name=l97 lab=vth}
 C {lab_pin.sym} 1160 1310 0 0 {name=l98 lab=vss}
-T {holds vth against comparator kickback} 1100 1340 0 0 0.2 0.2 {}
+T {28 pF on vth: the follower's noise above its loop is kT/C, and the comparator's kick is held} 1100 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1280 0 0 {name=MDN l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1250 0 0 {name=l99 lab=gn}
 C {lab_pin.sym} 1460 1280 0 0 {name=l100 lab=gn}
@@ -261,53 +262,53 @@ C {lab_pin.sym} 1140 2240 0 0 {name=l164 lab=br}
 C {lab_pin.sym} 1180 2270 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 1180 2240 0 0 {name=l166 lab=vss}
 T {shunt, 0.66 uA idle} 1100 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2240 0 0 {name=MPL4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2240 0 0 {name=MPL4 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 2210 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1460 2240 0 0 {name=l168 lab=vbpl}
 C {lab_pin.sym} 1500 2270 0 0 {name=l169 lab=ah}
 C {lab_pin.sym} 1500 2240 0 0 {name=l170 lab=vdd}
-T {0.25 uA} 1420 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2240 0 0 {name=MFH l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.25 uA, 64 um2 for 0.07 mV of vhold against vth} 1420 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2240 0 0 {name=MFH l=6u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2210 0 0 {name=l171 lab=vhold}
 C {lab_pin.sym} 1780 2240 0 0 {name=l172 lab=gpf}
 C {lab_pin.sym} 1820 2270 0 0 {name=l173 lab=bh}
 C {lab_pin.sym} 1820 2240 0 0 {name=l174 lab=vhold}
-T {same as MFT, drain on the MSKH gate} 1740 2300 0 0 0.2 0.2 {}
+T {1 uA at the density of MDP, 240 um2 for 0.2 mV sigma against MFT, drain on the MSKH gate} 1740 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2560 0 0 {name=MBH l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2530 0 0 {name=l175 lab=ah}
 C {lab_pin.sym} 180 2560 0 0 {name=l176 lab=vgp}
 C {lab_pin.sym} 220 2590 0 0 {name=l177 lab=bh}
 C {lab_pin.sym} 220 2560 0 0 {name=l178 lab=ah}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2560 0 0 {name=MAH l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2560 0 0 {name=MAH l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2530 0 0 {name=l179 lab=ah}
 C {lab_pin.sym} 500 2560 0 0 {name=l180 lab=vgn}
 C {lab_pin.sym} 540 2590 0 0 {name=l181 lab=bh}
 C {lab_pin.sym} 540 2560 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2560 0 0 {name=MN9 l=50u w=8.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2560 0 0 {name=MN9 l=50u w=12.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2530 0 0 {name=l183 lab=bh}
 C {lab_pin.sym} 820 2560 0 0 {name=l184 lab=iref}
 C {lab_pin.sym} 860 2590 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 860 2560 0 0 {name=l186 lab=vss}
-T {0.82 uA: MFH plus the pair} 780 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2560 0 0 {name=MPSH l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.25 uA: MFH plus the pair, 625 um2 for 0.15 mV of vhold against vth} 780 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2560 0 0 {name=MPSH l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 2530 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1140 2560 0 0 {name=l188 lab=ah}
 C {lab_pin.sym} 1180 2590 0 0 {name=l189 lab=vhold}
 C {lab_pin.sym} 1180 2560 0 0 {name=l190 lab=vdd}
-T {source device, 0.8 uA idle, slews 5 pC} 1100 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2560 0 0 {name=MSKH l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {source device, 0.4 uA idle: half the width of the first cut, for less output noise} 1100 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2560 0 0 {name=MSKH l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 2530 0 0 {name=l191 lab=vhold}
 C {lab_pin.sym} 1460 2560 0 0 {name=l192 lab=bh}
 C {lab_pin.sym} 1500 2590 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1500 2560 0 0 {name=l194 lab=vss}
-T {sink device, 0.3 uA idle} 1420 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2560 0 0 {name=MPL3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sink device 1u x 4u, so its VGS keeps MN9 out of triode at the fast corner} 1420 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2560 0 0 {name=MPL3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2530 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 1780 2560 0 0 {name=l196 lab=vbpl}
 C {lab_pin.sym} 1820 2590 0 0 {name=l197 lab=at}
 C {lab_pin.sym} 1820 2560 0 0 {name=l198 lab=vdd}
 T {vth is a copy of the vhold stage, so they track at every corner} 1740 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2880 0 0 {name=MFT l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2880 0 0 {name=MFT l=6u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2850 0 0 {name=l199 lab=vth}
 C {lab_pin.sym} 180 2880 0 0 {name=l200 lab=gpf}
 C {lab_pin.sym} 220 2910 0 0 {name=l201 lab=bt}
@@ -317,30 +318,63 @@ C {lab_pin.sym} 540 2850 0 0 {name=l203 lab=at}
 C {lab_pin.sym} 500 2880 0 0 {name=l204 lab=vgp}
 C {lab_pin.sym} 540 2910 0 0 {name=l205 lab=bt}
 C {lab_pin.sym} 540 2880 0 0 {name=l206 lab=at}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2880 0 0 {name=MAT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2880 0 0 {name=MAT l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2850 0 0 {name=l207 lab=at}
 C {lab_pin.sym} 820 2880 0 0 {name=l208 lab=vgn}
 C {lab_pin.sym} 860 2910 0 0 {name=l209 lab=bt}
 C {lab_pin.sym} 860 2880 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2880 0 0 {name=MNT l=50u w=8.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2880 0 0 {name=MNT l=50u w=12.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2850 0 0 {name=l211 lab=bt}
 C {lab_pin.sym} 1140 2880 0 0 {name=l212 lab=iref}
 C {lab_pin.sym} 1180 2910 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1180 2880 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2880 0 0 {name=MPST l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2880 0 0 {name=MPST l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 2850 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 1460 2880 0 0 {name=l216 lab=at}
 C {lab_pin.sym} 1500 2910 0 0 {name=l217 lab=vth}
 C {lab_pin.sym} 1500 2880 0 0 {name=l218 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2880 0 0 {name=MSKT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2880 0 0 {name=MSKT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2850 0 0 {name=l219 lab=vth}
 C {lab_pin.sym} 1780 2880 0 0 {name=l220 lab=bt}
 C {lab_pin.sym} 1820 2910 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 1820 2880 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=CCT model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 3170 0 0 {name=l223 lab=at}
+C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=CCT model=cap_cmim w=137e-6 l=137e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3170 0 0 {name=l223 lab=zt}
 C {lab_pin.sym} 200 3230 0 0 {name=l224 lab=vth}
-C {sg13g2_pr/cap_cmim.sym} 520 3200 0 0 {name=CCH model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 3170 0 0 {name=l225 lab=ah}
+C {sg13g2_pr/cap_cmim.sym} 520 3200 0 0 {name=CCH model=cap_cmim w=137e-6 l=137e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 0 {name=l225 lab=zh}
 C {lab_pin.sym} 520 3230 0 0 {name=l226 lab=vhold}
-T {1 pF Miller, damps the vhold loop} 460 3260 0 0 0.2 0.2 {}
+T {28 pF Miller sets the loop's noise band: about kT/C of it at the output} 460 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 3200 0 0 {name=RVF w=0.5e-6 l=9727.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 3170 0 0 {name=l227 lab=vref}
+C {lab_pin.sym} 840 3230 0 0 {name=l228 lab=vref_f}
+T {5 MOhm and 20 pF: 100 us, so the follower's noise is gone above 2 kHz and the filter's own as a 16 us difference is 15 uV at 85 C} 780 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 3200 0 0 {name=CVF model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 3170 0 0 {name=l229 lab=vref_f}
+C {lab_pin.sym} 1160 3230 0 0 {name=l230 lab=vss}
+T {ctiain's 16.7 pF shares into it at each reset, so 20 pF keeps under half of a step, and it decays by 6 to 15 % over the 6 to 16 us} 1100 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1480 3200 0 0 {name=CHL model=cap_cmim w=137e-6 l=137e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 3170 0 0 {name=l231 lab=vhold}
+C {lab_pin.sym} 1480 3230 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 3200 0 0 {name=CCR model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 3170 0 0 {name=l233 lab=zr}
+C {lab_pin.sym} 1800 3230 0 0 {name=l234 lab=vref}
+C {sg13g2_pr/cap_cmim.sym} 200 3520 0 0 {name=CRL model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3490 0 0 {name=l235 lab=vref}
+C {lab_pin.sym} 200 3550 0 0 {name=l236 lab=vss}
+C {sg13g2_pr/rppd.sym} 520 3520 0 0 {name=RZT w=0.5e-6 l=68.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3490 0 0 {name=l237 lab=at}
+C {lab_pin.sym} 520 3550 0 0 {name=l238 lab=zt}
+C {sg13g2_pr/rppd.sym} 840 3520 0 0 {name=RZH w=0.5e-6 l=68.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 3490 0 0 {name=l239 lab=ah}
+C {lab_pin.sym} 840 3550 0 0 {name=l240 lab=zh}
+C {sg13g2_pr/rppd.sym} 1160 3520 0 0 {name=RZR w=0.5e-6 l=389.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 3490 0 0 {name=l241 lab=ar}
+C {lab_pin.sym} 1160 3550 0 0 {name=l242 lab=zr}
+T {the vth stage is the vhold stage with the same caps, so their shared bias noise cancels} 140 3260 0 0 0.2 0.2 {}
+T {28 pF with ctiaout's 2.9 pF} 1420 3260 0 0 0.2 0.2 {}
+T {2.4 pF Miller for the vref loop} 1740 3260 0 0 0.2 0.2 {}
+T {1 pF on vref} 140 3580 0 0 0.2 0.2 {}
+T {35 kOhm: the Miller zero moves into the left half plane} 460 3580 0 0 0.2 0.2 {}
+T {35 kOhm, as RZT} 780 3580 0 0 0.2 0.2 {}
+T {200 kOhm, against the zero of the 2.4 pF} 1100 3580 0 0 0.2 0.2 {}
