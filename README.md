@@ -109,6 +109,48 @@ control, then with 10 pS of gmin. The tester and mismatch benches print the cont
 (`step_control`: 1 fast, 2 careful, 3 with gmin), and a mismatch sample and its mismatch-free pair
 always run under the same one (`doc/design_notes.md`).
 
+### References
+
+`sairamp_bias` takes I_ref through one rppd string and makes every reference and mirror bias of
+the channel. vref_f is vref through 5 MOhm onto 20 pF (100 us), for the OTA's non-inverting
+input and for the fine switch in the last 7 clocks of reset. vth and vhold come from one tap
+through two identical class-AB flipped-voltage followers, each with 28 pF of Miller capacitance
+and 28 pF on its output.
+
+| pin of sairamp_bias | direction | function |
+|---|---|---|
+| vdd, vss | supply | core supply and ground |
+| iref | in | I_ref, the gate of the nMOS master |
+| vref | out | CTIA rest level (0.39 to 0.44 V), drives the coarse reset switch |
+| vref_f | out | vref filtered, for gates and the fine reset switch only |
+| vth | out | comparator threshold, for gates only |
+| vhold | out | copy of vth that holds ctiaout through S_hold |
+| vdump | out | steering node, 23 to 28 mV above vref |
+| ib_ota, ib_cmp | out | 2 uA and 1 uA mirror sinks |
+| vbnc, vbp, vbpc | out | cascode and mirror gate biases |
+
+The references benches load the block as the channel does (vref with the coarse switch into
+ctiain, vref_f with the OTA's input gate, vhold with ctiaout through S_hold and C_int, vth with
+the comparator's and the clamp's gates) and hold it in three states: reset on the coarse switch,
+the last clocks of reset on the fine switch, and the forward ramp with 0.5 uA through C_int. The
+loop bench injects a current at the output of each follower and then at its inner node (ar, ah,
+at), and the return ratio follows from the two-port admittance of that pair of nodes.
+
+Figures from the schematic, `signoff sim` at commit 21d96b3 (offset: 30 fixed seeds):
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| vref_f_noise (uV) | at most 40 | 14.3 | 12.0 | 17.2 | references |
+| vth_hold_noise (uV) | at most 40 | 32.4 | 29.2 | 35.8 | references |
+| vth_hold_offset (mV, sigma) | at most 0.5 at slow | 0.265 | 0.262 | 0.278 | references |
+| vref_phase_margin (degrees) | at least 55 | 75.9 | 66.3 | 66.9 | reference_loops |
+| vhold_phase_margin (degrees) | at least 55 | 72.1 | 77.6 | 68.7 | reference_loops |
+| vth_phase_margin (degrees) | at least 55 | 79.2 | 85.7 | 74.9 | reference_loops |
+| bias_current (uA, with I_ref) | at most 12 at tt | 10.80 | 10.66 | 11.01 | references |
+
+vref_f settles in about 1 ms after power-up. The recovery from an overrange is still open
+(`doc/design_notes.md`).
+
 ## Setting up and running
 
 The project needs the machine's own EDA tools on PATH: ngspice with its vlnggen script, xschem,

@@ -18,6 +18,44 @@ come from schematic simulations at the corner named.
 - **vref read 17 mV above its tap.** The replica and the follower had different finger widths, so
   the narrow-width threshold shift did not cancel. Every follower now uses the replica's finger
   width, with L = 4u against DIBL.
+- **vth against vhold was 175 uV rms at tt** (references bench, first cut with vref_f added),
+  against 40 uV. Each class-AB follower put its own thermal noise, about 4kT gamma / gm over a
+  loop band of 0.5 to 1.2 MHz set by a 1 pF Miller capacitor, on a node of about 2 pF, and the
+  S_hold switch's noise reached vhold up to hundreds of MHz. Split by device, the noise of each
+  stage is close to kT / C_Miller times 1.7 in the loop band plus the output devices' noise above
+  it on the load capacitor. Both stages now have 28 pF of Miller capacitance and 28 pF on the
+  output, 1 uA in the follower (40u x 6u) and half the idle current in the source device: 32 uV at
+  tt, 36 uV at fast.
+- **An RC filter on vth alone made the difference noisier (94 uV at tt).** Noise that both stages
+  share (the vbpl diode MPL0 and its sink, the string source MPL1) no longer cancels once one of
+  the two outputs is filtered and the other is not. The stages are kept identical, caps included.
+- **The follower loops lost their gain at the fast corner (22 dB).** The class-AB pair set the sink
+  device's gate at 0.095 V, which put the 50u-long current sinks MN9 and MNT in triode. The sink
+  devices are now 1u x 4u and the pair's nMOS 32u x 1u, so the translinear product and the idle
+  current are unchanged while the sink gate sits about 100 mV higher: 42 to 55 dB over the corners.
+- **With 20 pF of Miller capacitance the margin fell to 48 to 55 degrees.** The right-half-plane
+  zero gm_out / C_Miller lay near 80 kHz, next to the 150 kHz unity gain. A 35 kOhm rppd resistor in
+  series with each Miller capacitor moves it into the left half plane (69 to 86 degrees). A larger
+  resistor widens the noise band: 200 kOhm gave 69 uV.
+- **The vref loop had 16 degrees of margin unloaded and 40 degrees with ctiain on it at tt**, at 4
+  and 10 MHz, which is the 4 MHz ringing seen in test-mode conversions. vref's own noise no longer
+  reaches the charge balance, because the OTA and the last clocks of reset use vref_f, so the loop
+  is compensated for margin alone: 2.4 pF of Miller capacitance with 200 kOhm in series and 1 pF
+  on vref give 67 to 76 degrees.
+- **vref_f needs about 1 ms after power-up.** Its 100 us time constant is what filters the vref
+  follower's noise, and no bench sees it because every bench starts from an operating point.
+- **Still open: the references recover slowly from an overrange** (reference_reset bench, ctiain
+  held at 1.2 V while S_hold holds ctiaout, then the coarse switch for all but the last 7 clocks of
+  reset and the fine switch for those). After a 125-clock reset vhold is 8.8 mV above its start at
+  tt and 14.9 mV at fast (the first cut: 12.4 and 43.4 mV in the same bench). The C_int kick pulls
+  vhold down by 185 mV, and the source device's gate must then return over the 28 pF Miller
+  capacitor on MPL4's 0.25 uA. In a 25-clock reset ctiain ends 5.6 mV above vref at tt (the first
+  cut: 0.8 mV), and at slow the nMOS coarse switch does not conduct above about 0.6 V, so no
+  reference can pull ctiain down from 1.2 V through it.
+- **The block holds about 155 pF of MIM capacitance** (four 28 pF caps in the vth and vhold stages,
+  20 pF for vref_f, two 10 pF gate filters), roughly 0.1 mm2. Two independent nodes within 40 uV at
+  85 C need at least 6 pF each even for a noiseless amplifier, so the excess is the price of the
+  follower loop's own noise band.
 
 ## Mirrors
 
