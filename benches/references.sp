@@ -3,6 +3,11 @@ sairamp references: noise of vref_f and of vth against vhold, their offset and t
 
 .include reference_rig.spice
 
+* LOAD STEPS
+* dc 0 except in the drive sweeps below; positive values draw current out of the reference
+iload_vref vref 0 dc 0
+iload_vhold vhold 0 dc 0
+
 .control
 set num_threads=1
 set sqrnoise
@@ -25,6 +30,16 @@ echo "bias_current_ua = $&supply"
 noise v(vth, vhold) vvdd_bias dec 20 10 1g
 setplot noise1
 wrdata references_hold_reset.txt onoise_spectrum
+
+* DRIVE
+* Each output sinks and then sources 5 uA; the figures are the moves from its unloaded level.
+foreach node vref vhold
+  dc iload_$node -5u 5u 5u
+  let sink = (v($node)[0] - v($node)[1]) * 1000
+  let source = (v($node)[2] - v($node)[1]) * 1000
+  echo "{$node}_sink_5ua_mv = $&sink"
+  echo "{$node}_source_5ua_mv = $&source"
+end
 
 * FORWARD RAMP
 alterparam state=2

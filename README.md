@@ -148,6 +148,14 @@ Figures from the schematic, `signoff sim` at commit 21d96b3 (offset: 30 fixed se
 | vth_phase_margin (degrees) | at least 55 | 79.2 | 85.7 | 74.9 | reference_loops |
 | bias_current (uA, with I_ref) | at most 12 at tt | 10.80 | 10.66 | 11.01 | references |
 
+A 5 uA load moves the outputs from their unloaded levels by these amounts (references bench at
+the end of reset, schematic of commit 21d96b3, drive sweep added to the deck after it):
+
+| output | tt | slow | fast |
+|---|---|---|---|
+| vref, sinking / sourcing (mV) | +1.4 / -7.2 | +0.8 / -21.1 | +6.4 / -6.4 |
+| vhold, sinking / sourcing (mV) | +2.5 / -0.1 | +2.1 / -0.1 | +4.0 / -0.4 |
+
 vref_f settles in about 1 ms after power-up. The recovery from an overrange is still open
 (`doc/design_notes.md`).
 
