@@ -50,8 +50,10 @@ come from schematic simulations at the corner named.
   tt and 14.9 mV at fast (the first cut: 12.4 and 43.4 mV in the same bench). The C_int kick pulls
   vhold down by 185 mV, and the source device's gate must then return over the 28 pF Miller
   capacitor on MPL4's 0.25 uA. In a 25-clock reset ctiain ends 5.6 mV above vref at tt (the first
-  cut: 0.8 mV), and at slow the nMOS coarse switch does not conduct above about 0.6 V, so no
-  reference can pull ctiain down from 1.2 V through it.
+  cut: 0.8 mV), because ctiain follows vhold's tail through C_int, and at slow the nMOS coarse
+  switch does not conduct above about 0.6 V, so no reference can pull ctiain down from 1.2 V
+  through it. Moving the Miller capacitors to the sink devices' gates, which MN9 slews with
+  1.25 uA, was worse on every count (102 uV, 41 to 53 degrees, vhold 57 mV off at tt).
 - **The block holds about 155 pF of MIM capacitance** (four 28 pF caps in the vth and vhold stages,
   20 pF for vref_f, two 10 pF gate filters), roughly 0.1 mm2. Two independent nodes within 40 uV at
   85 C need at least 6 pF each even for a noiseless amplifier, so the excess is the price of the
