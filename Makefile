@@ -100,3 +100,27 @@ check: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-tb
 	signoff run signoff/sairamp.toml
+
+# CROSSINGS
+# Corners that the specification's ranges allow besides the three of the sign-off, run by hand and
+# recorded in doc/crossings.md: each block's shortest bench and the channel at each.
+CROSSINGS := cold_high hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES ?= loop reference_loops noise channel
+
+.PHONY: crossings
+crossings: build
+	@mkdir -p build/crossings
+	printf '%s\n' 'include = "signoff/sairamp.toml"' \
+	  '[[corner]]' 'name = "cold_high"' 'process = "ss"' 'vdd = 1.32' 'temp = -20' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vdet = 3.3}' \
+	  '[[corner]]' 'name = "hot_low"' 'process = "ff"' 'vdd = 1.08' 'temp = 85' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vdet = 3.3}' \
+	  '[[corner]]' 'name = "slow_passives_fast"' 'process = "ss"' 'vdd = 1.08' 'temp = -20' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vdet = 3.3}' \
+	  '[[corner]]' 'name = "fast_passives_slow"' 'process = "ff"' 'vdd = 1.32' 'temp = 85' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vdet = 3.3}' > build/crossings.toml
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim build/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 & \
+	done; wait; done
+	grep -h "^row" build/crossings/*.log

@@ -12,7 +12,7 @@ sairamp channel: five bridge currents from 10 to 85 % of full scale
 
 * LOGIC
 * test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig), and the
-* bench drives the logic's own tsel pin on tsel_pin. rst_fine is not loaded yet.
+* bench drives the logic's own tsel pin on tsel_pin.
 xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
 + rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en sairamp_logic_cosim
 
@@ -65,7 +65,7 @@ foreach index 1 2 3 4 5
   let ramp_end = start_edge + 1000n + 150 * 40n - 40n
   meas tran ramp_low find v(ctiain) at=$&to
   meas tran ramp_high find v(ctiain) at=$&ramp_end
-  let ramp_ratio = (ramp_high - ramp_low) * 8.7p / (current * 1e-9 * 6u)
+  let ramp_ratio = (ramp_high - ramp_low) * 16.7p / (current * 1e-9 * 6u)
   echo "current{$index}_na = $&current"
   echo "code$index = $&code"
   echo "ramp_ratio$index = $&ramp_ratio"

@@ -43,6 +43,5 @@ crblind rblind_held 0 1p
 * CHANNEL
 * The logic's outputs are not reset at the operating point, so ctiain is held at a typical vref there.
 .ic v(ctiain)=0.4
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel dis_in cmp_en cmp ctiain
-+ ctiaout
-+ sairamp_channel
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en
++ cmp ctiain ctiaout sairamp_channel

@@ -151,11 +151,11 @@ C {lab_pin.sym} 180 1280 0 0 {name=l90 lab=gp}
 C {lab_pin.sym} 220 1310 0 0 {name=l91 lab=gp}
 C {lab_pin.sym} 220 1280 0 0 {name=l92 lab=tth}
 T {level-shift replica of the followers, at their density and finger width} 140 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1280 0 0 {name=RFP w=0.5e-6 l=3892.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1280 0 0 {name=RFP w=0.5e-6 l=9727.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1250 0 0 {name=l93 lab=gp}
 C {lab_pin.sym} 520 1310 0 0 {name=l94 lab=gpf}
-T {2 MOhm, 10 pF: 8 kHz} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1280 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+T {5 MOhm, 40 pF: 0.8 kHz. vhold counts at the opening of S_rst and vth at the trip, up to 16 us later, so tap noise above about 1 kHz does not cancel} 460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1280 0 0 {name=CFP model=cap_cmim w=163.3e-6 l=163.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1250 0 0 {name=l95 lab=gpf}
 C {lab_pin.sym} 840 1310 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1160 1280 0 0 {name=CTH model=cap_cmim w=137e-6 l=137e-6 m=1 spiceprefix=X}

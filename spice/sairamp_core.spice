@@ -1,10 +1,8 @@
 .subckt sairamp_core vdd vss vref vref_f vth vhold ctiain ctiaout clk rst rst_fine hold cmp ibias_ota ibias_cmp
 
 * INTEGRATOR
-* The OTA's non-inverting input and the end of reset both sit on vref_f. 5 pF beside the OTA
-* input takes the tail's kick when the loop closes at count 150, which would otherwise move
-* vref_f, and ctiain with it, during the back ramp.
-xcref vref_f vss cap_cmim w=58u l=58u m=1
+* The OTA's non-inverting input and the end of reset both sit on vref_f, whose 20 pF filter
+* capacitor also takes the tail's kick when the loop closes at count 150.
 xota vdd vss vref_f ctiain otaout ibias_ota sairamp_ota
 * C_int 16 pF as two MIM blocks of 73 um x 73 um at 1.5 fF/um2, top plates on ctiain. The
 * bench bolometers' own noise alone is about 150 uV on 8 pF at 85 C.

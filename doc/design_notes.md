@@ -76,6 +76,23 @@ come from schematic simulations at the corner named.
   for tens of microseconds. bias_en turns off the cascodes instead, through an sg13_hv level shifter,
   and the follower gates stay on their replicas.
 
+- **The copies of the bridge bias source were the largest noise term of the forward ramp.** Split
+  by device at the fast corner (16 pF), the 20 uA sink mirror of the active follower (MNX, MNY,
+  HV nMOS 20u x 2u) gave 126 uV each and the pMOS copies MPX and MPB 52 to 54 uV each, all flicker
+  noise that the integration passes from 10 Hz to 75 kHz and that does not cancel at balance. Each
+  pMOS copy and the master now have 0.9 V of rppd in the source (gm R near 15), and MNX and MNY
+  40u x 4u with 0.3 V, as much as MNY's drain allows at slow. The bridge bias fell from 206 to
+  82 uV at fast, and what is left is mostly the degeneration resistors' own thermal noise
+  (26 uV each for RNX and RNY) and the blind replica resistor RB.
+- **With the degenerated master, the master nMOS fell into triode at slow.** The master's stack
+  of 0.9 V, the mirror diode and the cascode-bias diode MPK needed 3.24 V of the 3.3 V rail at
+  -20 C, where the HV pMOS threshold is highest, and left 58 mV across the LV master. The mirror
+  cascodes and MPK are gone; the degenerated copies need no cascode, because their output
+  resistance is already gm R times their own. The master now has 0.26 V across it at slow.
+- **The blind follower's own VGS noise reaches the code about 13 times**, because the blind
+  bolometer has only 0.15 V across it. MFB and its replica MRB are now four times the area
+  (200u x 8u and 800u x 8u), which halves their flicker term.
+
 ## OTA
 
 - **A plain folded cascode reached only 56 to 64 dB.** The sg13_lv nMOS keeps gm/gds near 40 at
@@ -91,6 +108,10 @@ come from schematic simulations at the corner named.
   2.2 pF MIM capacitor on ctiaout, behind S_ota, gives 59 to 71 degrees. Behind S_ota it adds to
   the OTA current at the trip (I_dis (1 + C_L / C_int)), about 0.08 count after the logic removes
   its count.
+- **The OTA gave 117 uV at the trip at the fast corner** with 2.2 pF on ctiaout, its thermal noise
+  over a 10 MHz loop band. 4.7 pF there (loop unity gain 5.7 to 7.2 MHz, 71 to 80 degrees) brings it
+  to 82 uV. The OTA term grows to (C_int + C_p) (1 + C_L / C_int) / (gm T_clk), about 2.2 counts at
+  tt, against the two counts that the logic takes off.
 
 ## Comparator
 
@@ -108,6 +129,7 @@ come from schematic simulations at the corner named.
 - **Yosys left the mapped flop outputs undriven** until the Liberty file was read with
   `read_liberty -lib` before synthesis.
 - **vlnggen names its library after the first .v source**, so with .sv sources it writes a bare
+  `.so`. The Makefile renames it.
 - **A tester that changed tsel during a conversion changed the test current inside the forward
   ramp**, because tsel drove the test source straight from its pin, and tm was read at the end of
   reset. The logic now captures both when it accepts start, and its output test_level drives the
@@ -124,7 +146,6 @@ come from schematic simulations at the corner named.
   code.** It judged gain alone and read codes as real numbers. It now fails an offset more than the
   15 counts of the untrimmed offset limit from nominal (`offset_error_counts` in its limits file,
   which must be there) and refuses a code that is not a whole number as an input error.
-  `.so`. The Makefile renames it.
 
 ## Channel
 
