@@ -80,6 +80,11 @@ come from schematic simulations at the corner named.
   between 398 and 399 counts is decided at edge 401, so the last decision is now taken at edge 401
   and no trip by then gives 400 with ovr, as the ideal transfer does. An overrange conversion ends
   one clock later than before, so the ovr bench's recovery start and its measure moved by 40 ns.
+- **On the 8 pF core the channel bench at tt misses code_error (3 counts).** The logic takes two
+  counts off for a 16 pF core, while this core's OTA term is near 1 count, so every code reads
+  about one count low. The codes are 174, 221, 269, 317 and 352 against 175, 222, 270, 318 and 354
+  with one count off. The 85 % point reads two counts lower, not one, and the cause of the second
+  count is not found yet. It must be run again on the 16 pF core with the fine reset switch wired.
 - **The tester script passed codes 80 and 205 (offset 132 counts from nominal) and took 213.5 as a
   code.** It judged gain alone and read codes as real numbers. It now fails an offset more than the
   15 counts of the untrimmed offset limit from nominal (`offset_error_counts` in its limits file,
