@@ -89,9 +89,12 @@ come from schematic simulations at the corner named.
   -20 C, where the HV pMOS threshold is highest, and left 58 mV across the LV master. The mirror
   cascodes and MPK are gone; the degenerated copies need no cascode, because their output
   resistance is already gm R times their own. The master now has 0.26 V across it at slow.
-- **The blind follower's own VGS noise reaches the code about 13 times**, because the blind
-  bolometer has only 0.15 V across it. MFB and its replica MRB are now four times the area
-  (200u x 8u and 800u x 8u), which halves their flicker term.
+- **Four times the area in the blind follower and its replica slowed the bridge's turn-on.** The
+  blind follower's VGS noise reaches the code about 13 times, because the blind bolometer has only
+  0.15 V across it, and MFB and MRB at 200u x 8u and 800u x 8u halved their flicker term. But when
+  bias_en connects MFB's gate to the replica node, that node gave up four times the charge and
+  took about 1 us to recover, and the channel bench at tt, whose balance is taken 0.46 us after
+  bias_en, read 86 nA low at every input. They are back at 100u x 4u and 400u x 4u.
 
 ## OTA
 
