@@ -1,14 +1,12 @@
 sairamp channel: five bridge currents from 10 to 85 % of full scale
 .param ract0=300k tcr=0.04
-* The references settle for 4 us (100 clocks) after power-up before the first start; the
-* times of the sources below count from then (td), and the measures add it.
-.param wake=4u
-.csparam wake={wake}
 
 .include ../spice/sairamp_channel.spice
 .include ../spice/sairamp_core.spice
 .include ../spice/sairamp_logic_cosim.spice
 .include rig.spice
+* time points through the comparator's clock edges in each back ramp
+.include edges_channel.spice
 
 * LOGIC
 xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
@@ -25,25 +23,31 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel 1k
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8700n 0 8701n {vdd} 8740n {vdd} 8741n 0
 + 19500n 0 19501n {vdd} 19540n {vdd} 19541n 0 32580n 0 32581n {vdd} 32620n {vdd} 32621n 0
-+ 47980n 0 47981n {vdd} 48020n {vdd} 48021n 0) td={wake}
-vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0) td={wake}
++ 47980n 0 47981n {vdd} 48020n {vdd} 48021n 0)
+vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)
 vdtscene dtscene 0 pwl(0 0 720n 0 820n 0.24752 8820n 0.24752 8920n 0.72816 19620n 0.72816 19720n 1.19048
-+ 32700n 1.19048 32800n 1.63551 48100n 1.63551 48200n 1.95853) td={wake}
++ 32700n 1.19048 32800n 1.63551 48100n 1.63551 48200n 1.95853)
 
-.tran 20n {65.2u + wake}
+.tran 20n 65.2u
 .save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(ctiain) i(vsense_act) i(vsense_blind)
 
 .control
 set num_threads=1
+* The run ends 80 ns after the last conversion's done; .tran's stop time is the latest it may end.
+stop when time gt 49000n when v(done) gt 0.6
 run
+delete all
+let run_end = time[length(time) - 1] + 80n
+stop when time gt $&run_end
+resume
 meas tran vhigh max v(done)
 let starts = vector(6)
-let starts[1] = 240n + wake
-let starts[2] = 8720n + wake
-let starts[3] = 19520n + wake
-let starts[4] = 32600n + wake
-let starts[5] = 48000n + wake
+let starts[1] = 240n
+let starts[2] = 8720n
+let starts[3] = 19520n
+let starts[4] = 32600n
+let starts[5] = 48000n
 foreach index 1 2 3 4 5
   let start_edge = starts[$index]
   let from = start_edge + 750n

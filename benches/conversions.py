@@ -12,13 +12,12 @@ from sairamp import tester  # noqa: E402
 
 TEST_LEVELS = ("low", "high")
 CLOCK = 40e-9
-# The references settle for 100 clocks (4 us) after power-up before the first start.
-WAKE_EDGES = 100
-WAKE = WAKE_EDGES * CLOCK
-# Start edges in clocks. The second leaves room for the low level's code at 15 % above the typical
-# gain plus 8 clocks, and the run ends as long after it for the high level.
-START_EDGES = (WAKE_EDGES + 6, WAKE_EDGES + 262)
-END_EDGE = WAKE_EDGES + 662
+# Start edges in clocks. The rig takes the operating point in the reset state, so the first start
+# needs no wake-up. The second leaves room for the low level's code at 15 % above the typical gain
+# plus 8 clocks, and END_EDGE as much for the high level; a run stops 2 clocks after its last code.
+START_EDGES = (6, 262)
+END_EDGE = 662
+AFTER_DONE = 2 * CLOCK
 
 
 def ns(seconds):
@@ -31,8 +30,65 @@ def read_text(path):
     return Path(path).read_text().replace("$ROOT", str(ROOT))
 
 
-def rig_deck(header, netlist, stimulus, stop, saves, control):
-    """The channel and its co-simulated logic on the bench rig, with a bench's own stimulus and measures."""
+# COMPARATOR CLOCK EDGES
+# ngspice's first step into a clock edge is a tenth of the step before it, often 0.75 ns, since the
+# clock pulse does not announce the end of its rise. That step holds the comparator latch's whole
+# regeneration, Newton's first iterates throw the latch's stacked nodes (tail, x1, x2) volts below
+# ground, and the kit's PSP model, which has no voltage limiting, soon returns NaN. ngspice starts
+# every shorter retry from that NaN solution, so the run stops with "timestep too small". A source
+# with corners every 0.5 ns through each edge keeps those steps short while the comparator is
+# clocked. It drives its own resistor and nothing else.
+EDGE_CORNERS_PS = (0, 500, 1000, 1500, 2000, 20000, 20500, 21000)  # after each rising clock edge
+CLOCKED_EDGES = (174, 427)  # first and last clock edge of the back ramp's window, counted from a start
+COMPARATOR_EDGE_STOP = 12e-6  # the comparator deck's run
+EDGE_FILES = {
+    "benches/edges_channel.spice": (240e-9, 8720e-9, 19520e-9, 32600e-9, 48000e-9),
+    "benches/edges_ovr.spice": (240e-9, 8040e-9, 25120e-9, 36920e-9),
+}
+
+
+def clocked_windows(starts):
+    """(from, to) in s of the clock edges that can clock the comparator in each conversion. A
+    window ends at the next start at the latest, since the comparator is idle once done rises."""
+    first, last = CLOCKED_EDGES
+    ends = [*starts[1:], float("inf")]
+    return [(start + first * CLOCK, min(start + last * CLOCK, end)) for start, end in zip(starts, ends)]
+
+
+def edge_source(windows):
+    """A source of time points at the corners after every clock edge inside the windows."""
+    clock_ps = round(CLOCK * 1e12)
+    corners = []
+    for start, stop in windows:
+        for edge in range(round(start * 1e12) // clock_ps, round(stop * 1e12) // clock_ps + 1):
+            corners += [edge * clock_ps + offset for offset in EDGE_CORNERS_PS]
+    corners = sorted(set(corner for corner in corners if corner > 0))
+    lines = [f"vedges edge_points 0 pwl(0 0"]
+    for index in range(0, len(corners), 12):
+        lines.append("+ " + " ".join(f"{corner}p 0" for corner in corners[index:index + 12]))
+    lines[-1] += ")"
+    return "\n".join(["* Time points through the comparator's clock edges (benches/conversions.py edges)", *lines,
+                      "redges edge_points 0 1k"]) + "\n"
+
+
+def stop_after_last_code(last_start):
+    """Control lines that end the run AFTER_DONE after the first done of the conversion started at
+    last_start. done still reads the previous code for a few ns after a start, so the search begins
+    after the reset phase."""
+    return [
+        f"stop when time gt {ns(last_start + 25 * CLOCK)} when v(done) gt 0.6",
+        "run",
+        "delete all",
+        f"let run_end = time[length(time) - 1] + {ns(AFTER_DONE)}",
+        "stop when time gt $&run_end",
+        "resume",
+    ]
+
+
+def rig_deck(header, netlist, stimulus, stop, saves, control, last_start=None, starts=()):
+    """The channel and its co-simulated logic on the bench rig, with a bench's own stimulus and measures.
+    With last_start, the run ends soon after the first done past that time instead of at stop. The
+    back ramps of the conversions started at starts get the edge time points."""
     body = [
         "* sairamp conversions",
         header,
@@ -45,11 +101,12 @@ def rig_deck(header, netlist, stimulus, stop, saves, control):
         "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
         "+ rst_ctia hold bias_en bridge_in test_en dis_in cmp_en sairamp_logic_cosim",
         *stimulus,
+        edge_source(clocked_windows(starts)),
         f".tran 20n {ns(stop)}",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
-        "run",
+        *(stop_after_last_code(last_start) if last_start is not None else ["run"]),
         *control,
         ".endc",
         ".end",
@@ -74,7 +131,7 @@ def test_mode_deck(header, netlist):
         "rtm tm_source tm 1k",
         f"vtsel tsel_source 0 pwl(0 0 {ns(tsel_edge)} 0 {ns(tsel_edge + 1e-9)} {{vdd}})",
         "rtsel tsel_source tsel 1k",
-        f"vbalance balance 0 pwl(0 {{vdd}} 700n {{vdd}} 701n 0) td={ns(WAKE)}",
+        f"vbalance balance 0 pwl(0 {{vdd}} {ns(starts[0] + 460e-9)} {{vdd}} {ns(starts[0] + 461e-9)} 0)",
         "vdtscene dtscene 0 0",
         start_pulses(starts),
     ]
@@ -108,40 +165,49 @@ def test_mode_deck(header, netlist):
             f'echo "ovr{index} = $&flag"',
             f'echo "crossing{index} = $&crossing"',
         ]
-    return rig_deck(header, netlist, stimulus, END_EDGE * CLOCK, saves, control)
+    return rig_deck(header, netlist, stimulus, END_EDGE * CLOCK, saves, control, last_start=starts[1], starts=starts)
 
 
-# 30 clocks of the forward ramp of a conversion started at edge 6; the analog deck adds WAKE to it.
-POWER_WINDOW = (1.4e-6, 2.6e-6)
+# ANALOG AND LOGIC POWER
+# The analog deck averages one conversion near full scale, from its start edge to done, so the
+# comparator is clocked through a back ramp of about 250 clocks. The gate-level logic costs about
+# 22 CPU-minutes for 30 clocks, so it keeps 30 clocks of the forward ramp. The logic's switching is
+# the counter's, and the counter counts every clock from start to done (reset, forward and back ramp
+# alike) and holds only between done and the next start, so those 30 clocks stand for the conversion.
+POWER_START = 6 * CLOCK
+POWER_SCENE = 2.27  # K, about 95 % of full scale
+LOGIC_WINDOW = (1.4e-6, 2.6e-6)
+POWER_END_EDGE = 6 + 25 + 400 + 40
 
 
 def analog_power_deck(header, netlist):
-    """The channel at half scale into the forward ramp, its supply current averaged over 30 clocks."""
+    """The channel near full scale, its supply current averaged over one whole conversion."""
     stimulus = [
         "vtm tm_source 0 0",
         "rtm tm_source tm 1k",
         "vtsel tsel_source 0 0",
         "rtsel tsel_source tsel 1k",
-        f"vbalance balance 0 pwl(0 {{vdd}} 700n {{vdd}} 701n 0) td={ns(WAKE)}",
-        f"vdtscene dtscene 0 pwl(0 0 720n 0 820n 1.19048) td={ns(WAKE)}",
-        start_pulses([WAKE + 6 * CLOCK]),
+        f"vbalance balance 0 pwl(0 {{vdd}} {ns(POWER_START + 460e-9)} {{vdd}} {ns(POWER_START + 461e-9)} 0)",
+        f"vdtscene dtscene 0 pwl(0 0 {ns(POWER_START + 480e-9)} 0 {ns(POWER_START + 580e-9)} {POWER_SCENE})",
+        start_pulses([POWER_START]),
     ]
-    start, stop = (edge + WAKE for edge in POWER_WINDOW)
     control = [
-        f"meas tran ramp_start when v(rst_ctia)=0.6 fall=1",
-        f"meas tran supply_current avg i(vvdd) from={ns(start)} to={ns(stop)}",
-        f"meas tran supply_volts avg v(vdd) from={ns(start)} to={ns(stop)}",
+        "meas tran vhigh max v(done)",
+        f"meas tran done_at when v(done)=0.5*vhigh rise=1 td={ns(POWER_START)}",
+        f"meas tran supply_current avg i(vvdd) from={ns(POWER_START)} to=$&done_at",
+        f"meas tran supply_volts avg v(vdd) from={ns(POWER_START)} to=$&done_at",
         "let analog_uw = -supply_current * supply_volts * 1e6",
         'echo "analog_uw = $&analog_uw"',
-        "let ramp_start_us = ramp_start * 1e6",
-        'echo "ramp_start_us = $&ramp_start_us"',
+        f"let conversion_clocks = (done_at - {ns(POWER_START)}) / {ns(CLOCK)}",
+        'echo "conversion_clocks = $&conversion_clocks"',
     ]
-    return rig_deck(header, netlist, stimulus, stop, ["v(rst_ctia)", "i(vvdd)", "v(vdd)"], control)
+    return rig_deck(header, netlist, stimulus, POWER_END_EDGE * CLOCK, ["v(done)", "i(vvdd)", "v(vdd)"], control,
+                    last_start=POWER_START, starts=[POWER_START])
 
 
 def logic_power_deck(header):
-    """The synthesised logic at transistor level, with the same clock and start, over the same window."""
-    start, stop = POWER_WINDOW
+    """The synthesised logic at transistor level, with the same clock and start, over 30 clocks of counting."""
+    start, stop = LOGIC_WINDOW
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     gates = ROOT / "build/logic/sairamp_logic_gates.spice"
     if not gates.is_file():
@@ -277,24 +343,38 @@ def write_codes(results, path):
             writer.writerow([level, code])
 
 
+def write_edge_files():
+    """The edge sources that the plain decks include."""
+    for name, starts in EDGE_FILES.items():
+        (ROOT / name).write_text(edge_source(clocked_windows(starts)))
+    (ROOT / "benches/edges_comparator.spice").write_text(edge_source([(0.0, COMPARATOR_EDGE_STOP)]))
+
+
 def main(mode):
+    if mode == "edges":
+        write_edge_files()
+        return
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     limits = ROOT / "tester.toml"
 
     if mode == "power":
-        analog, runs = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "ramp_start_us"])
+        analog, runs = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "conversion_clocks"])
         print(f"analog_attempts = {runs}")
         # The gate-level deck has no co-simulation, so its trtol is 7 already, and its fast run stopped
         # after 8 minutes in the run of 2026-12-21. It starts with the careful control.
         logic, runs = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"],
                                attempts=ATTEMPTS[1:])
         print(f"logic_attempts = {runs}")
-        for label, found, wake in (("analog", analog, WAKE), ("logic", logic, 0)):
-            ramp_start = found[f"{'logic_' * (label == 'logic')}ramp_start_us"] * 1e-6 - wake
-            if not 1.2e-6 < ramp_start < POWER_WINDOW[0]:
-                raise SystemExit(f"the {label} run did not reach the forward ramp before the window")
+        if not 1.2e-6 < logic["logic_ramp_start_us"] * 1e-6 < LOGIC_WINDOW[0]:
+            raise SystemExit("the logic run did not reach the forward ramp before its window")
+        if not 25 + 150 < analog["conversion_clocks"] < POWER_END_EDGE:
+            raise SystemExit(f"the analog conversion took {analog['conversion_clocks']:.1f} clocks, not a back ramp's worth")
+        print(f"analog_window_clocks = {analog['conversion_clocks']:.1f}")
+        print("The analog figure averages the whole conversion from start to done. The logic figure averages "
+              "30 clocks of the forward ramp, which stand for the conversion because the counter counts every clock "
+              "from start to done, in reset and both ramps alike.")
         print(f"analog_uw = {analog['analog_uw']:.3f}")
         print(f"logic_uw = {logic['logic_uw']:.3f}")
         print(f"channel_uw = {analog['analog_uw'] + logic['logic_uw']:.3f}")
@@ -342,6 +422,6 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("tester", "mc", "power"):
-        raise SystemExit("usage: conversions.py tester|mc|power")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("tester", "mc", "power", "edges"):
+        raise SystemExit("usage: conversions.py tester|mc|power|edges")
     main(sys.argv[1])

@@ -1,14 +1,12 @@
 sairamp overrange: zero, four times full scale, zero at once after it, and reversed current
 .param ract0=300k tcr=0.04
-* The references settle for 4 us (100 clocks) after power-up before the first start; the
-* times of the sources below count from then (td), and the measures add it.
-.param wake=4u
-.csparam wake={wake}
 
 .include ../spice/sairamp_channel.spice
 .include ../spice/sairamp_core.spice
 .include ../spice/sairamp_logic_cosim.spice
 .include rig.spice
+* time points through the comparator's clock edges in each back ramp
+.include edges_ovr.spice
 
 * LOGIC
 xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
@@ -22,24 +20,30 @@ vtm tm_source 0 0
 rtm tm_source tm 1k
 vtsel tsel_source 0 0
 rtsel tsel_source tsel 1k
-vbalance balance 0 pwl(0 {vdd} 1100n {vdd} 1101n 0) td={wake}
+vbalance balance 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8020n 0 8021n {vdd} 8060n {vdd} 8061n 0
-+ 25100n 0 25101n {vdd} 25180n {vdd} 25181n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0) td={wake}
-vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 37120n -2.5) td={wake}
++ 25100n 0 25101n {vdd} 25180n {vdd} 25181n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0)
+vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 37120n -2.5)
 
-.tran 20n {44.4u + wake}
+.tran 20n 44.4u
 .save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(ctiain) i(vsense_act) i(vsense_blind)
 
 .control
 set num_threads=1
+* The run ends 80 ns after the last conversion's done; .tran's stop time is the latest it may end.
+stop when time gt 37920n when v(done) gt 0.6
 run
+delete all
+let run_end = time[length(time) - 1] + 80n
+stop when time gt $&run_end
+resume
 meas tran vhigh max v(done)
 meas tran ctiain_max_v max v(ctiain)
 meas tran ctiain_min_v min v(ctiain)
 let conversion = 0
 foreach start 240n 8040n 25120n 36920n
-  let start_edge = $start + wake
+  let start_edge = $start
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
   let read_at = done_at + 20n
   let code = 0

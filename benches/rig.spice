@@ -41,8 +41,13 @@ crblind rblind_held 0 1p
 .ic v(rblind_held)=0.4
 
 * CHANNEL
-* The logic's outputs are not reset at the operating point, so ctiain is held at a typical vref there.
-.ic v(ctiain)=0.4
+* The co-simulated logic starts with every output low and resets on the first clock edge. The
+* operating point is taken with S_rst and S_hold closed instead (their buffered controls forced
+* high), the state that reset gives, so the references start settled; from the open state they took
+* 4 us to recover. An .ic on rst_ctia or hold themselves does not hold against the logic's bridges,
+* and one on ctiain would pull vref through S_rst. The 1.5 ns before the first edge opens both
+* switches; at the fast corner vhold is back within 0.05 mV of vth by the first start at 240 ns.
+.ic v(xchannel.rst_buffered)={vdd} v(xchannel.hold_buffered)={vdd}
 xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia hold bias_en bridge_in test_en tsel dis_in cmp_en cmp ctiain
 + ctiaout
 + sairamp_channel

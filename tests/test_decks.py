@@ -28,8 +28,26 @@ def test_start_pulses_rise_in_time_at_every_start():
     assert len(times) == 1 + 4 * len(starts)
 
 
-def test_first_start_waits_for_the_references():
-    assert conversions.START_EDGES[0] * conversions.CLOCK > conversions.WAKE
+def test_operating_point_is_taken_in_the_reset_state():
+    rig = (Path(conversions.ROOT) / "benches/rig.spice").read_text()
+    forced = re.search(r"(?m)^\.ic v\(xchannel\.rst_buffered\).*$", rig)[0]
+    assert "v(xchannel.rst_buffered)={vdd}" in forced and "v(xchannel.hold_buffered)={vdd}" in forced
+    assert "v(ctiain)" not in rig
+
+
+def test_test_mode_run_ends_two_clocks_after_the_second_code():
+    lines = conversions.test_mode_deck("* header", "* cells").split("\n")
+    second = conversions.START_EDGES[1] * conversions.CLOCK
+    search = lines.index(f"stop when time gt {conversions.ns(second + 25 * conversions.CLOCK)} when v(done) gt 0.6")
+    assert lines[search + 1:search + 6] == ["run", "delete all", "let run_end = time[length(time) - 1] + 80.000n",
+                                            "stop when time gt $&run_end", "resume"]
+    assert lines.count("run") == 1
+
+
+def test_power_deck_averages_from_start_to_done():
+    deck = conversions.analog_power_deck("* header", "* cells")
+    assert f"avg i(vvdd) from={conversions.ns(conversions.POWER_START)} to=$&done_at" in deck
+    assert "td=" not in deck.split(".control")[0]
 
 
 DECK = "* t\n.option reltol=1e-4\n.tran 20n 1u\n.control\nset num_threads=1\nrun\nmeas tran x find v(a) at=1n\n.endc\n"
@@ -105,3 +123,34 @@ echo "code0 = $low"; echo "code1 = $high"; echo "hold_error_mv = 0.1"
     assert "step_control = 2" in out
     assert "xtrtol" not in (tmp_path / "sample.sp").read_text()
     assert "sample_code_low = 212" in out and "nominal_code_low = 213" in out
+
+
+def corner_times(source):
+    return [float(value[:-1]) * 1e-12 for value in re.findall(r"(\d+p) 0", source)]
+
+
+def test_edge_points_cover_each_back_ramp_and_nothing_else():
+    starts = [240e-9, 19520e-9]
+    times = corner_times(conversions.edge_source(conversions.clocked_windows(starts)))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert len(times) == 2 * 8 * (427 - 174 + 1)
+    first = starts[0] + 174 * conversions.CLOCK
+    assert times[0] == pytest.approx(first) and times[1] == pytest.approx(first + 0.5e-9)
+    outside = [time for time in times if not any(a - 1e-12 < time < b + 22e-9 for a, b in conversions.clocked_windows(starts))]
+    assert outside == []
+    falling = [time for time in times if round(time * 1e12) % 40000 == 20000]
+    assert len(falling) == 2 * (427 - 174 + 1)
+
+
+def test_edge_window_ends_at_the_next_start():
+    first, second = conversions.clocked_windows([240e-9, 8720e-9])
+    assert first == pytest.approx((240e-9 + 174 * conversions.CLOCK, 8720e-9))
+    assert second == pytest.approx((8720e-9 + 174 * conversions.CLOCK, 8720e-9 + 427 * conversions.CLOCK))
+
+
+def test_committed_edge_files_match_their_conversions():
+    for name, starts in conversions.EDGE_FILES.items():
+        assert (Path(conversions.ROOT) / name).read_text() == conversions.edge_source(conversions.clocked_windows(starts))
+    deck = conversions.test_mode_deck("* header", "* cells")
+    starts = [edge * conversions.CLOCK for edge in conversions.START_EDGES]
+    assert conversions.edge_source(conversions.clocked_windows(starts)) in deck

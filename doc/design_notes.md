@@ -58,6 +58,13 @@ come from schematic simulations at the corner named.
   latch outputs differently depending on its state. Inverters on both outputs and a NOR latch fix it.
 - **The preamplifier gain was 0.4.** Long pMOS diode loads pushed the input pair into triode.
   Wider diode loads, a cross-coupled pair at 0.6 of the load and 0.5 uA bleeds give a gain of about 3.
+- **The comparator's offset is about 5 mV sigma against the 0.7 mV it may take** (hand estimate,
+  not simulated). With the kit's mismatch model (3.9 mV um per sg13_lv_nmos and 2.2 mV um per
+  sg13_lv_pmos, one device), the 8u x 0.5u input pair gives 2.8 mV for the pair, the loads and
+  bleeds about 1.5 mV, and the 2u x 0.13u latch inputs with the latch's cross-coupled devices about
+  4 mV once divided by the preamplifier's gain of 3. A larger input pair alone cannot meet the
+  budget. The preamplifier needs a gain of 25 or more ahead of the latch and an input pair of about
+  120 um2 (40u x 3u) for 0.5 mV. Not redesigned yet, and the noise is not estimated yet.
 
 ## Logic
 
@@ -183,6 +190,48 @@ come from schematic simulations at the corner named.
   reported on rst_n, at 1.08 us; it also stopped with 10 fF on rst_n and start (2.2 us), with a
   100 GOhm shunt (0.24 us), and with trap integration (1.68 us). With gmin raised to 10 pS it ran
   through the window in 22 minutes of CPU and gave 20.9 uW at tt.
+
+- **"Timestep too small" came from Newton's first step into a comparator clock edge, made fatal
+  by NaN.** The comparator deck (`benches/comparator_edge.sp`, the comparator with its clock gate
+  and output buffer and a 25 mV/us input ramp, ss, -20 C, 1.32 V) stopped at 10.30 us, 0.3 ns
+  into a falling clock edge, and a copy with the clock driven straight into the latch stopped at
+  4.76 us, the start of a rising edge. ngspice names node vdd because it is the first node it checks
+  and every node is NaN. A PSP build with checks on its outputs showed the sequence. After the
+  breakpoint at the start of a rising edge, ngspice takes a first step of a tenth of the step before
+  it, 0.75 ns, since the clock pulse does not announce the end of its rise. That step holds the
+  whole regeneration of the latch, and Newton's first iterates put the latch tail (lat, drain of
+  MNC) at -5 to -8 V, where the sources of MNL1 and MNL2 carry 0.3 to 0.5 A of forward junction
+  current. PSP has no voltage limiting, so a few iterates later the nodes sit at megavolts and PSP's
+  drain junction current is NaN in the first device to see them (a preamplifier bleed, MNK1, or a
+  kit buffer). ngspice then cuts the step, but OSDI devices start each retry from the failed solution,
+  which is NaN, so every retry fails down to 2.5e-20 s. Most clock edges diverge like this and
+  recover, and a run stops at the first one whose iterates overflow. That is why tolerances, gmin,
+  a 3 ns maximum step and extra capacitance only moved the stops. In the comparator decks, circuit
+  changes also only moved them: 50 fF on lat, x1 and x2, 30 fF on o1 and o2, a 2 uA current-limited
+  latch tail, an SR latch without stacked pMOS (cross-coupled keepers overridden by nMOS pull-downs)
+  and 5 ns clock edges. A 1 ns maximum step let both comparator decks run through, but the tt
+  test-mode deck still stopped with it, at 22.3 us. The fix is in the benches: a source with corners at 0, 0.5, 1.0,
+  1.5 and 2.0 ns after each rising clock edge and 0, 0.5 and 1.0 ns after each falling one, placed
+  over each back ramp, keeps every step through an edge short. It drives only its own resistor.
+  With it, the comparator deck ran through at ss, -20 C, 1.32 V and 1.08 V and at tt, and so did
+  the directly clocked copy. Without it, the 1.08 V and tt copies had stopped at 4.4 and 9.1 us. The
+  comparator deck took 46 s of CPU for 20 us against 35 s for the 10.3 us it reached before.
+- **Every deck simulated a 4 us wake-up because the operating point was not the reset state.**
+  The co-simulated logic starts with every output low, so the operating point had S_rst and S_hold
+  open, and the references needed 4 us to recover once the first clock edge closed them. The rig
+  now takes the operating point with the buffered rst and hold controls forced high (`.ic`), and
+  the decks start their first conversion at edge 6 with no wake-up. Two attempts failed first. An
+  `.ic` on rst_ctia and hold did nothing, because the logic's output bridges drive those nodes. The
+  old `.ic` of 0.4 V on ctiain then pulled vref up through the closed S_rst, and at the fast corner
+  the first conversion read 212 against 214. Without it, the switches still open for the 1.5 ns
+  before the logic's first clock edge, which moves vhold by 20 mV for a few ns, but vhold is within
+  0.05 mV of vth and vref within 0.2 mV of its final value by the first start at 240 ns. Each deck
+  also ends 2 clocks after its last done (ngspice's `stop when`), and `.tran` gives only the
+  latest end.
+- **The power bench averaged the analog supply over 30 clocks of the forward ramp,** where the
+  comparator is not clocked. The analog deck now runs one conversion near full scale (a scene
+  rise of 2.27 K) and averages from its start to done. The gate-level logic deck keeps its
+  30 clocks, since the counter counts every clock from start to done.
 
 ## Noise
 
