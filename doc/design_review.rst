@@ -112,3 +112,87 @@ Second review
        follower can sink enough current to pull ctiain off the clamp in that time.
      - ovr bench (zero-current conversion started on the first edge after the overrange's done,
        row ovr_recovery)
+
+Review of the revised plan
+--------------------------
+
+Held after the first cut, when the noise row (576 to 638 uV) and the CI time (103 of 120 minutes)
+showed that the plan itself had to change. The revised plan has C_int of 16 pF, two counts taken
+off for the OTA term, a noise budget with the bench bolometers in it, degenerated copies of one
+bridge bias source, a filtered vref for the OTA and the end of reset, tm and tsel captured at
+start, and a CPU budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Typical corner, 70 % input. At 16 pF the OTA term is about 1.7 counts, and with one count
+       taken off the error budget reaches 2.01 counts.
+     - misses code_error
+     - The logic takes two counts off (code = k - 2 for a decision at edge k, clipped at 150).
+     - logic testbench (cases pinning the offset), channel bench at tt (row code_error)
+   * - 2
+     - 85 C, noise. ctiain's charge is fixed when S_rst opens on the wideband vref, and vhold counts
+       at that instant, not when S_hold opens.
+     - misses noise
+     - The reset ends on vref_f through a fine switch for its last 7 clocks; the noise bench weights
+       vref_f over the whole conversion and vth at the trip against ctiaout at the opening of the
+       fine switch.
+     - noise bench at every corner (``references_uv``), reference bench (rows vref_f_noise,
+       vth_hold_noise)
+   * - 3
+     - 85 C, noise. Each mirror copy of the bridge bias carries its own flicker noise, which does
+       not cancel at balance.
+     - misses noise
+     - Each pMOS copy and the master carry 0.9 V of rppd in the source, the active sink mirror 0.3 V.
+     - noise bench, which prints each block and the largest devices
+   * - 4
+     - One CI run at the measured unit costs is over 60 minutes.
+     - CI time
+     - Decks start from the reset state, end two clocks after their last code, and take time points
+       through each clock edge of the back ramp.
+     - CI log, README
+   * - 5
+     - Noise bench at tt with a fixed 40 kOhm blind bolometer: 1.47 uA of imbalance.
+     - row reads low
+     - The noise bench balances the bridge at its corner (``blind_kohm``, ``imbalance_na``).
+     - noise bench at every corner
+   * - 6
+     - Tester script: codes 80 and 205 pass, a code of 213.5 is accepted.
+     - a broken channel passes production test
+     - The script fails an offset more than 15 counts from nominal and refuses codes that are not
+       whole numbers.
+     - tester tests (``tests/test_tester.py``)
+   * - 7
+     - tsel drives the test source straight from its pin.
+     - wrong test code
+     - The logic captures tm and tsel at start and drives the test source from test_level.
+     - logic testbench (tm and tsel changed in every phase of a conversion)
+   * - 8
+     - ss, -20 C, 1.32 V: the channel deck stops with "timestep too small".
+     - a user's run crashes
+     - Newton's first step into a comparator clock edge diverges (PSP has no voltage limiting); the
+       decks place time points through each clock edge of the back ramp.
+     - comparator edge deck (``tests/test_comparator_edge.py``), crossings table
+   * - 9
+     - 87.9 uA from vdet that nothing reports.
+     - unreported supply current
+     - The README gives the vdet current.
+     - README, from the noise bench's operating point
+   * - 10
+     - vref rings near 4 MHz after bias_en and after the loop closes.
+     - a feedback amplifier without its stability shown
+     - Each reference stage is compensated and has a phase-margin row at every corner, and the OTA
+       input sits on vref_f.
+     - reference loop bench (rows vref_phase_margin, vhold_phase_margin, vth_phase_margin)
+   * - 11
+     - The power bench averages 30 clocks of the forward ramp, where the comparator is idle.
+     - figure reads low
+     - The analog deck averages a whole conversion near full scale.
+     - power bench

@@ -35,7 +35,7 @@ module sairamp_sequencer (
   localparam logic [8:0] BIAS_LAST      = 9'd162;
   localparam logic [8:0] ZERO_CODE      = 9'd150;
   localparam logic [8:0] FULL_SCALE     = 9'd400;
-  localparam logic [8:0] OTA_COUNTS     = 9'd2;  // (C_int + C_p) / (gm * T_clk), rounded up
+  localparam logic [8:0] OTA_COUNTS     = 9'd3;  // (C_int + C_p) (1 + C_L / C_int) / (gm * T_clk) and injection
   localparam logic [8:0] LAST_DECISION  = FULL_SCALE + OTA_COUNTS - 9'd1;  // reads 399
 
   phase_t phase;

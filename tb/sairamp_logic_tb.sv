@@ -5,7 +5,7 @@ module sairamp_logic_tb;
 
   // CLOCK AND DUT
   localparam real PERIOD = 40.0;
-  localparam real OTA_TERM = 2.0;   // counts by which the comparator sees the crossing late
+  localparam real OTA_TERM = 3.0;   // counts by which the comparator sees the crossing late
   localparam int  FINE_CLOCKS = 8;  // rst_ctia falls this many clocks before count 0
 
   logic       clk = 1'b0;
@@ -127,12 +127,12 @@ module sairamp_logic_tb;
       code_exp = int'($ceil(crossing_clocks));
     ovr_exp = crossing_clocks > 399.0;
 
-    // The first valid decision is at edge 151, the last at edge 401, and the trip
+    // The first valid decision is at edge 151, the last at edge 399 + OTA_TERM, and the trip
     // or the overrange is taken on the edge after it.
     deciding_edge = int'($ceil(crossing_clocks + OTA_TERM));
     if (deciding_edge < 151)
       deciding_edge = 151;
-    trip_edge = reset_clocks + (ovr_exp ? 402 : deciding_edge + 1);
+    trip_edge = reset_clocks + (ovr_exp ? 400 + int'(OTA_TERM) : deciding_edge + 1);
     last_edge = trip_edge > reset_clocks + 163 ? trip_edge + 8 : reset_clocks + 171;
 
     for (e = 0; e <= last_edge; e++) begin
@@ -202,7 +202,7 @@ module sairamp_logic_tb;
     // decision at edge 150 is ignored
     convert(300.0, 1'b0, .glitch(1'b1), .noise(1'b1));
 
-    // the two counts for the OTA term, pinned on both sides of a whole count
+    // the counts for the OTA term, pinned on both sides of a whole count
     convert(263.0, 1'b0);
     convert(263.001, 1'b0);
     convert(262.999, 1'b1, .level(1'b1));

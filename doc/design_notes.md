@@ -148,6 +148,12 @@ come from schematic simulations at the corner named.
   (C_int + C_p) / (gm * T_clk) is 1.5 to 2.0 counts at tt, so the logic takes two counts off the
   deciding edge (code = k - 2 for a decision at edge k). A decision at edge 151, the first one that
   counts, would then read 149 for a negative input, so trip codes under 150 read 150.
+- **With 4.7 pF on ctiaout two counts left the zero-current code at the 152 limit at tt.** At the
+  trip the OTA also charges C_L, so its term is (C_int + C_p)(1 + C_L / C_int) / (gm T_clk), 2.25
+  counts at tt (ctiain sat 1.67 mV below its value at the opening of the fine switch in the tt
+  test-mode deck), and the held output, the fine switch's injection and the comparator add about
+  0.75 count. The term rises at 85 C, where gm falls, so two counts would put the fast corner at
+  153. The logic now takes three counts off, and the last decision moves to edge 402.
 - **Two counts off with the overrange judged at edge 400 would have lost code 399.** A crossing
   between 398 and 399 counts is decided at edge 401, so the last decision is now taken at edge 401
   and no trip by then gives 400 with ovr, as the ideal transfer does. An overrange conversion ends
