@@ -98,6 +98,9 @@ let blind_kohm = blind / 1000
 let imbalance_na = (active - v(bolo_blind) / blind) * 1e9
 echo "blind_kohm = $&blind_kohm"
 echo "imbalance_na = $&imbalance_na"
+* The bridge bias and the active bolometer draw from vdet, which the power row excludes.
+let vdet_ua = -i(vvdet) * 1e6
+echo "vdet_ua = $&vdet_ua"
 
 * HELD OUTPUT IN THE FORWARD RAMP
 * S_hold ties ctiaout to vhold, the copy of vth, while the OTA is off ctiaout.
