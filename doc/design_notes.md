@@ -190,32 +190,37 @@ come from schematic simulations at the corner named.
   reported on rst_n, at 1.08 us; it also stopped with 10 fF on rst_n and start (2.2 us), with a
   100 GOhm shunt (0.24 us), and with trap integration (1.68 us). With gmin raised to 10 pS it ran
   through the window in 22 minutes of CPU and gave 20.9 uW at tt.
-
-- **"Timestep too small" came from Newton's first step into a comparator clock edge, made fatal
-  by NaN.** The comparator deck (`benches/comparator_edge.sp`, the comparator with its clock gate
-  and output buffer and a 25 mV/us input ramp, ss, -20 C, 1.32 V) stopped at 10.30 us, 0.3 ns
-  into a falling clock edge, and a copy with the clock driven straight into the latch stopped at
-  4.76 us, the start of a rising edge. ngspice names node vdd because it is the first node it checks
-  and every node is NaN. A PSP build with checks on its outputs showed the sequence. After the
-  breakpoint at the start of a rising edge, ngspice takes a first step of a tenth of the step before
-  it, 0.75 ns, since the clock pulse does not announce the end of its rise. That step holds the
-  whole regeneration of the latch, and Newton's first iterates put the latch tail (lat, drain of
-  MNC) at -5 to -8 V, where the sources of MNL1 and MNL2 carry 0.3 to 0.5 A of forward junction
-  current. PSP has no voltage limiting, so a few iterates later the nodes sit at megavolts and PSP's
-  drain junction current is NaN in the first device to see them (a preamplifier bleed, MNK1, or a
-  kit buffer). ngspice then cuts the step, but OSDI devices start each retry from the failed solution,
-  which is NaN, so every retry fails down to 2.5e-20 s. Most clock edges diverge like this and
-  recover, and a run stops at the first one whose iterates overflow. That is why tolerances, gmin,
-  a 3 ns maximum step and extra capacitance only moved the stops. In the comparator decks, circuit
-  changes also only moved them: 50 fF on lat, x1 and x2, 30 fF on o1 and o2, a 2 uA current-limited
-  latch tail, an SR latch without stacked pMOS (cross-coupled keepers overridden by nMOS pull-downs)
-  and 5 ns clock edges. A 1 ns maximum step let both comparator decks run through, but the tt
-  test-mode deck still stopped with it, at 22.3 us. The fix is in the benches: a source with corners at 0, 0.5, 1.0,
-  1.5 and 2.0 ns after each rising clock edge and 0, 0.5 and 1.0 ns after each falling one, placed
-  over each back ramp, keeps every step through an edge short. It drives only its own resistor.
-  With it, the comparator deck ran through at ss, -20 C, 1.32 V and 1.08 V and at tt, and so did
-  the directly clocked copy. Without it, the 1.08 V and tt copies had stopped at 4.4 and 9.1 us. The
-  comparator deck took 46 s of CPU for 20 us against 35 s for the 10.3 us it reached before.
+- **"Timestep too small" came from Newton's first step into a comparator clock edge, made fatal by
+  NaN.** The comparator deck (`benches/comparator_edge.sp`, the comparator with its clock gate and
+  output buffer and a 25 mV/us input ramp, ss, -20 C, 1.32 V) stopped at 10.30 us, 0.3 ns into a
+  falling clock edge, and a copy with the clock driven straight into the latch stopped at 4.76 us,
+  the start of a rising edge. ngspice names node vdd because it is the first node it checks and
+  every node is NaN. A PSP build with checks on its outputs showed the sequence. After the
+  breakpoint at the start of a rising edge, ngspice takes a first step of a tenth of the step
+  before it, 0.75 ns, since the clock pulse does not announce the end of its rise. That step holds
+  the whole regeneration of the latch, and Newton's first iterates put the latch tail (lat, drain
+  of MNC) at -5 to -8 V, where the sources of MNL1 and MNL2 carry 0.3 to 0.5 A of forward junction
+  current. PSP has no voltage limiting, so a few iterates later the nodes sit at megavolts and
+  PSP's drain junction current is NaN in the first device to see them (a preamplifier bleed, MNK1,
+  or a kit buffer). ngspice then cuts the step, but OSDI devices start each retry from the failed
+  solution, which is NaN, so every retry fails down to 2.5e-20 s. Most clock edges diverge like
+  this and recover, and a run stops at the first one whose iterates overflow. That is why
+  tolerances, gmin, a 3 ns maximum step and extra capacitance only moved the stops. In the
+  comparator decks, circuit changes also only moved them: 50 fF on lat, x1 and x2, 30 fF on o1 and
+  o2, a 2 uA current-limited latch tail, an SR latch without stacked pMOS (cross-coupled keepers
+  overridden by nMOS pull-downs) and 5 ns clock edges. A 1 ns maximum step let both comparator
+  decks run through, but the tt test-mode deck still stopped with it, at 22.3 us. The fix is in
+  the benches: a source with corners at 0, 0.5, 1.0, 1.5 and 2.0 ns after each rising clock edge
+  and 0, 0.5 and 1.0 ns after each falling one, placed over each back ramp, keeps every step
+  through an edge short. It drives only its own resistor. With it, the comparator deck ran through
+  at ss, -20 C, 1.32 V and 1.08 V and at tt, and so did the directly clocked copy. Without it, the
+  1.08 V and tt copies had stopped at 4.4 and 9.1 us. The comparator deck took 46 s of CPU for 20
+  us against 35 s for the 10.3 us it reached before. The channel bench at ss, -20 C, 1.32 V then
+  ran through its five conversions (codes 177, 228, 280, 332 and 370, code error 2) in 14.6
+  CPU-minutes, and the test-mode decks at tt and fast finished under the fast control at the first
+  try, with the codes of the earlier runs (213 and 339, 214 and 340). While the comparator is
+  clocked, the tt test-mode deck takes 89 time points a clock against 79 before, and about 26
+  elsewhere as before.
 - **Every deck simulated a 4 us wake-up because the operating point was not the reset state.**
   The co-simulated logic starts with every output low, so the operating point had S_rst and S_hold
   open, and the references needed 4 us to recover once the first clock edge closed them. The rig
