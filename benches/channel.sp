@@ -36,13 +36,7 @@ vdtscene dtscene 0 pwl(0 0 720n 0 820n 0.24752 8820n 0.24752 8920n 0.72816 19620
 
 .control
 set num_threads=1
-* The run ends 80 ns after the last conversion's done; .tran's stop time is the latest it may end.
-stop when time gt 49000n when v(done) gt 0.6
 run
-delete all
-let run_end = time[length(time) - 1] + 80n
-stop when time gt $&run_end
-resume
 meas tran vhigh max v(done)
 let starts = vector(6)
 let starts[1] = 240n

@@ -33,13 +33,7 @@ vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 
 
 .control
 set num_threads=1
-* The run ends 80 ns after the last conversion's done; .tran's stop time is the latest it may end.
-stop when time gt 37920n when v(done) gt 0.6
 run
-delete all
-let run_end = time[length(time) - 1] + 80n
-stop when time gt $&run_end
-resume
 meas tran vhigh max v(done)
 meas tran ctiain_max_v max v(ctiain)
 meas tran ctiain_min_v min v(ctiain)

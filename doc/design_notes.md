@@ -324,6 +324,12 @@ come from schematic simulations at the corner named.
   0.05 mV of vth and vref within 0.2 mV of its final value by the first start at 240 ns. Each deck
   also ends 2 clocks after its last done (ngspice's `stop when`), and `.tran` gives only the
   latest end.
+- **The channel bench lost every figure under signoff after its early end.** At the stop condition
+  ngspice printed "Too many iterations without convergence" and, run by signoff, the log ended
+  after the operating point, while the same deck run by hand finished with the same codes. The two
+  plain decks (channel, ovr) run to their .tran stop again; the early end saved 3 % of the channel
+  deck and 1 % of the ovr deck. The command benches keep it, where each run is checked for its
+  figures.
 - **The power bench averaged the analog supply over 30 clocks of the forward ramp,** where the
   comparator is not clocked. The analog deck now runs one conversion near full scale (a scene
   rise of 2.27 K) and averages from its start to done. The gate-level logic deck keeps its
