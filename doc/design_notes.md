@@ -122,6 +122,39 @@ come from schematic simulations at the corner named.
   latch outputs differently depending on its state. Inverters on both outputs and a NOR latch fix it.
 - **The preamplifier gain was 0.4.** Long pMOS diode loads pushed the input pair into triode.
   Wider diode loads, a cross-coupled pair at 0.6 of the load and 0.5 uA bleeds give a gain of about 3.
+- **Offset near 5 mV and 315 uV of noise with a 16 pF C_int.** A gain of 5 referred the small latch
+  devices' mismatch and the preamplifier's wideband noise on its tiny output nodes almost whole to
+  the input. The preamplifier now has a 240 um2 pair in weak inversion on a 5 uA tail, cascodes,
+  and diode loads with cross-coupled devices at 12/13 of them, for a gain of about 25. Its
+  bandwidth is set by the load gates on pre1 and pre2 (no capacitor is needed), which also take the
+  latch kickback.
+- **The gain stopped at 16 with the cross-coupled loads.** The sg13_lv nMOS in weak inversion at
+  0.3 V keeps gm/gds near 33 at any length, so the pair's drain conductance matched the loads' net
+  conductance. Cascodes biased one long diode's VGS above the tail (MNCB, 0.125 uA) track the input
+  common mode and bring the gain to 25.
+- **The tail current was 32 times its reference, not 20.** The 5 um tail fingers and the 2 um
+  reference differ in narrow-width threshold. Both are now 2 um fingers.
+- **The preamplifier delays the decision by about 5 counts at 0.75 mV a clock.** The input-referred
+  noise squared times the preamplifier's time constant is fixed by the pair's gm, so the 60 uV
+  limit on a 5 uA tail asks for a time constant near 150 ns. The delay is constant at a corner and
+  adds to the counts that the logic takes off; the channel's code rows must be judged again with
+  this comparator.
+- **The output changed 13 times over the slow ramps at the fast corner** with an earlier version
+  (a minimum-length latch clock device and a 1 um2 latch pair), so its offset read 0.16 mV with no
+  mismatch. The kickback left on pre1 and pre2 decays over several clocks. The final sizes read no
+  such offset at any corner (0.0004 mV at fast), and the bench now also checks that the ramp of 0.75 mV a clock
+  gives exactly one change.
+
+The comparator bench runs its transient with a 0.2 ns maximum step. The slow-corner deck without
+it ran through with the same figures, so the step is a precaution at the latch edges, not a fix.
+
+The latch's own noise is estimated by hand, since the bench's .noise sees only the preamplifier.
+MNL1 and MNL2 integrate their drain noise onto x1 and x2 until the cross-coupled nMOS turn on, a
+threshold (about 0.45 V) below vdd. The input-referred variance is then
+4 kT gamma / ((gm/I) C_x dV). A transient of one clock edge at tt gives gm/I = 23 /V for MNL1 over
+the 0.41 ns of integration, at 5.2 uA, so C_x = I t / dV is near 5 fF. With gamma = 0.7 this is
+0.48 mV at the latch, or 19 uV behind the gain of 25 (about 22 uV at 85 C). It adds in
+quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
 
 ## Logic
 
