@@ -39,11 +39,11 @@ def read_text(path):
 # with corners every 0.5 ns through each edge keeps those steps short while the comparator is
 # clocked. It drives its own resistor and nothing else.
 EDGE_CORNERS_PS = (0, 500, 1000, 1500, 2000, 20000, 20500, 21000)  # after each rising clock edge
-CLOCKED_EDGES = (174, 427)  # first and last clock edge of the back ramp's window, counted from a start
+CLOCKED_EDGES = (174, 431)  # first and last clock edge of the back ramp's window, counted from a start
 COMPARATOR_EDGE_STOP = 12e-6  # the comparator deck's run
 EDGE_FILES = {
     "benches/edges_channel.spice": (240e-9, 8720e-9, 19520e-9, 32600e-9, 48000e-9),
-    "benches/edges_ovr.spice": (240e-9, 8040e-9, 25120e-9, 36920e-9),
+    "benches/edges_ovr.spice": (240e-9, 8040e-9, 25280e-9, 36920e-9),
 }
 
 

@@ -15,8 +15,8 @@ xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5
 + rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en sairamp_logic_cosim
 
 * STIMULUS
-* The third conversion's start is high across the two edges after the overrange conversion's done,
-* so it begins on the first edge that the logic accepts and its reset is the logic's own recovery
+* The third conversion's start is high from just before the overrange conversion's done to two edges
+* after it, so it begins on the first edge that the logic accepts and its reset is the logic's own recovery
 * time. It must read 150. The scene is changed in each reset, while the bridge current goes to vdump.
 vtm tm_source 0 0
 rtm tm_source tm 1k
@@ -24,7 +24,7 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel_pin 1k
 vbalance balance 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8020n 0 8021n {vdd} 8060n {vdd} 8061n 0
-+ 25180n 0 25181n {vdd} 25260n {vdd} 25261n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0)
++ 25230n 0 25231n {vdd} 25370n {vdd} 25371n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0)
 vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 37120n -2.5)
 
 .tran 20n 44.4u
@@ -38,7 +38,7 @@ meas tran vhigh max v(done)
 meas tran ctiain_max_v max v(ctiain)
 meas tran ctiain_min_v min v(ctiain)
 let conversion = 0
-foreach start 240n 8040n 25200n 36920n
+foreach start 240n 8040n 25300n 36920n
   let start_edge = $start
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
   let read_at = done_at + 20n

@@ -31,12 +31,12 @@ module sairamp_sequencer (
   localparam logic [8:0] RESET_SHORT    = 9'd100;
   localparam logic [8:0] COARSE_LAST    = RESET_LAST - 9'(FINE_CLOCKS);
   localparam logic [8:0] FORWARD_LAST   = 9'd149;
-  localparam logic [8:0] FIRST_DECISION = 9'd151;
   localparam logic [8:0] BIAS_LAST      = 9'd162;
   localparam logic [8:0] ZERO_CODE      = 9'd150;
   localparam logic [8:0] FULL_SCALE     = 9'd400;
-  localparam logic [8:0] OTA_COUNTS     = 9'd3;  // (C_int + C_p) (1 + C_L / C_int) / (gm * T_clk) and injection
-  localparam logic [8:0] LAST_DECISION  = FULL_SCALE + OTA_COUNTS - 9'd1;  // reads 399
+  localparam logic [8:0] DELAY_COUNTS   = 9'd6;  // OTA term and the preamplifier's lag at the back ramp's slope
+  localparam logic [8:0] FIRST_DECISION = ZERO_CODE + DELAY_COUNTS;  // reads 150
+  localparam logic [8:0] LAST_DECISION  = FULL_SCALE + DELAY_COUNTS - 9'd1;  // reads 399
 
   phase_t phase;
   logic   decision;    // cmp as decided at the previous rising edge
@@ -70,10 +70,11 @@ module sairamp_sequencer (
 
   // TRIP CODE
   // At the trip edge the count still holds the index of the deciding edge. The comparator sees the
-  // crossing about OTA_COUNTS late, so they are taken off, and a trip decided at edge 151 (negative
-  // input) reads 150.
+  // crossing DELAY_COUNTS late (the OTA term and the preamplifier's lag), so they are taken off.
+  // Decisions before FIRST_DECISION are ignored: the preamplifier still holds the forward ramp's
+  // input then, when the coupling current through S_hold lifts ctiaout a few mV above vth.
   logic [8:0] trip_code;
-  assign trip_code = count >= ZERO_CODE + OTA_COUNTS ? count - OTA_COUNTS : ZERO_CODE;
+  assign trip_code = count - DELAY_COUNTS;
 
   // PHASE SEQUENCE
   always_ff @(posedge clk or negedge rst_n)

@@ -5,7 +5,7 @@ module sairamp_logic_tb;
 
   // CLOCK AND DUT
   localparam real PERIOD = 40.0;
-  localparam real OTA_TERM = 3.0;   // counts by which the comparator sees the crossing late
+  localparam real OTA_TERM = 6.0;   // counts by which the comparator sees the crossing late
   localparam int  FINE_CLOCKS = 8;  // rst_ctia falls this many clocks before count 0
 
   logic       clk = 1'b0;
@@ -33,7 +33,7 @@ module sairamp_logic_tb;
   function automatic bit decide(int k);
     if (k < 150)
       return noisy ? 1'($urandom % 2) : 1'b0;
-    if (k == 150 && high_at_150)
+    if (k < 150 + OTA_TERM && high_at_150)
       return 1'b1;
     return real'(k) >= crossing + OTA_TERM;
   endfunction
@@ -127,11 +127,11 @@ module sairamp_logic_tb;
       code_exp = int'($ceil(crossing_clocks));
     ovr_exp = crossing_clocks > 399.0;
 
-    // The first valid decision is at edge 151, the last at edge 399 + OTA_TERM, and the trip
+    // The first valid decision is at edge 150 + OTA_TERM, the last at edge 399 + OTA_TERM, and the trip
     // or the overrange is taken on the edge after it.
     deciding_edge = int'($ceil(crossing_clocks + OTA_TERM));
-    if (deciding_edge < 151)
-      deciding_edge = 151;
+    if (deciding_edge < 150 + int'(OTA_TERM))
+      deciding_edge = 150 + int'(OTA_TERM);
     trip_edge = reset_clocks + (ovr_exp ? 400 + int'(OTA_TERM) : deciding_edge + 1);
     last_edge = trip_edge > reset_clocks + 163 ? trip_edge + 8 : reset_clocks + 171;
 
