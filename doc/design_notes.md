@@ -361,16 +361,38 @@ quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
   rise of 2.27 K) and averages from its start to done. The gate-level logic deck keeps its
   30 clocks, since the counter counts every clock from start to done.
 
+- **Test-mode gain reads 1.6 % high at tt with 16 pF (codes 214 and 341), against 0.8 % on the
+  first cut.** The test currents (124.98 and 374.89 nA) and I_dis (299.51 nA) are right within
+  0.16 % at the operating point, and ctiain sits 1.67 mV under its value at the opening of the
+  fine switch at both trips. Extrapolated back from the ramp, ctiaout starts the back ramp 1.3 mV
+  lower than the charge balance gives at the high level and 0.23 mV at the low one, so about
+  17 fC more charge reaches the balance at the high level, somewhere around the closing of the
+  loop at count 150. The cause is not found. The channel bench at tt gives 0.4979 counts/nA
+  (-0.43 %) from integer codes, which cannot resolve 0.3 %.
+
 ## Noise
 
-- **The comparator-input noise is 576 uV at tt against 200 uV** (noise bench, schematic, tt:
-  forward ramp 440 uV, back ramp 370 uV, reset kT/C 24 uV). Not fixed yet; the row is on the
-  pending list. Splitting the bench's two spectra by device with the same window weighting gives
-  the order of work. In the forward ramp, the flicker noise of the 20 uA sink that sets the active
-  follower's gate (MNX and MNY of `sairamp_bridge_bias`, 2 x 40 um2) gives 215 uV each, the pMOS
-  mirror that feeds it about 95 uV each, and the 40 kOhm blind bolometer 99 uV: the active
-  bolometer current carries the relative noise of that 20 uA bias, because its drop across the
-  75 kOhm rppd sets the bolometer voltage. In the back ramp, vref's class-AB stage (its pMOS source
-  MPL5 206 uV and follower MFR 146 uV of `sairamp_bias`) dominates, broadband, through the 5 pF on
-  vref. The next attempt is larger gate area in the bias chain of the active follower and a
-  quieter or more heavily decoupled vref stage.
+- **The comparator-input noise was 576 to 638 uV on the first cut** (8 pF, forward ramp 440 uV and
+  back ramp 370 uV at tt). The bench now balances the bridge at its corner, splits each spectrum by
+  device and weights each device by the mechanism through which it reaches the charge balance:
+  currents into ctiain over the forward ramp (the charge on ctiain with ctiaout's part taken out),
+  vref_f as a difference over the whole conversion, vth at the trip against ctiaout at the opening
+  of the fine switch, the discharge over the back ramp, the OTA once at the trip, and the
+  comparator's preamplifier over its gain. The first split of the new bench at the fast corner,
+  with C_int at 16 pF and the first cut's blocks, read 500 uV: comparator 323, references 278,
+  bridge bias 206, OTA 117, bolometers 81.
+- **Attempt 1, the bridge bias** (degenerated copies, see Bridge bias): bridge bias 206 to 82 uV.
+- **Attempt 2, the references.** The vth and vhold stages were made quieter and identical, vref_f
+  was added (References and bias), and the common tap filter of vth and vhold went from 8 kHz to
+  0.8 kHz (5 MOhm and 40 pF), because vhold counts at the opening of the fine switch and vth at the
+  trip up to 16 us later, so the tap's noise above about 1 kHz does not cancel between them. With
+  the 8 kHz filter the references read 144 uV at fast, with 0.8 kHz 61 uV. 4.7 pF on ctiaout took
+  the OTA from 117 to 82 uV.
+- **Attempt 3, the comparator**, a preamplifier with a gain of 25 (Comparator): 315 to 53 uV.
+- **Result** (noise bench, schematic, commit of this note): 147 uV at tt, 128 uV at slow and
+  168 uV at fast against 200 uV. At fast: forward ramp 116 uV (bolometers 81, bridge bias 84),
+  references 60, back ramp 90 (OTA 78, discharge 34), comparator 53, reset kT/C 19. The latch's
+  own noise is not in the bench; its hand estimate is about 22 uV at 85 C (Comparator).
+- **The bench's C_total reads 18.0 pF at tt** from a 10 kHz current into ctiain, against about
+  16.2 pF from the forward ramp's rise in the channel bench. The ratio C_total / C_int weights the
+  forward and vref_f terms, so those two read up to 8 % high at tt. Not resolved.
