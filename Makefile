@@ -105,7 +105,7 @@ check: build
 # Corners that the specification's ranges allow besides the three of the sign-off, run by hand and
 # recorded in doc/crossings.md: each block's shortest bench and the channel at each.
 CROSSINGS := cold_high hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES ?= loop reference_loops references noise channel
+CROSSING_BENCHES ?= loop reference_loops references comparator noise channel
 
 .PHONY: crossings
 crossings: build

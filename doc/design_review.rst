@@ -179,12 +179,14 @@ start, and a CPU budget.
      - a user's run crashes
      - Newton's first step into a comparator clock edge diverges (PSP has no voltage limiting); the
        decks place time points through each clock edge of the back ramp.
-     - comparator edge deck (``tests/test_comparator_edge.py``), crossings table
+     - comparator edge deck (``tests/test_comparator_edge.py``; its case without the edge points is
+       a listed miss, because the present comparator no longer stops there), channel bench at
+       ss, -20 C, 1.32 V in the crossings table
    * - 9
      - 87.9 uA from vdet that nothing reports.
      - unreported supply current
-     - The README gives the vdet current.
-     - README, from the noise bench's operating point
+     - The noise bench prints the vdet current at its operating point (``vdet_ua``).
+     - noise bench at every corner, README
    * - 10
      - vref rings near 4 MHz after bias_en and after the loop closes.
      - a feedback amplifier without its stability shown

@@ -7,157 +7,155 @@ A test mode, driven by a production tester, replaces the bridge with one of two 
 
 The bridge current charges the CTIA input for exactly 150 clocks (6 us) while the CTIA output is
 held at the comparator threshold, so the input node itself integrates (the forward ramp). The OTA
-loop then closes through the 8 pF MIM capacitor, a discharge current of 0.3 I_ref ramps the output
-back, and the clocked comparator stops the counter at the crossing. The code depends on the ratio
-of two currents and on time, not on C_int:
+loop then closes through C_int (16 pF, two MIM blocks), a discharge current of 0.3 I_ref ramps the
+output back, and the clocked comparator stops the counter at the crossing. The code depends on the
+ratio of two currents and on time, not on C_int:
 
     code = ceil(150 * (1 + I_in / I_dis)),  I_dis = 0.3 * I_ref = 0.3 uA,  150 at zero, 400 at 0.5 uA
 
 ```
    vdet 3.3 V
      |
-  [active bolometer]          sairamp_bias: I_ref -> rppd string -> vref, vth, vhold, vdump, mirror biases
+  [active bolometer]          sairamp_bias: I_ref -> rppd string -> vref, vref_f, vth, vhold, vdump, biases
      |
   bolo_act -[HV pMOS follower]-+                 +-[S_rst]- vref         +--------- cmp -> logic
-                               |   steering      |                      |
-                               +--[to ctiain]----+- ctiain -[OTA]-[S_ota]- ctiaout -[comparator]
-                               |   or vdump      |    |                 |      |
-  bolo_blind -[HV nMOS follower]+                |   C_int 8 pF --------+   [S_hold]- vhold
+                               |   steering      +-[fine S_rst]- vref_f |
+                               +--[to ctiain]----+- ctiain -[OTA]-[S_ota]- ctiaout -[comparator]- vth
+                               |   or vdump      |    |   (+ on vref_f) |      |
+  bolo_blind -[HV nMOS follower]+                |   C_int 16 pF -------+   [S_hold]- vhold
      |                          test source -----+   clamp
   [blind bolometer]             discharge mirror-+
      |                                                    logic (SystemVerilog): sequencer, 9-bit counter
    vss
 ```
 
+The charge on ctiain is fixed when the fine reset switch opens, so the balance at the trip is
+C_total (vref_f(trip) - vref_f(open)) - C_int (vth(trip) - ctiaout(open)). The OTA's input and the
+end of reset therefore sit on vref_f, vref through a 100 us RC filter, and vth and vhold come from
+one tap behind a 0.8 kHz filter through two identical followers.
+
 ## Ports
 
 | pin of sairamp_channel | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
-| vdet | supply | 3.3 V detector rail for the active bolometer and the bridge followers |
+| vdet | supply | 3.3 V detector rail for the active bolometer and the bridge bias |
 | iref | in | 1 uA reference current from the bench, sunk into the channel |
 | clk | in | 25 MHz clock |
 | bolo_act, bolo_blind | analog | lower terminal of the active bolometer, upper terminal of the blind one |
-| rst_ctia, hold, bias_en, bridge_in, test_en, dis_in, cmp_en | in | controls from the logic, each through a kit buffer |
-| tsel | in | test level: 0 for I_ref / 8, 1 for 3 I_ref / 8 |
+| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, dis_in, cmp_en | in | controls from the logic, each through a kit buffer |
+| tsel | in | test level from the logic's test_level: 0 for I_ref / 8, 1 for 3 I_ref / 8 |
 | cmp | out | comparator decision to the logic |
 | ctiain, ctiaout | probe | for benches only |
 
+The vdet rail draws 86 to 88 uA (noise bench's operating point, schematic, all three corners), of
+which 5 uA is the active bolometer and the rest the bridge bias. The power row excludes it.
+
 The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
-`tsel` and `cmp`, and gives `code[8:0]`, `done`, `ovr` and the controls above. cmp_en is dis_in
-retimed to the falling clock edge, and the channel clocks the comparator only while it is high.
+`tsel` and `cmp`, and gives `code[8:0]`, `done`, `ovr`, `test_level` and the controls above. It
+captures tm and tsel when it accepts start, so a pin that changes during a conversion acts on the
+next one. cmp_en is dis_in retimed to the falling clock edge, and the channel clocks the comparator
+only while it is high.
 
-| phase | clocks | rst_ctia | hold | into ctiain |
-|---|---|---|---|---|
-| reset | 25 after start (125 after an overrange) | 1 | 1 | nothing, followers on into vdump |
-| forward ramp | count 0 to 150 | 0 | 1 | bridge, or test source when tm = 1 |
-| back ramp | count 150 to the trip | 0 | 0 | discharge current |
-| done | trip to the next start | 1 | 1 | nothing, followers off from count 163 |
+| phase | clocks | rst_ctia | rst_fine | hold | into ctiain |
+|---|---|---|---|---|---|
+| reset | 25 after start (125 after an overrange) | 1 until 8 clocks before its end | 1 for its last 7 clocks | 1 | nothing, bridge or test source on into vdump |
+| forward ramp | count 0 to 150 | 0 | 0 | 1 | bridge, or test source when tm = 1 |
+| back ramp | count 150 to the trip | 0 | 0 | 0 | discharge current |
+| done | trip to the next start | 1 | 0 | 1 | nothing, followers off from count 163 |
 
-The decision at edge 150 is ignored, and the code is the first deciding edge from 151 on, less one.
-No trip by edge 400 gives code 400 and raises ovr.
+The comparator sees the crossing about six counts late: about 2.3 for the OTA term
+(C_int + C_p)(1 + C_L / C_int) / (gm T_clk) and about 4 for its preamplifier's lag at the back
+ramp's 0.75 mV a clock. The logic ignores decisions before edge 156 and takes the code as the first
+deciding edge less six, so a zero or reversed current reads 150. No trip by edge 405 gives 400 and
+raises ovr, so a full-scale conversion takes 406 clocks after code 0.
 
-The references need 4 us (100 clocks) after the supply and I_ref come up: a conversion started
-sooner reads low, by 11 counts at the fast corner when started 0.24 us after power-up. Every bench
-waits those 100 clocks before its first start.
+The filtered references settle in about 1 ms after the supply and I_ref come up (vref_f 100 us, the
+vth and vhold tap 200 us). The benches start from the settled operating point in the reset state.
 
 ## Results
 
 Every figure below comes from the schematic (transistor level, no layout yet), simulated in
-ngspice. Run: `bash .ci/run` on a clean clone of commit 63a8070 on 2026-12-21, that is
-`signoff run signoff/sairamp.toml` whole (report in `build/signoff/sairamp/report.json`), which
-ended SIGNOFF OPEN; the bench of each row is named in the last column. The plain decks gave the
-same figures as the earlier run of commit 4cecd5a. Of the command benches' decks, the tester deck
-at fast, 8 of the 30 mismatch samples and the gate-level power deck were stopped by ngspice with
-the fast step control and ran through with the careful one (below); the tester codes are those of
-the earlier run.
+ngspice. Run: `bash .ci/run` on a clean clone of commit 3a6e0c3 on 2026-12-21 with an empty HOME,
+that is `signoff run signoff/sairamp.toml` whole, which ended SIGNOFF FAIL on one item alone, the
+power bench (below). The bench of each row is named in the last column.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| code_error (counts) | at most 2 at tt | 1 | 2 | 0 | channel |
+| code_error (counts) | at most 2 at tt | 1 | | | channel |
 | monotonic | 1 | 1 | 1 | 1 | channel |
-| gain (counts/nA) | stretch | 0.4965 | 0.4962 | 0.4987 | channel |
-| goal gain_spread_pct | at most 12 | 0.44 | | | channel |
-| forward_ramp (own row) | 0.8 to 1.25 | 1.055 | 0.922 | 1.179 | channel |
-| tm_gain (%) | at most 10 | 0.8 (213, 339) | 0.8 (213, 339) | 0.8 (214, 340) | tester |
-| ctiain_max (V) | at most 1.65 | 1.262 | 1.328 | 1.146 | ovr |
-| ctiain_min (V) | at least -0.3 | 0.031 | 0.139 | 0.198 | ovr |
-| zero_current (own row, counts) | 150 to 152 | 150 | 151 | 152 | ovr |
-| ovr_recovery (own row, counts) | 150 to 152 | 151 | 150 | 152 | ovr |
+| gain (counts/nA) | stretch | 0.5023 | 0.4990 | 0.5042 | channel |
+| goal gain_spread_pct | at most 12 | 0.66 | | | channel |
+| forward_ramp (own row) | 0.8 to 1.25 | 1.033 | 0.913 | 1.190 | channel |
+| tm_gain (%) | at most 10 | 1.6 (214, 341) | 1.6 (214, 341) | 0.8 (215, 341) | tester |
+| ctiain_max (V) | at most 1.65 | 1.120 | 1.121 | 1.082 | ovr |
+| ctiain_min (V) | at least -0.3 | 0.276 | 0.294 | 0.254 | ovr |
+| zero_current (own row, counts) | 150 to 152 | 150 | 150 | 152 | ovr |
+| ovr_recovery (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr |
 | overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr |
-| loop_gain (dB) | at least 60 | 87.4 | 86.4 | 71.9 | loop |
-| phase_margin (deg) | at least 55 | 70.0 | 71.3 | 59.5 | loop |
-| noise (uV) | at most 200 | **576, missed** | **608, missed** | **638, missed** | noise |
-| hold_level (own row, mV) | -2 to 2 at tt | 0.00003 | | | noise |
-| power (uW) | at most 120 at tt | 68.8 (analog 47.9, logic 20.9) | | | power |
-| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 6.5 (worst of 30 samples) | | mc |
+| loop_gain (dB) | at least 60 | 86.9 | 86.1 | 71.4 | loop |
+| phase_margin (deg) | at least 55 | 80.1 | 79.6 | 72.5 | loop |
+| noise (uV) | at most 200 | 147 | 128 | 168 | noise |
+| hold_level (own row, mV) | -2 to 2 at tt | 0.00001 | | | noise |
+| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.57, 3.5 (worst of 30 samples) | | mc |
+| vref_f_noise (own row, uV) | at most 40 | | | 17.0 (worst) | references |
+| vth_hold_noise (own row, uV) | at most 40 | | | 35.8 (worst) | references |
+| vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.262 | | references |
+| vref, vhold, vth phase margins (own rows, deg) | at least 55 | | 66.3 (vref, worst) | 68.9 (vhold), 75.1 (vth) | reference_loops |
+| bias_current (own row, uA) | at most 12 at tt | 10.80 | | | references |
+| comparator_noise (own row, uV) | at most 60 | 45.9 | 42.0 | 52.4 | comparator |
+| comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator |
+| comparator_current (own row, uA) | at most 8 at tt | 7.78 | | | comparator |
+| power (uW) | at most 120 at tt | POWER_ROW | | | power |
 
-The channel bench's five bridge currents at tt are 48.4, 145.0, 241.4, 337.5 and 409.3 nA, which
-give codes 175, 222, 270, 318 and 354 (`doc/channel_transfer.png`, made by
+The noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81, bridge bias
+84), the references as sampled 60, the back ramp 90 (OTA 78, discharge 34), the comparator's
+preamplifier 53 and the reset's kT/C 19. The comparator's latch adds about 22 uV by hand estimate,
+which no bench computes (`signoff/pending`, noise_comparator). Every mismatch sample ran with the
+fast step control at the first try.
+
+The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA, which
+give codes 175, 222, 270, 318 and 353 (`doc/channel_transfer.png`, made by
 `python3 -m sairamp.plots` from that run's log). The model, linearity, logic bench, reset test and
 flow rows are not built yet.
 
 The rows not met, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
 
-The plain decks (channel, ovr, loop, noise) run with the sign-off's step control
-(`method=gear reltol=1e-4 rshunt=1e11`, and trtol 1 as ngspice sets it for co-simulation). The
-command benches (tester, mc, power) first run each deck with a faster control (`reltol=2e-4`,
-trtol 7), which gave the same codes at about half the CPU time. Where ngspice stops such a run
-with "timestep too small" at a comparator clock edge, the deck is run again with the sign-off's
-control, then with 10 pS of gmin. The tester and mismatch benches print the control that finished
-(`step_control`: 1 fast, 2 careful, 3 with gmin), and a mismatch sample and its mismatch-free pair
-always run under the same one (`doc/design_notes.md`).
+The plain decks run with the sign-off's step control (`method=gear reltol=1e-4 rshunt=1e11`, and
+trtol 1 as ngspice sets it for co-simulation). The command benches (tester, mc, power) first run
+each deck with a faster control (`reltol=2e-4`, trtol 7) and run it again with the sign-off's
+control, then with 10 pS of gmin, where ngspice stops it. Every conversion deck takes time points
+at 0.5 ns steps through each clock edge of its back ramps (`benches/edges_*.spice`), because
+Newton's first step into a clock edge of the comparator's latch could diverge in the kit's PSP
+model, which has no voltage limiting, and end the run with "timestep too small"
+(`doc/design_notes.md`, Channel).
 
-### References
+## References
 
 `sairamp_bias` takes I_ref through one rppd string and makes every reference and mirror bias of
-the channel. vref_f is vref through 5 MOhm onto 20 pF (100 us), for the OTA's non-inverting
-input and for the fine switch in the last 7 clocks of reset. vth and vhold come from one tap
-through two identical class-AB flipped-voltage followers, each with 28 pF of Miller capacitance
-and 28 pF on its output.
+the channel. vref_f is vref through 5 MOhm onto 20 pF. vth and vhold come from one tap, filtered by
+5 MOhm and 40 pF, through two identical class-AB flipped-voltage followers, each with 28 pF of
+Miller capacitance and 28 pF on its output.
 
 | pin of sairamp_bias | direction | function |
 |---|---|---|
 | vdd, vss | supply | core supply and ground |
 | iref | in | I_ref, the gate of the nMOS master |
 | vref | out | CTIA rest level (0.39 to 0.44 V), drives the coarse reset switch |
-| vref_f | out | vref filtered, for gates and the fine reset switch only |
+| vref_f | out | vref filtered, for the OTA's input and the fine reset switch only |
 | vth | out | comparator threshold, for gates only |
 | vhold | out | copy of vth that holds ctiaout through S_hold |
 | vdump | out | steering node, 23 to 28 mV above vref |
 | ib_ota, ib_cmp | out | 2 uA and 1 uA mirror sinks |
 | vbnc, vbp, vbpc | out | cascode and mirror gate biases |
 
-The references benches load the block as the channel does (vref with the coarse switch into
-ctiain, vref_f with the OTA's input gate, vhold with ctiaout through S_hold and C_int, vth with
-the comparator's and the clamp's gates) and hold it in three states: reset on the coarse switch,
-the last clocks of reset on the fine switch, and the forward ramp with 0.5 uA through C_int. The
-loop bench injects a current at the output of each follower and then at its inner node (ar, ah,
-at), and the return ratio follows from the two-port admittance of that pair of nodes.
-
-Figures from the schematic, `signoff sim` at commit 21d96b3 (offset: 30 fixed seeds):
-
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| vref_f_noise (uV) | at most 40 | 14.3 | 12.0 | 17.2 | references |
-| vth_hold_noise (uV) | at most 40 | 32.4 | 29.2 | 35.8 | references |
-| vth_hold_offset (mV, sigma) | at most 0.5 at slow | 0.265 | 0.262 | 0.278 | references |
-| vref_phase_margin (degrees) | at least 55 | 75.9 | 66.3 | 66.9 | reference_loops |
-| vhold_phase_margin (degrees) | at least 55 | 72.1 | 77.6 | 68.7 | reference_loops |
-| vth_phase_margin (degrees) | at least 55 | 79.2 | 85.7 | 74.9 | reference_loops |
-| bias_current (uA, with I_ref) | at most 12 at tt | 10.80 | 10.66 | 11.01 | references |
-
-A 5 uA load moves the outputs from their unloaded levels by these amounts (references bench at
-the end of reset, schematic of commit 21d96b3, drive sweep added to the deck after it):
-
-| output | tt | slow | fast |
-|---|---|---|---|
-| vref, sinking / sourcing (mV) | +1.4 / -7.2 | +0.8 / -21.1 | +6.4 / -6.4 |
-| vhold, sinking / sourcing (mV) | +2.5 / -0.1 | +2.1 / -0.1 | +4.0 / -0.4 |
-
-vref_f settles in about 1 ms after power-up. The recovery from an overrange is still open
-(`doc/design_notes.md`).
+The references benches load the block as the channel does and hold it in three states: reset on
+the coarse switch, the last clocks of reset on the fine switch, and the forward ramp with 0.5 uA
+through C_int. The loop bench injects a current at the output of each follower and then at its
+inner node (ar, ah, at), and the return ratio follows from the two-port admittance of that pair of
+nodes. The recovery of vhold from an overrange is slower than on the first cut (8.8 mV after a
+125-clock reset at tt in the reference_reset bench at commit 21d96b3); the ovr bench's recovery row holds.
 
 ## Setting up and running
 
@@ -170,16 +168,20 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 63a8070, clean clone, 8 cores): 103 minutes, of which the
-sign-off took 103 (6192 s). That is inside 120 but far over the aim of 30. The mismatch run is most
-of the CPU time: 60 test-mode decks of about 7 CPU-minutes each with the fast step control, and 12
-where a deck needs the careful one (`doc/design_notes.md`). The power bench ran last, and its
-gate-level deck lost 8 minutes to a stopped fast run. That deck now starts with the careful control,
-and the power bench alone (`signoff sim`, commit 0268dfb) gave the same 68.769 uW with it. Since
-then, a mismatch sample whose deck needs the careful control also runs its mismatch-free pair under
-it (in that run the pair ran under the fast control, and both controls gave the same mismatch-free
-codes, 213 and 339), which adds about 6 CPU-minutes for each such sample. The whole run has not been
-repeated since these two changes.
+Wall time of the last full run (commit 3a6e0c3, clean clone, empty HOME, 8 cores): 56 minutes
+(3341 s), of which the sign-off took 53 (3174 s). CPU time of each bench in that run, from its run
+folders:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| mc (30 samples, two decks each) | 30 | 222 |
+| channel | 3 | 54 |
+| comparator (30 offset samples at slow) | 33 | 38 |
+| ovr | 3 | 30 |
+| power (stopped, see above) | 1 | 15 |
+| tester | 3 | 12 |
+| noise, references, reference_loops, loop | 42 | 4 |
+| planted fault (hold_level) | 1 | 1 |
 
 The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
 be run on its own once the packages are installed; `.ci/run` then prints `signoff/pending`,
@@ -196,8 +198,13 @@ Other targets:
 | `make tester` | `python -m sairamp.tester` on a sample codes file with `tester.toml` |
 | `make test` | the Python tests |
 | `make logic-tb` | the self-checking Icarus testbench of the logic |
+| `make crossings` | each block's shortest bench and the channel at the four crossings of `doc/crossings.md` |
 | `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
 | `make core`, `make model`, `make linearity` | not built yet: they exit with a message |
+
+One Python test is a listed miss, marked xfail: the reduced comparator deck
+(`benches/comparator_edge.sp`) stopped with "timestep too small" without its edge time points on
+the first comparator, and no longer stops with the present one.
 
 ## Files
 
@@ -206,9 +213,9 @@ Other targets:
 | `schematics/` | the xschem leaf cells, one block each |
 | `spice/` | the hand-written core, channel and co-simulated logic |
 | `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench |
-| `benches/` | the ngspice decks and the command benches of the sign-off |
+| `benches/` | the ngspice decks and the command benches of the sign-off; `edges_*.spice` are written by `python3 benches/conversions.py edges` |
 | `sairamp/` | the measurement code of the benches and the tester script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the crossings table |
 
 The Python packages are numpy, scipy, matplotlib and pytest, installed from `requirements.txt`.

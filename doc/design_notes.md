@@ -180,6 +180,14 @@ quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
   test-mode deck), and the held output, the fine switch's injection and the comparator add about
   0.75 count. The term rises at 85 C, where gm falls, so two counts would put the fast corner at
   153. The logic now takes three counts off, and the last decision moves to edge 402.
+- **With the gain-of-25 comparator the overrange conversion read 150 at every corner.** In the
+  forward ramp the coupling current through C_int and S_hold lifts ctiaout a few mV above vth
+  (8 mV at four times full scale at tt), and the preamplifier, with a time constant of about
+  150 ns, still held that input at edge 151, so the first decision tripped. Its lag also added
+  about 3 counts to every code (zero current read 153 at tt and 155 at fast with three counts off).
+  The logic now takes six counts off and ignores every decision before edge 156, the one that
+  reads 150, and the last decision moves to edge 405: zero current reads 150, 150 and 152 at tt,
+  slow and fast, and the overrange 400 with ovr (ovr bench, schematic).
 - **Two counts off with the overrange judged at edge 400 would have lost code 399.** A crossing
   between 398 and 399 counts is decided at edge 401, so the last decision is now taken at edge 401
   and no trip by then gives 400 with ovr, as the ideal transfer does. An overrange conversion ends

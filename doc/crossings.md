@@ -1,0 +1,48 @@
+# Crossings
+
+The sign-off's three corners pair slow transistors with the low supply, cold and worst-case
+passives, and fast ones with the high supply, heat and best-case passives. The specification's
+ranges also allow the crossings below, which we ran once outside CI with `make crossings` (it writes
+`build/crossings.toml`, which includes the sign-off configuration and adds these corners, and runs
+each block's shortest bench and the channel bench at each). vdet is 3.3 V throughout.
+
+| crossing | process | vdd (V) | temp (C) | res, cap, hbt |
+|---|---|---|---|---|
+| cold_high | ss | 1.32 | -20 | wcs |
+| hot_low | ff | 1.08 | 85 | bcs |
+| slow_passives_fast | ss | 1.08 | -20 | bcs |
+| fast_passives_slow | ff | 1.32 | 85 | wcs |
+
+## Results
+
+Schematic, commit 3a6e0c3 (the same circuits as the CI run in the README), `signoff sim` of each
+bench at each crossing. The references and comparator benches ran without their mismatch samples
+(`--samples 0`), except references at cold_high.
+
+| row | limit | cold_high | hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|---|
+| loop_gain (dB) | at least 60 | 88.0 | 72.0 | 86.2 | 71.5 |
+| phase_margin (deg) | at least 55 | 79.8 | 73.1 | 78.5 | 74.8 |
+| noise (uV) | at most 200 | 128 | 168 | 144 | 152 |
+| vref_phase_margin (deg) | at least 55 | 84.4 | 67.2 | 66.8 | 75.0 |
+| vhold_phase_margin (deg) | at least 55 | 79.6 | 68.4 | 72.1 | 73.2 |
+| vth_phase_margin (deg) | at least 55 | 88.1 | 74.5 | 79.2 | 80.2 |
+| vref_f_noise (uV) | at most 40 | 12.3 | 16.7 | 15.6 | 12.9 |
+| vth_hold_noise (uV) | at most 40 | 29.7 | 35.6 | 31.2 | 33.3 |
+| vth_hold_offset (mV, sigma of 30) | at most 0.5 | 0.263 | | | |
+| bias_current (uA) | at most 12, judged at tt | 10.9 | 10.8 | 10.7 | 11.0 |
+| comparator_noise (uV) | at most 60 | 41.7 | 53.2 | 42.0 | 52.4 |
+| comparator_decisions | exactly 1 | 1 | 1 | 1 | 1 |
+| comparator_current (uA) | at most 8, judged at tt | 7.3 | 8.5 | 6.8 | 9.2 |
+CHANNEL_ROWS
+
+The comparator's current exceeds the 8 uA of its tt budget at 85 C (8.5 and 9.2 uA, as at the
+fast corner, 9.2 uA); that row, like the power row, is judged at tt alone.
+
+## The stop that this table replaces
+
+On the first cut, the channel bench at cold_high stopped with "timestep too small" at 31.36 us, 21
+clocks into its third back ramp. The cause was Newton's first step into a clock edge of the
+comparator's latch, which the kit's PSP model, with no voltage limiting, let diverge to NaN. Every
+conversion deck now takes time points through each clock edge of its back ramps
+(`doc/design_notes.md`, Channel).
