@@ -48,8 +48,9 @@ one tap behind a 0.8 kHz filter through two identical followers.
 | cmp | out | comparator decision to the logic |
 | ctiain, ctiaout | probe | for benches only |
 
-The vdet rail draws 86 to 88 uA (noise bench's operating point, schematic, all three corners), of
-which 5 uA is the active bolometer and the rest the bridge bias. The power row excludes it.
+The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise
+bench at its balanced operating point, schematic, CI run of commit 3a6e0c3), of which about 5 uA is
+the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
 `tsel` and `cmp`, and gives `code[8:0]`, `done`, `ovr`, `test_level` and the controls above. It
@@ -77,8 +78,11 @@ vth and vhold tap 200 us). The benches start from the settled operating point in
 
 Every figure below comes from the schematic (transistor level, no layout yet), simulated in
 ngspice. Run: `bash .ci/run` on a clean clone of commit 3a6e0c3 on 2026-12-21 with an empty HOME,
-that is `signoff run signoff/sairamp.toml` whole, which ended SIGNOFF FAIL on one item alone, the
-power bench (below). The bench of each row is named in the last column.
+that is `signoff run signoff/sairamp.toml` whole. It ended SIGNOFF FAIL on one item alone: the
+power bench's gate-level logic deck stopped with "timestep too small" at 1.24 us, a clock edge. That
+deck now takes time points through every clock edge, and the power bench alone (`signoff sim` at tt,
+commit 4783948) ran through with it; its figure is in the power row. The whole run has not been
+repeated since that change. The bench of each row is named in the last column.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -106,7 +110,7 @@ power bench (below). The bench of each row is named in the last column.
 | comparator_noise (own row, uV) | at most 60 | 45.9 | 42.0 | 52.4 | comparator |
 | comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator |
 | comparator_current (own row, uA) | at most 8 at tt | 7.78 | | | comparator |
-| power (uW) | at most 120 at tt | POWER_ROW | | | power |
+| power (uW) | at most 120 at tt | 75.0 (analog 52.2 over a whole conversion near full scale, logic 22.8), commit 4783948 | | | power |
 
 The noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81, bridge bias
 84), the references as sampled 60, the back ramp 90 (OTA 78, discharge 34), the comparator's
@@ -178,7 +182,7 @@ folders:
 | channel | 3 | 54 |
 | comparator (30 offset samples at slow) | 33 | 38 |
 | ovr | 3 | 30 |
-| power (stopped, see above) | 1 | 15 |
+| power (stopped, see above; 13 alone at commit 4783948) | 1 | 15 |
 | tester | 3 | 12 |
 | noise, references, reference_loops, loop | 42 | 4 |
 | planted fault (hold_level) | 1 | 1 |

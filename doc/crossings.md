@@ -34,10 +34,18 @@ bench at each crossing. The references and comparator benches ran without their 
 | comparator_noise (uV) | at most 60 | 41.7 | 53.2 | 42.0 | 52.4 |
 | comparator_decisions | exactly 1 | 1 | 1 | 1 | 1 |
 | comparator_current (uA) | at most 8, judged at tt | 7.3 | 8.5 | 6.8 | 9.2 |
-CHANNEL_ROWS
+| channel: codes | | 177, 229, 281, 333, 372 | 175, 216, 260, 303, 335 | 172, 215, 257, 298, 329 | 179, 231, 284, 337, 376 |
+| channel: bridge currents (nA) | | 52.0, 156.3, 260.3, 364.1, 441.7 | 42.9, 128.7, 214.2, 299.6, 363.3 | 42.3, 126.5, 210.6, 294.5, 357.2 | 52.3, 157.7, 262.9, 367.9, 446.3 |
+| monotonic | 1 | 1 | 1 | 1 | 1 |
+| gain (counts/nA) | within 12 % of tt (0.5023) | 0.5003 | 0.5014 | 0.4977 | 0.5008 |
+| code_error (counts) | at most 2, judged at tt | 1 | 3 | 1 | 3 |
+| forward_ramp | 0.8 to 1.25 | 0.908 | 1.223 | 1.140 | 0.939 |
 
-The comparator's current exceeds the 8 uA of its tt budget at 85 C (8.5 and 9.2 uA, as at the
-fast corner, 9.2 uA); that row, like the power row, is judged at tt alone.
+Every block works at every crossing, and the channel bench ran through all five conversions at
+each, cold_high included, where the first cut had stopped. The comparator's current exceeds the
+8 uA of its tt budget at 85 C (8.5 and 9.2 uA, as at the fast corner), and the channel's codes sit
+up to 3 counts above the ideal transfer at 85 C (as at the fast corner), because the OTA term grows
+as gm falls; both rows are judged at tt alone, so no row of our own was added for them.
 
 ## The stop that this table replaces
 

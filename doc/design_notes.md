@@ -378,6 +378,12 @@ quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
   loop at count 150. The cause is not found. The channel bench at tt gives 0.4979 counts/nA
   (-0.43 %) from integer codes, which cannot resolve 0.3 %.
 
+- **The gate-level power deck stopped at 1.24 us with the logic that takes six counts off**, 0.3 ns
+  after the clock edge that starts the forward ramp, under both the careful control and 10 pS of
+  gmin (CI run of commit 3a6e0c3), as the comparator decks had stopped at their clock edges. With
+  time points through every clock edge of its window it ran through: 22.80 uW under the careful
+  control in 574 CPU-s, against 22 CPU-minutes for the old deck, and 22.67 uW under the fast one.
+
 ## Noise
 
 - **The comparator-input noise was 576 to 638 uV on the first cut** (8 pF, forward ramp 440 uV and
