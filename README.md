@@ -66,7 +66,7 @@ only while it is high.
 | done | trip to the next start | 1 | 0 | 1 | nothing, followers off from count 163 |
 
 The comparator sees the crossing about six counts late: about 2.3 for the OTA term
-(C_int + C_p)(1 + C_L / C_int) / (gm T_clk) and about 4 for its preamplifier's lag at the back
+(C_int + C_p)(1 + C_L / C_int) / (gm T_clk) and 3 to 5 for its preamplifier's lag at the back
 ramp's 0.75 mV a clock. The logic ignores decisions before edge 156 and takes the code as the first
 deciding edge less six, so a zero or reversed current reads 150. No trip by edge 405 gives 400 and
 raises ovr, so a full-scale conversion takes 406 clocks after code 0.
