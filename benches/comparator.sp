@@ -50,7 +50,7 @@ let preamp_gain = mag(v(xcmp.pre1) - v(xcmp.pre2)) / mag(v(inn))
 echo "preamp_gain = $&preamp_gain"
 set gain_value = $&preamp_gain
 noise v(xcmp.pre1, xcmp.pre2) vinn dec 20 10 1g 1
-setplot noise2
+* The integrated-noise plot is the current one after the analysis, whatever ngspice numbers it.
 let noise_uv = onoise_total / $gain_value * 1e6
 echo "noise_uv = $&noise_uv"
 
