@@ -16,11 +16,4 @@ xccomp ctiaout vss cap_cmim w=56u l=56u m=1
 
 * COMPARATOR
 xcmp vdd vss ctiaout vth clk cmp ibias_cmp sairamp_comparator
-
-* ESTIMATED WIRE LOADS
-xwire_in ctiain vss cparasitic c=20f
-xwire_out ctiaout vss cparasitic c=25f
-xwire_ota otaout vss cparasitic c=5f
-* bottom plates of C_int to substrate, about 0.03 fF/um2 under the two MIM blocks
-xplate ctiaout vss cparasitic c=320f
 .ends
