@@ -343,23 +343,26 @@ lappend rows [list p vdd [list \
     [dev c_mpr2 0.5 0.13 1 clk vdd c_o2] \
     [dev c_mpr3 0.5 0.13 1 clk vdd c_x1] \
     [dev c_mpr4 0.5 0.13 1 clk vdd c_x2] ]]
-# COMPARATOR, preamplifier: the input pair as a cross quad over two rows (A B / B A, two
-# fingers a unit, 10 um fingers), dummies on the tail at both ends
+# COMPARATOR, preamplifier: the input pair in common centroid over two rows (A B B A over
+# B A A B, two 5 um fingers a unit, as the schematic's eight fingers a side), dummies at both ends
 lappend rows [list n vss [list \
-    [pair c_pair_a 10 6 AB ctiaout c_d1 vth c_d2 c_tail] \
+    [pair c_pair_a 5 6 ABBA ctiaout c_d1 vth c_d2 c_tail] \
     [dev c_mnk1 5 1 4 c_vcas c_d1 c_pre1] \
     [dev c_mnk2 5 1 4 c_vcas c_d2 c_pre2] ]]
 lappend rows [list n vss [list \
-    [pair c_pair_b 10 6 BA ctiaout c_d1 vth c_d2 c_tail] \
-    [dev c_mnt 4 2 16 c_nbias vss c_tail] ]]
+    [pair c_pair_b 5 6 BAAB ctiaout c_d1 vth c_d2 c_tail] \
+    [dev c_mnb 2 2 1 c_nbias vss c_nbias] ]]
 lappend rows [list n vss [list \
-    [dev c_mnb 2 2 1 c_nbias vss c_nbias] \
+    [dev c_mnt 2 2 32 c_nbias vss c_tail] \
     [dev c_mncb 0.5 20 1 c_vcas c_tail c_vcas] ]]
-# loads: diode pair and cross-coupled pair, each A B B A with vdd dummies
+# loads: the cross-coupled pair (twelve 1 um fingers a side) A B B A ..., the diode pair
+# (thirteen a side, an odd count) as two strips side by side
 lappend rows [list p vdd [list \
-    [pair c_load 3.25 2 ABBA c_pre1 c_pre1 c_pre2 c_pre2 vdd] \
-    [pair c_cross 3 2 ABBA c_pre2 c_pre1 c_pre1 c_pre2 vdd] \
-    [dev c_mpb 2 2 4 ibias_cmp vdd ibias_cmp] \
+    [pair c_cross 1 2 ABBAABBAABBA c_pre2 c_pre1 c_pre1 c_pre2 vdd] ]]
+lappend rows [list p vdd [list \
+    [dev c_mp1 1 2 13 c_pre1 vdd c_pre1] \
+    [dev c_mp2 1 2 13 c_pre2 vdd c_pre2] \
+    [dev c_mpb 1 2 8 ibias_cmp vdd ibias_cmp] \
     [dev c_mpn 1 2 1 ibias_cmp vdd c_nbias] \
     [dev c_mpc 1 2 1 ibias_cmp vdd c_vcas] ]]
 
@@ -381,9 +384,12 @@ lappend rows [list p vdd [list \
     [dev s_mph 4 0.13 4 hold_n vhold ctiaout] \
     [dev s_mpo 4 0.13 1 hold otaout ctiaout] ]]
 
-# OTA: fold sinks as A B B A with dummies, then cascodes, boosters and bias diodes
+# OTA: fold sinks (22 fingers of 1 um a side, as the schematic) interleaved over two rows,
+# A B A B ... A over B A B A ... B, dummies at the ends; then cascodes, boosters and bias diodes
 lappend rows [list n vss [list \
-    [pair o_sink 5.5 4 ABBA o_nbias o_fold1 o_nbias o_fold2 vss] ]]
+    [pair o_sink_a 1 4 ABABABABABA o_nbias o_fold1 o_nbias o_fold2 vss] ]]
+lappend rows [list n vss [list \
+    [pair o_sink_b 1 4 BABABABABAB o_nbias o_fold1 o_nbias o_fold2 vss] ]]
 lappend rows [list n vss [list \
     [dev o_mn3 2 1 1 o_boost1 o_fold1 o_mirror] \
     [dev o_mn4 2 1 1 o_boost2 o_fold2 otaout] \
@@ -391,9 +397,11 @@ lappend rows [list n vss [list \
     [dev o_mb2 3 1 1 o_fold2 vss o_boost2] \
     [dev o_mnb 1 4 1 o_nbias vss o_nbias] \
     [dev o_mnp 1 4 1 o_nbias vss o_pcas] ]]
-# OTA: top mirror as A B B A with dummies, its cascodes, bias pmos and the tail source
+# OTA: top mirror (one 4 um finger a side, as the schematic) drain, A, vdd, B, drain with a
+# dummy on each drain; its cascodes, bias pmos and the tail source (38 fingers of 1 um)
 lappend rows [list p vdd [list \
-    [pair o_top 1 2 ABBA o_mirror o_top1 o_mirror o_top2 vdd] \
+    [dict create name o_top wf 4 l 2 gates {o_top1 o_mirror o_mirror o_top2} \
+         cols {o_top1 o_top1 vdd o_top2 o_top2}] \
     [dev o_mp3 4 0.5 1 o_pcas o_top1 o_mirror] \
     [dev o_mp4 4 0.5 1 o_pcas o_top2 otaout] \
     [dev o_mpc 0.5 4 1 o_pcas vdd o_pcas] \
@@ -402,7 +410,7 @@ lappend rows [list p vdd [list \
     [dev o_mpl1 1 1 1 ibias_ota vdd o_boost1] \
     [dev o_mpl2 1 1 1 ibias_ota vdd o_boost2] ]]
 lappend rows [list p vdd [list \
-    [dev o_mpt 2 1 19 ibias_ota vdd o_tail] ]]
+    [dev o_mpt 1 1 38 ibias_ota vdd o_tail] ]]
 # OTA input pair (inp = vref_f, inn = ctiain): a cross quad over two rows in its own n-well on
 # the tail, 5 um fingers, A B B A ... and B A A B ..., vdd dummies at both ends
 lappend rows [list p o_tail [list \
