@@ -8,6 +8,9 @@ sairamp comparator: preamplifier gain, input-referred noise, offset and supply c
 .csparam vcm={vcm}
 .csparam fast_span={fast_span}
 
+* The comparator is drawn inside sairamp_core; this bench runs its schematic netlist alone.
+.include ../build/xschem/sairamp_comparator.spice
+
 * SUPPLIES
 * The gates have their own supply, so that vvdd carries the comparator's current alone.
 vvdd vdd 0 {vdd}
@@ -35,7 +38,7 @@ rclock clock_source clock 50
 xgate clk clock logic logic 0 sg13g2_and2_2
 
 * COMPARATOR AND ITS LOAD
-xcmp vdd 0 inp inn clk out ibias sairamp_comparator
+xcmp vdd 0 inp inn clk out ibias pre1 pre2 sairamp_comparator
 xbuffer out_buffered out logic 0 sg13g2_buf_2
 cload out_buffered 0 10f
 
@@ -46,10 +49,10 @@ set num_threads=1
 * The clock is low at the operating point, so the latch is reset and the preamplifier amplifies.
 op
 ac lin 1 10k 10k
-let preamp_gain = mag(v(xcmp.pre1) - v(xcmp.pre2)) / mag(v(inn))
+let preamp_gain = mag(v(pre1) - v(pre2)) / mag(v(inn))
 echo "preamp_gain = $&preamp_gain"
 set gain_value = $&preamp_gain
-noise v(xcmp.pre1, xcmp.pre2) vinn dec 20 10 1g 1
+noise v(pre1, pre2) vinn dec 20 10 1g 1
 * The integrated-noise plot is the current one after the analysis, whatever ngspice numbers it.
 let noise_uv = onoise_total / $gain_value * 1e6
 echo "noise_uv = $&noise_uv"

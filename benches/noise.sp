@@ -137,7 +137,7 @@ alter iprobe_in acmag=0
 * The comparator clock is low here, so the latch is reset and the preamplifier amplifies.
 alter iprobe_th acmag=1
 ac lin 1 10k 10k
-let preamp_gain = mag(v(xchannel.xcore.xcmp.pre1) - v(xchannel.xcore.xcmp.pre2)) / mag(v(xchannel.vth))
+let preamp_gain = mag(v(xchannel.xcore.cmp_pre1) - v(xchannel.xcore.cmp_pre2)) / mag(v(xchannel.vth))
 echo "preamp_gain = $&preamp_gain"
 alter iprobe_th acmag=0
 
@@ -151,7 +151,7 @@ op
 noise v(charge_back) vvdd dec 10 10 1g 1
 setplot previous
 write noise_back.raw
-noise v(xchannel.xcore.xcmp.pre1, xchannel.xcore.xcmp.pre2) vvdd dec 10 10 1g 1
+noise v(xchannel.xcore.cmp_pre1, xchannel.xcore.cmp_pre2) vvdd dec 10 10 1g 1
 setplot previous
 write noise_preamp.raw
 

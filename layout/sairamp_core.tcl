@@ -68,6 +68,11 @@ set BARP    0.60     ;# pitch of gate bars (Metal1 0.26 wide, 0.34 apart)
 set TRP     0.60     ;# pitch of Metal3 trunks (0.30 wide)
 set BUSP    0.60     ;# pitch of Metal2 bus lines (0.26 wide)
 
+# Matched pairs of nets: their trunks in a row and their bus lines are drawn to one length, so
+# that both sides of the pair carry the same wiring capacitance.
+set pairs {{c_o1 c_o2} {c_x1 c_x2} {c_set c_reset} {c_pre1 c_pre2} {c_d1 c_d2}
+           {o_fold1 o_fold2} {o_boost1 o_boost2} {o_top1 o_top2}}
+
 proc strip_nf {s} { return [llength [dict get $s gates]] }
 proc strip_width {s} {
     global SD
@@ -115,7 +120,9 @@ proc strip_kb {s} {
 # ---------------------------------------------------------------------------
 # ROWS
 # ---------------------------------------------------------------------------
-# A row: {kind tap strips}; kind n (p-substrate, p+ taps) or p (n-well, n+ taps).
+# A row: {kind tap strips ?order?}; kind n (p-substrate, p+ taps) or p (n-well, n+ taps); order
+# names the first trunks from the devices up, where two nets of a pair must not run side by side
+# ("-" leaves a track empty).
 # A strip: dict with name, wf (finger width), l, gates (one net a finger), cols (one net a
 # source/drain column, one more than the fingers).
 
@@ -156,20 +163,29 @@ proc draw_row {row y} {
     set ya [expr {$y + 0.75 + $kb * $BARP}]
     set yt [expr {$ya + $wmax + 0.25 + $kt * $BARP}]
 
-    # trunks: every net of the row's strips
-    set trunk_nets {}
+    # trunks: every net of the row's strips, those the row names first in its order
+    set used {}
     foreach s $placed {
         foreach n [concat [dict get $s gates] [dict get $s cols]] {
-            if {[lsearch -exact $trunk_nets $n] < 0} { lappend trunk_nets $n }
+            if {[lsearch -exact $used $n] < 0} { lappend used $n }
+        }
+    }
+    set trunk_nets {}
+    foreach n [concat [lindex $row 3] $used] {
+        if {$n eq "-" || ([lsearch -exact $used $n] >= 0 && [lsearch -exact $trunk_nets $n] < 0)} {
+            lappend trunk_nets $n
         }
     }
     set i 0
     foreach n $trunk_nets {
-        set ty($n) [expr {$yt + 0.3 + $i * $TRP}]
-        set tx0($n) 1e9; set tx1($n) -1e9
+        if {$n ne "-"} {
+            set ty($n) [expr {$yt + 0.3 + $i * $TRP}]
+            set tx0($n) 1e9; set tx1($n) -1e9
+        }
         incr i
     }
     set ytop [expr {$yt + [llength $trunk_nets] * $TRP + 0.3}]
+    set trunk_nets [lsearch -all -inline -not -exact $trunk_nets "-"]
 
     if {$kind eq "n"} {
         set dif ndiff; set difc ndiffc; set tap psd; set tapc psc
@@ -248,6 +264,16 @@ proc draw_row {row y} {
         }
     }
 
+    # the two nets of a matched pair get trunks of one length
+    global pairs
+    foreach pr $pairs {
+        lassign $pr a b
+        if {[info exists tx1($a)] && [info exists tx1($b)]} {
+            set m [expr {max($tx1($a), $tx1($b))}]
+            set tx1($a) $m; set tx1($b) $m
+        }
+    }
+
     # trunks, from the bus line (if any) to the last column
     foreach n $trunk_nets {
         set a $tx0($n); set b $tx1($n)
@@ -322,49 +348,49 @@ lappend rows [list n vss [list \
     [dev c_mns2 0.5 0.13 1 c_outn vss cmp] \
     [dev c_mns3 0.5 0.13 1 c_set vss c_outn] \
     [dev c_mns4 0.5 0.13 1 cmp vss c_outn] \
-    [dev c_mnc 0.5 2 1 clk vss c_lat] ]]
+    [dev c_mnc 0.5 2 1 clk vss c_lat] ] {c_set c_o1 - vss - c_o2 c_reset -}]
 lappend rows [list p vdd [list \
     [dev c_mpa1 1 0.13 1 c_o1 vdd c_set] \
     [dev c_mpa2 1 0.13 1 c_o2 vdd c_reset] \
     [dev c_mps1 2 0.13 1 c_reset vdd c_s1] \
     [dev c_mps2 2 0.13 1 c_outn c_s1 cmp] \
     [dev c_mps3 2 0.13 1 c_set vdd c_s2] \
-    [dev c_mps4 2 0.13 1 cmp c_s2 c_outn] ]]
+    [dev c_mps4 2 0.13 1 cmp c_s2 c_outn] ] {c_set c_o1 - vdd - c_o2 c_reset -}]
 # COMPARATOR, latch: clocked cross-coupled pair on the preamplifier outputs
 lappend rows [list n vss [list \
     [dev c_mnl1 2 0.5 2 c_pre2 c_lat c_x1] \
     [dev c_mnl2 2 0.5 2 c_pre1 c_lat c_x2] \
     [dev c_mnx1 1 0.3 1 c_o2 c_x1 c_o1] \
-    [dev c_mnx2 1 0.3 1 c_o1 c_x2 c_o2] ]]
+    [dev c_mnx2 1 0.3 1 c_o1 c_x2 c_o2] ] {c_pre1 c_x1 c_o1 - c_lat - c_o2 c_x2 c_pre2}]
 lappend rows [list p vdd [list \
     [dev c_mpx1 1 0.3 1 c_o2 vdd c_o1] \
     [dev c_mpx2 1 0.3 1 c_o1 vdd c_o2] \
     [dev c_mpr1 0.5 0.13 1 clk vdd c_o1] \
     [dev c_mpr2 0.5 0.13 1 clk vdd c_o2] \
     [dev c_mpr3 0.5 0.13 1 clk vdd c_x1] \
-    [dev c_mpr4 0.5 0.13 1 clk vdd c_x2] ]]
+    [dev c_mpr4 0.5 0.13 1 clk vdd c_x2] ] {c_x1 c_o1 - clk - c_o2 c_x2 - vdd}]
 # COMPARATOR, preamplifier: the input pair in common centroid over two rows (A B B A over
 # B A A B, two 5 um fingers a unit, as the schematic's eight fingers a side), dummies at both ends
 lappend rows [list n vss [list \
     [pair c_pair_a 5 6 ABBA ctiaout c_d1 vth c_d2 c_tail] \
     [dev c_mnk1 5 1 4 c_vcas c_d1 c_pre1] \
-    [dev c_mnk2 5 1 4 c_vcas c_d2 c_pre2] ]]
+    [dev c_mnk2 5 1 4 c_vcas c_d2 c_pre2] ] {c_pre1 c_d1 ctiaout c_tail c_vcas vth c_d2 c_pre2}]
 lappend rows [list n vss [list \
     [pair c_pair_b 5 6 BAAB ctiaout c_d1 vth c_d2 c_tail] \
-    [dev c_mnb 2 2 1 c_nbias vss c_nbias] ]]
+    [dev c_mnb 2 2 1 c_nbias vss c_nbias] ] {c_d1 ctiaout c_tail - vss - c_nbias vth c_d2}]
 lappend rows [list n vss [list \
     [dev c_mnt 2 2 32 c_nbias vss c_tail] \
     [dev c_mncb 0.5 20 1 c_vcas c_tail c_vcas] ]]
 # loads: the cross-coupled pair (twelve 1 um fingers a side) A B B A ..., the diode pair
 # (thirteen a side, an odd count) as two strips side by side
 lappend rows [list p vdd [list \
-    [pair c_cross 1 2 ABBAABBAABBA c_pre2 c_pre1 c_pre1 c_pre2 vdd] ]]
+    [pair c_cross 1 2 ABBAABBAABBA c_pre2 c_pre1 c_pre1 c_pre2 vdd] ] {c_pre1 - vdd - c_pre2}]
 lappend rows [list p vdd [list \
     [dev c_mp1 1 2 13 c_pre1 vdd c_pre1] \
     [dev c_mp2 1 2 13 c_pre2 vdd c_pre2] \
     [dev c_mpb 1 2 8 ibias_cmp vdd ibias_cmp] \
     [dev c_mpn 1 2 1 ibias_cmp vdd c_nbias] \
-    [dev c_mpc 1 2 1 ibias_cmp vdd c_vcas] ]]
+    [dev c_mpc 1 2 1 ibias_cmp vdd c_vcas] ] {c_pre1 - vdd - c_pre2 - ibias_cmp c_nbias c_vcas}]
 
 # RESET SWITCHES (S_rst, S_fine with their half-size dummies, S_hold, S_ota) and their inverters
 lappend rows [list n vss [list \
@@ -387,16 +413,16 @@ lappend rows [list p vdd [list \
 # OTA: fold sinks (22 fingers of 1 um a side, as the schematic) interleaved over two rows,
 # A B A B ... A over B A B A ... B, dummies at the ends; then cascodes, boosters and bias diodes
 lappend rows [list n vss [list \
-    [pair o_sink_a 1 4 ABABABABABA o_nbias o_fold1 o_nbias o_fold2 vss] ]]
+    [pair o_sink_a 1 4 ABABABABABA o_nbias o_fold1 o_nbias o_fold2 vss] ] {o_fold1 vss o_fold2 - o_nbias}]
 lappend rows [list n vss [list \
-    [pair o_sink_b 1 4 BABABABABAB o_nbias o_fold1 o_nbias o_fold2 vss] ]]
+    [pair o_sink_b 1 4 BABABABABAB o_nbias o_fold1 o_nbias o_fold2 vss] ] {o_fold1 vss o_fold2 - o_nbias}]
 lappend rows [list n vss [list \
     [dev o_mn3 2 1 1 o_boost1 o_fold1 o_mirror] \
     [dev o_mn4 2 1 1 o_boost2 o_fold2 otaout] \
     [dev o_mb1 3 1 1 o_fold1 vss o_boost1] \
     [dev o_mb2 3 1 1 o_fold2 vss o_boost2] \
     [dev o_mnb 1 4 1 o_nbias vss o_nbias] \
-    [dev o_mnp 1 4 1 o_nbias vss o_pcas] ]]
+    [dev o_mnp 1 4 1 o_nbias vss o_pcas] ] {o_boost1 o_fold1 o_mirror vss o_boost2 o_fold2 - o_nbias - otaout o_pcas}]
 # OTA: top mirror (one 4 um finger a side, as the schematic) drain, A, vdd, B, drain with a
 # dummy on each drain; its cascodes, bias pmos and the tail source (38 fingers of 1 um)
 lappend rows [list p vdd [list \
@@ -408,15 +434,15 @@ lappend rows [list p vdd [list \
     [dev o_mpb 1 1 4 ibias_ota vdd ibias_ota] \
     [dev o_mpn 1 1 1 ibias_ota vdd o_nbias] \
     [dev o_mpl1 1 1 1 ibias_ota vdd o_boost1] \
-    [dev o_mpl2 1 1 1 ibias_ota vdd o_boost2] ]]
+    [dev o_mpl2 1 1 1 ibias_ota vdd o_boost2] ] {o_boost1 o_top1 o_mirror vdd o_top2 o_pcas otaout - o_nbias ibias_ota - o_boost2}]
 lappend rows [list p vdd [list \
     [dev o_mpt 1 1 38 ibias_ota vdd o_tail] ]]
 # OTA input pair (inp = vref_f, inn = ctiain): a cross quad over two rows in its own n-well on
 # the tail, 5 um fingers, A B B A ... and B A A B ..., vdd dummies at both ends
 lappend rows [list p o_tail [list \
-    [pair o_pair_a 5 0.4 ABBAABBAABBA vref_f o_fold1 ctiain o_fold2 o_tail] ]]
+    [pair o_pair_a 5 0.4 ABBAABBAABBA vref_f o_fold1 ctiain o_fold2 o_tail] ] {o_fold1 vref_f o_tail ctiain o_fold2}]
 lappend rows [list p o_tail [list \
-    [pair o_pair_b 5 0.4 BAABBAABBAAB vref_f o_fold1 ctiain o_fold2 o_tail] ]]
+    [pair o_pair_b 5 0.4 BAABBAABBAAB vref_f o_fold1 ctiain o_fold2 o_tail] ] {o_fold1 vref_f o_tail ctiain o_fold2}]
 
 # ---------------------------------------------------------------------------
 # BUS LINES
@@ -426,10 +452,19 @@ set count [dict create]
 foreach row $rows {
     foreach n [row_nets $row] { dict incr count $n }
 }
-# Nearest the rows: ctiain and ctiaout, then vss as a shield, the quiet references, the
-# internal nets, vdd, and the logic controls farthest out, so that no clock or control line
-# runs beside ctiain or ctiaout.
-set busnets {ctiain ctiaout vss vref_f vref vhold vth ibias_ota ibias_cmp}
+# From the rows out: ctiain and ctiaout, vss as a shield, the quiet references and bias inputs,
+# the OTA's inner nets with the two fold nodes and the two booster outputs far apart, the
+# comparator's preamplifier nets and its latch nets each in mirror order about their middle, so
+# that both sides of a pair see like neighbours, then vdd and the logic controls farthest out, so
+# that no clock or control line runs beside ctiain or ctiaout. "-" leaves a track empty.
+set order {ctiain ctiaout vss vref_f vref vhold vth ibias_ota ibias_cmp
+           o_fold1 o_tail o_boost1 o_nbias o_mirror otaout o_pcas o_boost2 o_fold2 -
+           c_pre1 c_d1 c_tail c_vcas c_nbias c_d2 c_pre2 -
+           rst_n hold_n rst_fine_n - c_outn c_set c_o1 c_x1 c_lat c_x2 c_o2 c_reset -}
+set busnets {}
+foreach n $order {
+    if {$n eq "-" || [lsearch -exact $ports $n] >= 0 || [dict get $count $n] > 1} { lappend busnets $n }
+}
 dict for {n c} $count {
     if {$c > 1 && [lsearch -exact $ports $n] < 0 && [lsearch -exact $busnets $n] < 0} { lappend busnets $n }
 }
@@ -437,9 +472,10 @@ lappend busnets vdd cmp hold rst_fine rst clk
 set bus [dict create]
 set i 0
 foreach n $busnets {
-    dict set bus $n [expr {-1.0 - $i * $BUSP}]
+    if {$n ne "-"} { dict set bus $n [expr {-1.0 - $i * $BUSP}] }
     incr i
 }
+set busnets [lsearch -all -inline -not -exact $busnets "-"]
 set xbus_left [expr {-1.0 - ([llength $busnets] - 1) * $BUSP - 0.5}]
 
 # ---------------------------------------------------------------------------
@@ -554,6 +590,15 @@ bus_reach ctiain $sy
 # ---------------------------------------------------------------------------
 set ybot -1.0
 set idx 1
+foreach pr $pairs {
+    lassign $pr a b
+    if {[info exists busy($a)] && [info exists busy($b)]} {
+        lassign $busy($a) a0 a1
+        lassign $busy($b) b0 b1
+        set busy($a) [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
+        set busy($b) $busy($a)
+    }
+}
 foreach n $busnets {
     set bx [dict get $bus $n]
     lassign $busy($n) a b
@@ -566,7 +611,7 @@ foreach n $ports {
 }
 
 select top cell
-puts "sairamp_core: bbox [box values] um, [llength $busnets] bus lines"
+puts "sairamp_core: bbox [box values] (5 nm units), bus lines from the rows out: $busnets"
 gds write $out_dir/sairamp_core.gds
 cellname filepath sairamp_core $out_dir
 cellname filepath $cint $out_dir

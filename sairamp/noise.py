@@ -81,8 +81,40 @@ def instance(device):
     return device
 
 
-def group_of(device):
+# The extracted core is flat: its devices are x0, x1, ... and its inner nets keep their
+# schematic paths with "_" for ".". A device joins a block by the nets on its terminals.
+CORE = "xchannel.xcore."
+SWITCH_NETS = {"rst", "rst_fine", "hold"}
+COMPARATOR_NETS = {"cmp", "clk", "cmp_pre1", "cmp_pre2", "ibias_cmp"}
+
+
+def core_blocks(netlist_text):
+    """{instance path: block} for the devices of an extracted sairamp_core netlist."""
+    body = re.search(r"(?ims)^\.subckt\s+sairamp_core\s.*?^\.ends", netlist_text)
+    if not body:
+        return {}
+    blocks = {}
+    for line in body.group(0).splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nets = {word.lower() for word in words[1:] if "=" not in word}
+        if nets & SWITCH_NETS or any(net.startswith("xswitch_") for net in nets):
+            block = "switches"
+        elif nets & COMPARATOR_NETS or any(net.startswith("xcmp_") for net in nets):
+            block = "comparator"
+        elif "ibias_ota" in nets or any(net.startswith("xota_") for net in nets):
+            block = "ota"
+        else:
+            block = "core"
+        blocks[CORE + words[0].lower()] = block
+    return blocks
+
+
+def group_of(device, core=None):
     name = instance(device)
+    if core and name in core:
+        return core[name]
     for group, pattern in GROUPS:
         if re.search(pattern, name):
             return group
@@ -118,7 +150,7 @@ def read_figures(log, names=FIGURES):
     return found
 
 
-def contributions(spectra, figures):
+def contributions(spectra, figures, core=None):
     """{device: variance in V^2 at the comparator input} for each mechanism of the charge balance.
 
     forward: the charge on ctiain over the forward ramp, less what ctiaout moves through C_int.
@@ -143,7 +175,7 @@ def contributions(spectra, figures):
     parts = {}
     devices = set().union(*(devices for _, devices in spectra.values()))
     for device in devices:
-        group = group_of(device)
+        group = group_of(device, core)
         if group == "comparator":
             parts[device] = {"comparator": band_power(frequency, spectrum("preamp", device)) / figures["preamp_gain"] ** 2}
             continue
@@ -156,7 +188,7 @@ def contributions(spectra, figures):
     return parts
 
 
-def budget(parts, figures, temperature_c):
+def budget(parts, figures, temperature_c, core=None):
     """rms in V by mechanism, by block and in all, with the reset's kT/C."""
     kelvin = temperature_c + 273.15
     if kelvin <= 0:
@@ -164,13 +196,13 @@ def budget(parts, figures, temperature_c):
     capacitance_total, capacitance_int = figures["ctotal_pf"] * 1e-12, figures["cint_pf"] * 1e-12
     reset = BOLTZMANN * kelvin * capacitance_total / capacitance_int ** 2
     mechanisms = {"forward": 0.0, "references": 0.0, "back": 0.0, "comparator": 0.0}
-    groups = {group: 0.0 for group, _ in GROUPS} | {"other": 0.0}
+    groups = {group: 0.0 for group, _ in GROUPS} | {"core": 0.0, "other": 0.0}
     devices = {}
     for device, shares in parts.items():
         for mechanism, variance in shares.items():
             mechanisms[mechanism] += variance
         devices[device] = sum(shares.values())
-        groups[group_of(device)] += devices[device]
+        groups[group_of(device, core)] += devices[device]
     mechanisms["reset_ktc"] = reset
     total = sum(mechanisms.values())
     rms = lambda table: {name: math.sqrt(value) for name, value in table.items()}
@@ -193,7 +225,12 @@ def main(argv=None):
             raise ValueError(f"{log}: no such log")
         figures = read_figures(log.read_text())
         spectra = {name: read_raw(folder / file) for name, file in SPECTRA.items()}
-        mechanisms, groups, devices, total = budget(contributions(spectra, figures), figures, float(temperature))
+        # signoff writes the run's cell netlists beside the deck; the extracted core's devices
+        # find their blocks there
+        cells = folder / "cells.spice"
+        core = core_blocks(cells.read_text()) if cells.is_file() else {}
+        mechanisms, groups, devices, total = budget(contributions(spectra, figures, core), figures,
+                                                    float(temperature), core)
     except ValueError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2

@@ -15,5 +15,7 @@ xswitch vdd vss ctiain vref vref_f ctiaout vhold otaout rst rst_fine hold sairam
 xccomp ctiaout vss cap_cmim w=56u l=56u m=1
 
 * COMPARATOR
-xcmp vdd vss ctiaout vth clk cmp ibias_cmp sairamp_comparator
+* The preamplifier's outputs are nets of the core, so that a bench probes them by one name on the
+* schematic and on the extracted netlist.
+xcmp vdd vss ctiaout vth clk cmp ibias_cmp cmp_pre1 cmp_pre2 sairamp_comparator
 .ends

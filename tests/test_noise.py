@@ -159,3 +159,32 @@ def test_missing_log_or_temperature_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert noise.main([str(tmp_path)]) == 2
     assert "temperature" in capsys.readouterr().err
+
+
+EXTRACTED_CORE = """\
+.subckt sairamp_core vdd vss vref vref_f vth vhold ctiain ctiaout clk rst rst_fine hold cmp ibias_ota ibias_cmp
+X0 xota_tail vref_f xota_fold1 xota_tail sg13_lv_pmos w=5u l=0.4u
+X1 ctiaout hold vhold vss sg13_lv_nmos w=4u l=0.13u
+X2 xcmp_tail ctiaout xcmp_d1 vss sg13_lv_nmos w=5u l=6u
+X3 ctiain xswitch_rst_n ctiain vss sg13_lv_nmos w=0.5u l=0.25u
+X4 ctiain ctiaout cap_cmim l=73u w=73u
+X5 otaout xota_pcas xota_top2 vdd sg13_lv_pmos w=4u l=0.5u
+X6 ibias_ota ibias_ota vdd vdd sg13_lv_pmos w=1u l=1u
+X7 ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=1u l=2u
+X8 vss vss vss vss sg13_lv_nmos w=1u l=4u
+C0 ctiain vss 1f
+.ends
+"""
+
+
+def test_extracted_core_devices_join_blocks_by_their_nets():
+    core = noise.core_blocks(EXTRACTED_CORE)
+    assert core == {"xchannel.xcore.x0": "ota", "xchannel.xcore.x1": "switches",
+                    "xchannel.xcore.x2": "comparator", "xchannel.xcore.x3": "switches",
+                    "xchannel.xcore.x4": "core", "xchannel.xcore.x5": "ota",
+                    "xchannel.xcore.x6": "ota", "xchannel.xcore.x7": "comparator",
+                    "xchannel.xcore.x8": "core"}
+    assert noise.group_of("n.xchannel.xcore.x2.nsg13_lv_nmos", core) == "comparator"
+    # schematic names still go by their paths, and no netlist gives no map
+    assert noise.group_of("n.xchannel.xcore.xota.xmp1.nsg13_lv_pmos", core) == "ota"
+    assert noise.core_blocks("* no core here\n") == {}

@@ -74,6 +74,39 @@ raises ovr, so a full-scale conversion takes 406 clocks after code 0.
 The filtered references settle in about 1 ms after the supply and I_ref come up (vref_f 100 us, the
 vth and vhold tap 200 us). The benches start from the settled operating point in the reset state.
 
+## Layout
+
+![sairamp_core as drawn](doc/core_layout.png)
+
+`make core` draws `sairamp_core` (OTA, reset switches, comparator, C_int and C_L) with one Magic Tcl
+script, `layout/sairamp_core.tcl`, and signs it off with `signoff run signoff/sairamp_core.toml`:
+the kit's KLayout DRC deck, LVS with Magic and netgen, extraction, the two loop rows of the locked
+core limits on the extracted netlist at every corner, and a planted layout fault. The cell is
+240 um x 270 um (65,900 um2), most of it the three MIMs.
+
+- Rows of transistor strips from the bottom up: the comparator's output latch and latch, its
+  preamplifier, the reset switches, the OTA, and the MIMs on top. Each device is drawn in the
+  fingers of its schematic (ng).
+- The OTA's input pair is a common-centroid quad over two rows (A B B A ... over B A A B ..., 24
+  fingers of 5 um a side) in its own n-well on the tail; the fold sinks interleave over two rows
+  (22 fingers of 1 um a side); the top mirror is drain, A, vdd, B, drain. The comparator's
+  preamplifier pair is A B B A over B A A B (8 fingers of 5 um a side). Every matched strip has a
+  dummy finger at each end, its gate and both sides on the shared source.
+- C_int is two 73 um x 73 um cap_cmim with their top plates (TopMetal1) on ctiain and one joined
+  Metal5 bottom plate on ctiaout; C_L (56 um x 56 um) has its top plate on ctiaout. A p+ substrate
+  ring on vss surrounds the three.
+- Sources and drains climb on Metal2 columns to Metal3 trunks, and nets leave a row on Metal2 bus
+  lines at the left edge, where the ports are labelled. The bus puts ctiain and ctiaout nearest the
+  rows with vss beside them and the clock and controls farthest out. The two nets of every matched
+  pair (fold nodes, booster outputs, preamplifier outputs and drains, latch nodes) run in mirror
+  order with equal lengths (`doc/design_notes.md`, Layout).
+
+The benches simulate Magic's extraction (capacitance only, 1.65 pF of wiring in all) with each
+device's parallel fingers merged back into one multi-finger device by `sairamp/fingers.py`, which
+runs 74 devices instead of 324 fingers at the same figures. The planted fault
+(`tests/faults/pair_source_via.patch`) leaves out one via1 on a source column of the input pair,
+and LVS catches it.
+
 ## Results
 
 Every figure below comes from the schematic (transistor level, no layout yet), simulated in
@@ -164,7 +197,7 @@ nodes. The recovery of vhold from an overrange is slower than on the first cut (
 ## Setting up and running
 
 The project needs the machine's own EDA tools on PATH: ngspice with its vlnggen script, xschem,
-Verilator, Yosys with read_slang, Icarus Verilog, and `signoff`, the sign-off command that judges
+Verilator, Yosys with read_slang, Icarus Verilog, Magic and netgen, and `signoff`, the sign-off command that judges
 every bench against the locked limits. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -204,7 +237,8 @@ Other targets:
 | `make logic-tb` | the self-checking Icarus testbench of the logic |
 | `make crossings` | each block's shortest bench and the channel at the four crossings of `doc/crossings.md` |
 | `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
-| `make core`, `make model`, `make linearity` | not built yet: they exit with a message |
+| `make core` | draws the core (`build/core/sairamp_core.gds`), merges its extraction and runs `signoff run signoff/sairamp_core.toml` |
+| `make model`, `make linearity` | not built yet: they exit with a message |
 
 One Python test is a listed miss, marked xfail: the reduced comparator deck
 (`benches/comparator_edge.sp`) stopped with "timestep too small" without its edge time points on
@@ -215,11 +249,12 @@ the first comparator, and no longer stops with the present one.
 | folder | contents |
 |---|---|
 | `schematics/` | the xschem leaf cells, one block each |
+| `layout/` | the Magic Tcl script that draws sairamp_core |
 | `spice/` | the hand-written core, channel and co-simulated logic |
 | `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench |
 | `benches/` | the ngspice decks and the command benches of the sign-off; `edges_*.spice` are written by `python3 benches/conversions.py edges` |
 | `sairamp/` | the measurement code of the benches and the tester script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |
 | `doc/` | the design review table, the design notes and the crossings table |
 
 The Python packages are numpy, scipy, matplotlib and pytest, installed from `requirements.txt`.

@@ -410,3 +410,50 @@ quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
 - **The bench's C_total reads 18.0 pF at tt** from a 10 kHz current into ctiain, against about
   16.2 pF from the forward ramp's rise in the channel bench. The ratio C_total / C_int weights the
   forward and vref_f terms, so those two read up to 8 % high at tt. Not resolved.
+
+## Layout
+
+The core is drawn by layout/sairamp_core.tcl (make core): rows of transistor strips, each source
+and drain column on a Metal2 column up to a Metal3 trunk of its net, nets between rows on Metal2
+bus lines at the left edge, and the MIMs above the rows in a p+ substrate ring on vss.
+
+- **The first GDS was 6.9 GB.** The script gave `box values` coordinates in internal units of
+  5 nm while Magic was set to `units microns`, so every rectangle was 200 times too large and each
+  contact area became an array of millions of cuts. The script now sets `units internal`.
+- **The input pair's and the mirrors' dummies did not drop out of LVS** while their gates sat on
+  vdd or vss and their source and drain on the tail: netgen drops a dummy only when all its
+  terminals meet. Each dummy's gate now sits on the net of its source and drain, so it is off with
+  no terminal of its own.
+- **Via stacks failed the Metal2 to Metal4 minimum area** (0.144 um2) with 0.3 um pads; stacks take
+  0.4 um pads.
+- **The extracted loop gain was 54.7 dB at slow against 86.2 dB on the schematic**, with ctiain
+  0.73 mV off vref_f. The first layout drew the fold sinks in 5.5 um fingers, the tail source in
+  2 um fingers and the top mirror in 1 um fingers, where the schematic has 1 um, 1 um and 4 um
+  (its ng). PSP's narrow-width effect moved the fold currents enough to put the mirror-side
+  cascode into triode (o_mirror at 0.29 V against 0.54 V). Every device is now drawn in the
+  fingers of its schematic: 86.6 dB at slow.
+- **The extracted phase margin was 57.7 degrees at fast against 71.5 on the schematic.** Dropping
+  the extracted capacitors one kind at a time in the fast loop deck put the cause on the coupling
+  capacitors, not on those to ground: the trunks of o_fold1 and o_fold2 ran side by side over the
+  105 um sink rows and their bus lines were neighbours, 52 fF between the two fold nodes, and
+  o_nbias ran beside o_fold2 only (35 fF). Each row now names the order of its trunks, with a
+  shield or an empty track between the two nets of a pair, and the bus puts the fold nodes, the
+  booster outputs and the comparator's two preamplifier outputs apart: 63.9 degrees at fast. What
+  is left is spread over the booster outputs (about 6 degrees, mostly their capacitance to ground,
+  which slows the boosters) and the fold nodes (about 3 degrees).
+- **The extracted channel read 4 counts high at tt** (codes 179 to 357 against 175 to 353, code_error
+  5, zero-current code 154; the test-mode codes 218 and 344 against 214 and 341), while ctiaout
+  crossed vth at the same time as on the schematic: the comparator decided late. The latch's two
+  regenerating nodes carried unequal wiring, 38.5 fF on o2 against 31.6 fF on o1 and 26.3 fF on
+  x2 against 18.6 fF on x1, because the side-2 device of each row sat further from the bus and its
+  trunks ran beside clk, vdd and cmp. An unbalanced latch has an offset of its own, which the
+  preamplifier's gain of 25 divides but does not remove. The latch's and the preamplifier's trunks
+  and bus lines now run in mirror order about their middle, and the two nets of each matched pair
+  get trunks and bus lines of one length: o1 35.2 against o2 39.6 fF, x1 20.7 against x2 24.0 fF,
+  and the zero-current code is 150 at tt again, test-mode codes 215 and 341.
+- **The extracted netlist ran 2.5 times slower** (test-mode deck 403 s against 155 s at tt, noise
+  bench 264 s against 110 s), because Magic extracts every gate finger as its own MOSFET: 324
+  against the schematic's 71. sairamp/fingers.py merges each device's parallel fingers into one
+  multi-finger device (ng, widths and junction areas added), which is the schematic's own form,
+  and both configurations sign off on that netlist (`extracted`), with Magic's capacitors as
+  they are.
