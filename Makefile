@@ -100,7 +100,7 @@ model linearity:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_BLOCKS := build/xschem/sairamp_ota.spice build/xschem/sairamp_reset_switch.spice \
                build/xschem/sairamp_comparator.spice
-.PHONY: core core-layout core-signoff
+.PHONY: core core-layout core-png
 core-layout: build/core/sairamp_core.gds build/core/sairamp_core.spice build/core/sairamp_core.merged.spice
 
 build/core/sairamp_core.gds: layout/sairamp_core.tcl
@@ -123,6 +123,10 @@ build/core/sairamp_core.merged.spice: build/core/sairamp_core.gds build/core/sai
 	signoff extract build/core/extract.toml sairamp_core > build/core/extract.log 2>&1 \
 	  || { tail -20 build/core/extract.log; exit 1; }
 	$(PYTHON) -m sairamp.fingers build/extracted/sairamp_core.spice $@
+
+# The README's picture of the core (needs the klayout module of $PYTHON_EXE).
+core-png: build/core/sairamp_core.gds
+	$(PYTHON_EXE) -m sairamp.layout_png build/core/sairamp_core.gds doc/core_layout.png
 
 # The drawn core's sign-off (DRC, LVS, extraction and the loop rows on the extracted core).
 core: build core-layout

@@ -78,6 +78,8 @@ vth and vhold tap 200 us). The benches start from the settled operating point in
 
 ![sairamp_core as drawn](doc/core_layout.png)
 
+(`make core-png` writes the picture from the GDS.)
+
 `make core` draws `sairamp_core` (OTA, reset switches, comparator, C_int and C_L) with one Magic Tcl
 script, `layout/sairamp_core.tcl`, and signs it off with `signoff run signoff/sairamp_core.toml`:
 the kit's KLayout DRC deck, LVS with Magic and netgen, extraction, the two loop rows of the locked
