@@ -49,7 +49,7 @@ one tap behind a 0.8 kHz filter through two identical followers.
 | ctiain, ctiaout | probe | for benches only |
 
 The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise
-bench at its balanced operating point, schematic, CI run of commit 3a6e0c3), of which about 5 uA is
+bench at its balanced operating point, extracted core, CI run of commit 669306d), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
@@ -111,52 +111,58 @@ and LVS catches it.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, no layout yet), simulated in
-ngspice. Run: `bash .ci/run` on a clean clone of commit 3a6e0c3 on 2026-12-21 with an empty HOME,
-that is `signoff run signoff/sairamp.toml` whole. It ended SIGNOFF FAIL on one item alone: the
-power bench's gate-level logic deck stopped with "timestep too small" at 1.24 us, a clock edge. That
-deck now takes time points through every clock edge, and the power bench alone (`signoff sim` at tt,
-commit 4783948) ran through with it; its figure is in the power row. The whole run has not been
-repeated since that change. The bench of each row is named in the last column.
+Run: `bash .ci/run` on a clean clone of commit 669306d on 2026-12-21 with an empty HOME, that is
+`signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
+(SIGNOFF OPEN: only the rows of `signoff/pending` are open). The view column says what was
+simulated: "extracted" rows ran the channel with `sairamp_core` from its layout (Magic's
+capacitance extraction, fingers merged) and every other block from its schematic, since no other
+block is drawn; "schematic" rows are benches of blocks that are not drawn (the references, the
+comparator alone). All figures are ngspice simulations; none comes from a model.
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| code_error (counts) | at most 2 at tt | 1 | | | channel |
-| monotonic | 1 | 1 | 1 | 1 | channel |
-| gain (counts/nA) | stretch | 0.5023 | 0.4990 | 0.5042 | channel |
-| goal gain_spread_pct | at most 12 | 0.66 | | | channel |
-| forward_ramp (own row) | 0.8 to 1.25 | 1.033 | 0.913 | 1.190 | channel |
-| tm_gain (%) | at most 10 | 1.6 (214, 341) | 1.6 (214, 341) | 0.8 (215, 341) | tester |
-| ctiain_max (V) | at most 1.65 | 1.120 | 1.121 | 1.082 | ovr |
-| ctiain_min (V) | at least -0.3 | 0.276 | 0.294 | 0.254 | ovr |
-| zero_current (own row, counts) | 150 to 152 | 150 | 150 | 152 | ovr |
-| ovr_recovery (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr |
-| overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr |
-| loop_gain (dB) | at least 60 | 86.9 | 86.1 | 71.4 | loop |
-| phase_margin (deg) | at least 55 | 80.1 | 79.6 | 72.5 | loop |
-| noise (uV) | at most 200 | 147 | 128 | 168 | noise |
-| hold_level (own row, mV) | -2 to 2 at tt | 0.00001 | | | noise |
-| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.57, 3.5 (worst of 30 samples) | | mc |
-| vref_f_noise (own row, uV) | at most 40 | | | 17.0 (worst) | references |
-| vth_hold_noise (own row, uV) | at most 40 | | | 35.8 (worst) | references |
-| vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.262 | | references |
-| vref, vhold, vth phase margins (own rows, deg) | at least 55 | | 66.3 (vref, worst) | 68.9 (vhold), 75.1 (vth) | reference_loops |
-| bias_current (own row, uA) | at most 12 at tt | 10.80 | | | references |
-| comparator_noise (own row, uV) | at most 60 | 45.9 | 42.0 | 52.4 | comparator |
-| comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator |
-| comparator_current (own row, uA) | at most 8 at tt | 7.78 | | | comparator |
-| power (uW) | at most 120 at tt | 75.0 (analog 52.2 over a whole conversion near full scale, logic 22.8), commit 4783948 | | | power |
+| row | limit | tt | slow | fast | bench | view |
+|---|---|---|---|---|---|---|
+| code_error (counts) | at most 2 at tt | 2 | | | channel | extracted |
+| monotonic | 1 | 1 | 1 | 1 | channel | extracted |
+| gain (counts/nA) | stretch | 0.4990 | 0.5011 | 0.5029 | channel | extracted |
+| goal gain_spread_pct | at most 12 | 0.79 | | | channel | extracted |
+| forward_ramp (own row) | 0.8 to 1.25 | 1.031 | 0.924 | 1.198 | channel | extracted |
+| tm_gain (%) | at most 10 | 0.8 (215, 341) | 0.8 (215, 341) | 1.6 (214, 341) | tester | extracted |
+| ctiain_max (V) | at most 1.65 | 1.118 | 1.118 | 1.081 | ovr | extracted |
+| ctiain_min (V) | at least -0.3 | 0.277 | 0.294 | 0.254 | ovr | extracted |
+| zero_current (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
+| ovr_recovery (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
+| overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr | extracted |
+| loop_gain, core_loop_gain (dB) | at least 60 | 87.0 | 86.2 | 71.5 | loop | extracted |
+| phase_margin, core_phase_margin (deg) | at least 55 | 76.4 | 77.7 | 63.6 | loop | extracted |
+| noise (uV) | at most 200 | 147.7 | 128.6 | 168.8 | noise | extracted |
+| noise (uV), same bench with `--schematic` | at most 200 | 148.5 | 129.0 | 170.0 | noise | schematic |
+| hold_level (own row, mV) | -2 to 2 at tt | 0.00002 | | | noise | extracted |
+| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 3 (worst of 30 samples) | | mc | extracted |
+| vref_f_noise (own row, uV) | at most 40 | 14.2 | 11.8 | 17.0 | references | schematic |
+| vth_hold_noise (own row, uV) | at most 40 | 32.3 | 29.2 | 35.8 | references | schematic |
+| vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.262 | | references | schematic |
+| vref, vhold, vth phase margins (own rows, deg) | at least 55 | 75.8, 72.5, 79.7 | 66.3, 78.2, 86.2 | 66.9, 68.9, 75.1 | reference_loops | schematic |
+| bias_current (own row, uA) | at most 12 at tt | 10.80 | | | references | schematic |
+| comparator_noise (own row, uV) | at most 60 | 46.4 | 42.0 | 52.4 | comparator | schematic |
+| comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator | schematic |
+| comparator_current (own row, uA) | at most 8 at tt | 7.78 | | | comparator | schematic |
+| power (uW) | at most 120 at tt | 77.8 (analog 55.0 over a whole conversion near full scale, logic 22.8) | | | power | extracted |
 
-The noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81, bridge bias
-84), the references as sampled 60, the back ramp 90 (OTA 78, discharge 34), the comparator's
-preamplifier 53 and the reset's kT/C 19. The comparator's latch adds about 22 uV by hand estimate,
-which no bench computes (`signoff/pending`, noise_comparator). Every mismatch sample ran with the
-fast step control at the first try.
+The schematic noise row is `signoff sim signoff/sairamp.toml noise --corner CORNER --schematic`
+at commit 669306d, outside CI. The layout adds 1.65 pF of wiring to the core; its effects that
+the runs show: the OTA loop's phase margin at fast is 63.6 degrees against 71.5 on the schematic,
+the channel's codes at tt are 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353, and
+the analog power is 55.0 uW against 52.2 (`doc/design_notes.md`, Layout).
 
-The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA, which
-give codes 175, 222, 270, 318 and 353 (`doc/channel_transfer.png`, made by
-`python3 -m sairamp.plots` from that run's log). The model, linearity, logic bench, reset test and
-flow rows are not built yet.
+The extracted noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81,
+bridge bias 83), the references as sampled 61, the back ramp 93 (OTA 81, discharge 34), the
+comparator's preamplifier 49 and the reset's kT/C 19. The comparator's latch adds about 22 uV by
+hand estimate, which no bench computes (`signoff/pending`, noise_comparator). Every mismatch
+sample ran with the fast step control at the first try.
+
+The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
+(`doc/channel_transfer.png`, made by `python3 -m sairamp.plots` from that run's log at tt). The
+model, linearity, logic bench, reset test and flow rows are not built yet.
 
 The rows not met, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -207,20 +213,23 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 3a6e0c3, clean clone, empty HOME, 8 cores): 56 minutes
-(3341 s), of which the sign-off took 53 (3174 s). CPU time of each bench in that run, from its run
-folders:
+Wall time of the last full run (commit 669306d, clean clone, empty HOME, 8 cores): 40 minutes
+(2415 s), of which the channel's sign-off took 38 (2278 s for its rows) and the core's under a
+minute. Minutes of each bench in that run, each run timed from its command file to its last
+output in its run folder and summed; every run is one single-threaded ngspice, so this is close
+to its CPU time:
 
-| bench | runs | CPU minutes |
+| bench | runs | minutes |
 |---|---|---|
-| mc (30 samples, two decks each) | 30 | 222 |
-| channel | 3 | 54 |
-| comparator (30 offset samples at slow) | 33 | 38 |
-| ovr | 3 | 30 |
-| power (stopped, see above; 13 alone at commit 4783948) | 1 | 15 |
-| tester | 3 | 12 |
-| noise, references, reference_loops, loop | 42 | 4 |
-| planted fault (hold_level) | 1 | 1 |
+| mc (30 samples, two decks each) | 30 | 172 |
+| channel | 3 | 41 |
+| comparator (30 offset samples at slow) | 33 | 27 |
+| ovr | 3 | 21 |
+| power | 1 | 9 |
+| tester | 3 | 9 |
+| noise, references, reference_loops, loop | 42 | 3 |
+| planted faults (hold_level; the core's LVS) | 2 | 1 |
+| the core's DRC, LVS, extraction and loop rows | | 1 |
 
 The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
 be run on its own once the packages are installed; `.ci/run` then prints `signoff/pending`,

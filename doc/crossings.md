@@ -15,7 +15,8 @@ each block's shortest bench and the channel bench at each). vdet is 3.3 V throug
 
 ## Results
 
-Schematic, commit 3a6e0c3 (the same circuits as the CI run in the README), `signoff sim` of each
+Schematic, commit 3a6e0c3 (before the core was drawn; the crossings were not run again on the
+extracted core), `signoff sim` of each
 bench at each crossing. The references and comparator benches ran without their mismatch samples
 (`--samples 0`), except references at cold_high.
 
