@@ -16,7 +16,8 @@
 #     (via2) and the tap strips (via1) reach them there, and the ports are labelled on them;
 #   - the MIM capacitors sit above the rows inside a grounded substrate guard ring.
 #
-# Units are microns on the kit's 5 nm grid.
+# Coordinates are in microns; the helpers below convert them to Magic's internal unit of 5 nm
+# (units internal), the kit's grid.
 
 set out_dir build/core
 file mkdir $out_dir
@@ -28,10 +29,11 @@ units internal
 # DRAWING PRIMITIVES
 # ---------------------------------------------------------------------------
 
-proc r {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+# Magic's internal units (5 nm) of a length in microns
+proc iu {v} { return [expr {round($v * 200.0)}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [expr {round($x1 * 200.0)}] [expr {round($y1 * 200.0)}] [expr {round($x2 * 200.0)}] [expr {round($y2 * 200.0)}]
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
     paint $layer
 }
 
@@ -52,7 +54,7 @@ proc via {type x y {pad 0.3}} {
 }
 
 proc label_port {net layer x y idx} {
-    box values [expr {round($x * 200.0)}] [expr {round($y * 200.0)}] [expr {round($x * 200.0)}] [expr {round($y * 200.0)}]
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
     label $net FreeSans 0.2 0 0 0 c $layer
     port make $idx
 }
@@ -512,8 +514,8 @@ set cly [expr {$cy - 37.1 + 28.6}]
 
 # getcell puts the cell's lower left corner at the box
 foreach {name cell cx ccy h} [list xcint1 $cint $c1x $cy 37.1 xcint2 $cint $c2x $cy 37.1 xcl $cl $clx $cly 28.6] {
-    set llx [expr {round(($cx - $h) * 200.0)}]
-    set lly [expr {round(($ccy - $h) * 200.0)}]
+    set llx [iu [expr {$cx - $h}]]
+    set lly [iu [expr {$ccy - $h}]]
     box values $llx $lly $llx $lly
     getcell $cell
     identify $name
