@@ -120,6 +120,7 @@ build/core/sairamp_core.spice: spice/sairamp_core.spice $(CORE_BLOCKS)
 build/core/sairamp_core.merged.spice: build/core/sairamp_core.gds build/core/sairamp_core.spice sairamp/fingers.py
 	printf '%s\n' 'include = "signoff/sairamp_core.limits.toml"' '[library]' 'cells = ["sairamp_core"]' \
 	  'layout = "build/core/sairamp_core.gds"' 'schematic = "build/core/sairamp_core.spice"' > build/core/extract.toml
+	rm -f build/extracted/sairamp_core.spice
 	signoff extract build/core/extract.toml sairamp_core > build/core/extract.log 2>&1 \
 	  || { tail -20 build/core/extract.log; exit 1; }
 	$(PYTHON) -m sairamp.fingers build/extracted/sairamp_core.spice $@

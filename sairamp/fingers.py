@@ -52,6 +52,8 @@ def merge(text):
     """The netlist text with the parallel fingers of each device merged."""
     out, groups, order = [], {}, []
     for line in text.splitlines():
+        if line.startswith("+"):
+            raise ValueError(f"a continuation line, which the merge does not read: {line!r}")
         device = parse_mos(line)
         if device is None:
             out.append(line)

@@ -118,6 +118,10 @@ def group_of(device, core=None):
     for group, pattern in GROUPS:
         if re.search(pattern, name):
             return group
+    if name.startswith(CORE):
+        # a device of the core that neither its schematic path nor the extracted netlist places
+        # would be weighted as a charge into ctiain whatever its block
+        raise ValueError(f"{name}: a device of the core in no block")
     return "other"
 
 

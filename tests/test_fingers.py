@@ -49,6 +49,8 @@ def test_garbled_lines_fail():
         fingers.merge("X0 a g b vss sg13_lv_nmos w=1u\n")
     with pytest.raises(ValueError):
         fingers.merge("X0 a g b vss sg13_lv_nmos w=1x l=1u\n")
+    with pytest.raises(ValueError):
+        fingers.merge("X0 a g b vss sg13_lv_nmos w=1u\n+ l=1u\n")
 
 
 def test_command_refuses_a_file_without_subckt(tmp_path):

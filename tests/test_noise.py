@@ -188,3 +188,7 @@ def test_extracted_core_devices_join_blocks_by_their_nets():
     # schematic names still go by their paths, and no netlist gives no map
     assert noise.group_of("n.xchannel.xcore.xota.xmp1.nsg13_lv_pmos", core) == "ota"
     assert noise.core_blocks("* no core here\n") == {}
+    # a core device that no netlist places must not fall silently into "other"
+    with pytest.raises(ValueError):
+        noise.group_of("n.xchannel.xcore.x99.nsg13_lv_nmos", core)
+    assert noise.group_of("n.xchannel.xbuffer_rst.xn0.nsg13_lv_nmos", core) == "other"

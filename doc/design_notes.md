@@ -457,3 +457,12 @@ bus lines at the left edge, and the MIMs above the rows in a p+ substrate ring o
   multi-finger device (ng, widths and junction areas added), which is the schematic's own form,
   and both configurations sign off on that netlist (`extracted`), with Magic's capacitors as
   they are.
+- **Not mended: Magic gives a dummy whose source and drain are one net far more junction than it
+  has.** In the extraction each such dummy's source carries the rest of its net's diffusion: the
+  comparator's tail dummies hold 63.6 um2 of the tail's 91.2 um2 (about 39 um2 drawn, with 462 um
+  of perimeter), and the top mirror's dummies 5.1 and 6.4 um2 on o_top1 and o_top2 (about 1.5 um2
+  drawn each). The nets that no such dummy touches add up to their drawn areas (o_fold1 27.7 um2
+  against 27.7). Dummies with all four terminals on one net (the input pair's, the sinks' and the
+  loads') carry no current and hold no charge, and sairamp/fingers.py leaves them out; the others
+  are simulated as Magic gives them, which puts roughly 100 fF too much on the comparator's tail,
+  a common-mode node, and about 10 fF on each top-mirror source.
