@@ -49,7 +49,7 @@ one tap behind a 0.8 kHz filter through two identical followers.
 | ctiain, ctiaout | probe | for benches only |
 
 The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise
-bench at its balanced operating point, extracted core, CI run of commit 669306d), of which about 5 uA is
+bench at its balanced operating point, extracted core, CI run of commit f9e2ab5), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
@@ -111,7 +111,7 @@ and LVS catches it.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 669306d on 2026-12-21 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit f9e2ab5 on 2026-12-21 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF OPEN: only the rows of `signoff/pending` are open). The view column says what was
 simulated: "extracted" rows ran the channel with `sairamp_core` from its layout (Magic's
@@ -213,9 +213,10 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 669306d, clean clone, empty HOME, 8 cores): 40 minutes
-(2415 s), of which the channel's sign-off took 38 (2278 s for its rows) and the core's under a
-minute. Minutes of each bench in that run, each run timed from its command file to its last
+Wall time of the last full run (commit f9e2ab5, clean clone, empty HOME, 8 cores): 41 minutes
+(2448 s), of which the channel's sign-off took 38 (2307 s for its rows) and the core's under a
+minute. The bench minutes below are from the run before it (commit 669306d, 2415 s), which gave
+the same figures. Minutes of each bench in that run, each run timed from its command file to its last
 output in its run folder and summed; every run is one single-threaded ngspice, so this is close
 to its CPU time:
 
