@@ -38,7 +38,7 @@ rclock clock_source clock 50
 xgate clk clock logic logic 0 sg13g2_and2_2
 
 * COMPARATOR AND ITS LOAD
-xcmp vdd 0 inp inn clk out ibias pre1 pre2 sairamp_comparator
+xcmp vdd 0 inp inn clk out ibias pre1 pre2 x1 x2 o1 o2 sairamp_comparator
 xbuffer out_buffered out logic 0 sg13g2_buf_2
 cload out_buffered 0 10f
 

@@ -28,7 +28,7 @@ vin input_source 0 pwl(0 0.30 20u 0.80)
 rin input_source ctiaout 10k
 cin ctiaout 0 2.4p
 
-xcmp vdd 0 ctiaout vth clk_comparator cmp_core ibias pre1 pre2 sairamp_comparator
+xcmp vdd 0 ctiaout vth clk_comparator cmp_core ibias pre1 pre2 x1 x2 o1 o2 sairamp_comparator
 xbuffer_cmp cmp cmp_core vdd 0 sg13g2_buf_2
 ccmp cmp 0 5f
 

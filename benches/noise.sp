@@ -18,7 +18,10 @@ riref vdd iref 10g
 * back = 0 holds the forward-ramp state, back = 1 the back-ramp state at the trip, and fine = 1
 * the end of reset on the fine switch.
 .param back=0 fine=0 shift=0.3
-vclock clock_source 0 0
+* latch = 1 holds the comparator clock high, for the latch's integration state below; the
+* transient that times that state steps it from 0.
+.param latch=0 xlevel=1
+vclock clock_source 0 dc {vdd * latch} pulse({vdd * latch} {vdd} 1n 50p 50p 1 2)
 rclock clock_source clk 50
 vrst rst_source 0 0
 rrst rst_source rst_ctia 1k
@@ -36,7 +39,7 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel 1k
 vdis dis_source 0 {vdd * back}
 rdis dis_source dis_in 1k
-vcmpen cmpen_source 0 0
+vcmpen cmpen_source 0 {vdd}
 rcmpen cmpen_source cmp_en 1k
 
 * BENCH BRIDGE
@@ -63,6 +66,22 @@ lloop loop_mid shift_mid 1e9
 * 1 A into vth the preamplifier's gain from its reference input.
 iprobe_in 0 ctiain dc 0 ac 0
 iprobe_th 0 xchannel.vth dc 0 ac 0
+
+* LATCH IN ITS INTEGRATION STATE
+* With latch = 1 a noiseless path through 1 GH holds x1 and x2 at the level that they pass halfway
+* through the integration and o1 and o2 at vdd, where the reset left them; it is open above a few
+* hertz. iprobe_x and iprobe_x2 drive x1 and x2 in the ac runs of the latch.
+rhx1 xchannel.xcore.cmp_x1 hx1 {1m + (1 - latch) * 1e15} noisy=0
+lhx1 hx1 xlevel 1e9
+rhx2 xchannel.xcore.cmp_x2 hx2 {1m + (1 - latch) * 1e15} noisy=0
+lhx2 hx2 xlevel 1e9
+rho1 xchannel.xcore.cmp_o1 ho1 {1m + (1 - latch) * 1e15} noisy=0
+lho1 ho1 vdd 1e9
+rho2 xchannel.xcore.cmp_o2 ho2 {1m + (1 - latch) * 1e15} noisy=0
+lho2 ho2 vdd 1e9
+vxlevel xlevel 0 {xlevel}
+iprobe_x 0 xchannel.xcore.cmp_x1 dc 0 ac 0
+iprobe_x2 0 xchannel.xcore.cmp_x2 dc 0 ac 0
 
 * OBSERVERS
 * Noiseless and loading nothing. charge_forward is the charge on ctiain over C_total, with what
@@ -154,6 +173,67 @@ write noise_back.raw
 noise v(xchannel.xcore.cmp_pre1, xchannel.xcore.cmp_pre2) vvdd dec 10 10 1g 1
 setplot previous
 write noise_preamp.raw
+
+* LATCH
+* ngspice's devices are silent in transient, so this is an estimate from .noise at a held point.
+* The latch decides on the charge that its pair's drain currents take from x1 and x2 between the
+* clock edge and the moment the cross-coupled nMOS conduct, and its pair's drain noise is
+* integrated over the same phase. One clock edge from the reset state at the trip gives the fall
+* of x1 and x2 over that phase: from their highest level after the edge to their level when the
+* outputs' common mode has fallen by a tenth of vdd. The holding paths are 1 mH in the transient:
+* at 1 GH with 1e15 Ohm in series its first step does not converge, and 1 mH stays open over 4 ns.
+foreach hold lrest lloop lhx1 lhx2 lho1 lho2
+  alter $hold = 1m
+end
+tran 2p 4n
+foreach hold lrest lloop lhx1 lhx2 lho1 lho2
+  alter $hold = 1e9
+end
+let clock_mid = 0.5 * {vdd}
+let out_level = 0.9 * {vdd}
+let out_cm = 0.5 * (v(xchannel.xcore.cmp_o1) + v(xchannel.xcore.cmp_o2))
+let x_cm = 0.5 * (v(xchannel.xcore.cmp_x1) + v(xchannel.xcore.cmp_x2))
+meas tran t_clock when v(xchannel.clk_comparator) = clock_mid rise=1
+meas tran t_end when out_cm = out_level fall=1
+meas tran x_top max x_cm from=t_clock to=t_end
+meas tran x_end find x_cm at=t_end
+let latch_dv = x_top - x_end
+echo "latch_dv_v = $&latch_dv"
+* The integration state: the clock high, x1 and x2 held halfway down their fall and o1 and o2 at
+* vdd. The holding paths carry the pair's current, since the reset and cross-coupled pMOS are off.
+let x_half = 0.5 * (x_top + x_end)
+alterparam latch=1
+alterparam xlevel=$&x_half
+reset
+op
+let latch_i_ua = abs(i(lhx1) + i(lhx2) + i(lho1) + i(lho2)) / 2 * 1e6
+echo "latch_i_ua = $&latch_i_ua"
+alter vvdd acmag=0
+* The capacitance on which each side integrates: a common current into x1 and x2 at 1 GHz.
+alter iprobe_x acmag=1
+alter iprobe_x2 acmag=1
+ac lin 1 1g 1g
+let latch_c_ff = 1e15 / (2 * pi * 1e9 * mag(0.5 * (v(xchannel.xcore.cmp_x1) + v(xchannel.xcore.cmp_x2))))
+echo "latch_c_ff = $&latch_c_ff"
+alter iprobe_x2 acmag=0
+* The pair's transconductance from pre1 less pre2 to a current into x1, at 10 kHz.
+ac lin 1 10k 10k
+let x_per_amp = mag(v(xchannel.xcore.cmp_x1) - v(xchannel.xcore.cmp_x2))
+set x_per_amp_value = $&x_per_amp
+alter iprobe_x acmag=0
+alter iprobe_th acmag=1
+ac lin 1 10k 10k
+let latch_gm_us = mag(v(xchannel.xcore.cmp_x1) - v(xchannel.xcore.cmp_x2)) / mag(v(xchannel.xcore.cmp_pre1) - v(xchannel.xcore.cmp_pre2)) / $x_per_amp_value * 1e6
+echo "latch_gm_us = $&latch_gm_us"
+alter iprobe_th acmag=0
+* Its noise at x1 less x2, referred to a current into x1.
+alter iprobe_x acmag=1
+noise v(xchannel.xcore.cmp_x1, xchannel.xcore.cmp_x2) iprobe_x dec 10 10 100g 1
+setplot previous
+write noise_latch.raw
+alter iprobe_x acmag=0
+alter vvdd acmag=1
+alterparam latch=0
 
 * FORWARD RAMP
 alterparam back=0

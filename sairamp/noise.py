@@ -22,6 +22,10 @@ SPECTRA = {
     "preamp": "noise_preamp.raw",
 }
 FIGURES = ("ctotal_pf", "cint_pf", "preamp_gain")
+# The latch in its integration state, on its own grid to 100 GHz: the fall of x1 and x2 over the
+# phase, the pair's current, the capacitance of each side and the pair's transconductance.
+LATCH_SPECTRUM = "noise_latch.raw"
+LATCH_FIGURES = ("latch_dv_v", "latch_i_ua", "latch_c_ff", "latch_gm_us")
 
 # Blocks of the budget table, by instance path in the bench.
 GROUPS = (
@@ -29,17 +33,20 @@ GROUPS = (
     ("bridge_bias", r"^xchannel\.xbridge\."),
     ("references", r"^xchannel\.xbias\."),
     ("ota", r"^xchannel\.xcore\.xota\."),
+    # the clock device, the latch pair, the cross-coupled pairs, the resets and the SR stage
+    ("latch", r"^xchannel\.xcore\.xcmp\.xm(nc|nl|nx|px|pr|pa|na|ps|ns)\d*$"),
     ("comparator", r"^xchannel\.xcore\.xcmp\."),
     ("discharge", r"^xchannel\.xdischarge\."),
     ("switches", r"^xchannel\.xcore\.xswitch\."),
 )
 
 
-def read_raw(path):
+def read_raw(path, gain=False):
     """Frequency and {device: noise power density} from an ngspice ASCII noise file.
 
     Each device's total is the vector whose name no other vector extends, and the totals must
-    add up to the file's onoise_spectrum.
+    add up to the file's onoise_spectrum. With gain, also the squared gain from the input source,
+    onoise_spectrum over inoise_spectrum.
     """
     path = Path(path)
     if not path.is_file():
@@ -70,7 +77,12 @@ def read_raw(path):
     added = sum(devices.values()) if devices else np.zeros_like(total)
     if np.any(total < 0) or not np.allclose(added, total, rtol=1e-6, atol=1e-40):
         raise ValueError(f"{path}: the device spectra do not add up to onoise_spectrum")
-    return frequency, devices
+    if not gain:
+        return frequency, devices
+    referred = data[:, names.index("inoise_spectrum")] if "inoise_spectrum" in names else np.zeros_like(total)
+    if np.any(referred <= 0) or np.any(total <= 0):
+        raise ValueError(f"{path}: inoise_spectrum and onoise_spectrum must be positive for a gain")
+    return frequency, devices, total / referred
 
 
 def instance(device):
@@ -85,7 +97,9 @@ def instance(device):
 # schematic paths with "_" for ".". A device joins a block by the nets on its terminals.
 CORE = "xchannel.xcore."
 SWITCH_NETS = {"rst", "rst_fine", "hold"}
-COMPARATOR_NETS = {"cmp", "clk", "cmp_pre1", "cmp_pre2", "ibias_cmp"}
+LATCH_NETS = {"cmp", "clk", "cmp_x1", "cmp_x2", "cmp_o1", "cmp_o2", "xcmp_lat", "xcmp_set", "xcmp_reset",
+              "xcmp_s1", "xcmp_s2", "xcmp_out_n"}
+COMPARATOR_NETS = {"cmp_pre1", "cmp_pre2", "ibias_cmp"}
 
 
 def core_blocks(netlist_text):
@@ -101,6 +115,8 @@ def core_blocks(netlist_text):
         nets = {word.lower() for word in words[1:] if "=" not in word}
         if nets & SWITCH_NETS or any(net.startswith("xswitch_") for net in nets):
             block = "switches"
+        elif nets & LATCH_NETS:
+            block = "latch"
         elif nets & COMPARATOR_NETS or any(net.startswith("xcmp_") for net in nets):
             block = "comparator"
         elif "ibias_ota" in nets or any(net.startswith("xota_") for net in nets):
@@ -141,6 +157,34 @@ def sampled_pair(frequency, later, earlier, interval):
     return later + earlier - 2 * np.sqrt(later * earlier) * correlation
 
 
+def integration_weight(frequency, interval):
+    """|H|^2 of the mean over interval, sinc^2(f interval), taken at its mean where a log grid can't follow it."""
+    x = np.pi * frequency * interval
+    return np.where(frequency * interval < 1, np.sinc(frequency * interval) ** 2, 0.5 / np.maximum(x, 1e-30) ** 2)
+
+
+def latch_time(figures):
+    """The integration phase's length if the pair's current at the operating point moved x1 and x2 by their fall."""
+    return figures["latch_c_ff"] * 1e-15 * figures["latch_dv_v"] / (figures["latch_i_ua"] * 1e-6)
+
+
+def latch_contributions(latch, figures, core=None):
+    """{device: variance in V^2 at the comparator input} of the latch's own devices.
+
+    Each device's noise as a current into x1, averaged over the integration phase and referred to
+    pre1 less pre2 by the pair's transconductance, then to the input by the preamplifier's gain.
+    The other devices reach x1 and x2 through pre1 and pre2 and are counted in the preamplifier.
+    """
+    frequency, devices, gain = latch
+    weight = integration_weight(frequency, latch_time(figures))
+    transconductance = figures["latch_gm_us"] * 1e-6
+    parts = {}
+    for device, density in devices.items():
+        if group_of(device, core) == "latch":
+            parts[device] = band_power(frequency, density / gain, weight) / transconductance ** 2 / figures["preamp_gain"] ** 2
+    return parts
+
+
 def read_figures(log, names=FIGURES):
     found = {}
     for name in names:
@@ -154,7 +198,7 @@ def read_figures(log, names=FIGURES):
     return found
 
 
-def contributions(spectra, figures, core=None):
+def contributions(spectra, figures, core=None, latch=None):
     """{device: variance in V^2 at the comparator input} for each mechanism of the charge balance.
 
     forward: the charge on ctiain over the forward ramp, less what ctiaout moves through C_int.
@@ -162,6 +206,7 @@ def contributions(spectra, figures, core=None):
         ctiaout at the opening of the reset switch.
     back: ctiaout less what vref_f moves, the discharge over the back ramp and the OTA once, at the trip.
     comparator: the preamplifier's output noise over its gain.
+    latch: the latch's own devices over its integration phase (latch_contributions), when given.
     """
     frequency = spectra["forward"][0]
     for name, (other, _) in spectra.items():
@@ -180,7 +225,7 @@ def contributions(spectra, figures, core=None):
     devices = set().union(*(devices for _, devices in spectra.values()))
     for device in devices:
         group = group_of(device, core)
-        if group == "comparator":
+        if group in ("comparator", "latch"):
             parts[device] = {"comparator": band_power(frequency, spectrum("preamp", device)) / figures["preamp_gain"] ** 2}
             continue
         hold, threshold, reference = (spectrum(name, device) for name in ("hold", "threshold", "reference"))
@@ -189,6 +234,9 @@ def contributions(spectra, figures, core=None):
         references += band_power(frequency, sampled_pair(frequency, threshold, hold, T_CONVERSION))
         back = band_power(frequency, spectrum("back", device), 1.0 if group == "ota" else back_weight)
         parts[device] = {"forward": forward, "references": references, "back": back}
+    if latch is not None:
+        for device, variance in latch_contributions(latch, figures, core).items():
+            parts.setdefault(device, {})["latch"] = variance
     return parts
 
 
@@ -199,7 +247,7 @@ def budget(parts, figures, temperature_c, core=None):
         raise ValueError("temperature below absolute zero")
     capacitance_total, capacitance_int = figures["ctotal_pf"] * 1e-12, figures["cint_pf"] * 1e-12
     reset = BOLTZMANN * kelvin * capacitance_total / capacitance_int ** 2
-    mechanisms = {"forward": 0.0, "references": 0.0, "back": 0.0, "comparator": 0.0}
+    mechanisms = {"forward": 0.0, "references": 0.0, "back": 0.0, "comparator": 0.0, "latch": 0.0}
     groups = {group: 0.0 for group, _ in GROUPS} | {"core": 0.0, "other": 0.0}
     devices = {}
     for device, shares in parts.items():
@@ -227,17 +275,19 @@ def main(argv=None):
         log = folder / "run.log"
         if not log.is_file():
             raise ValueError(f"{log}: no such log")
-        figures = read_figures(log.read_text())
+        figures = read_figures(log.read_text(), FIGURES + LATCH_FIGURES)
         spectra = {name: read_raw(folder / file) for name, file in SPECTRA.items()}
+        latch = read_raw(folder / LATCH_SPECTRUM, gain=True)
         # signoff writes the run's cell netlists beside the deck; the extracted core's devices
         # find their blocks there
         cells = folder / "cells.spice"
         core = core_blocks(cells.read_text()) if cells.is_file() else {}
-        mechanisms, groups, devices, total = budget(contributions(spectra, figures, core), figures,
+        mechanisms, groups, devices, total = budget(contributions(spectra, figures, core, latch), figures,
                                                     float(temperature), core)
     except ValueError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
+    print(f"latch_t_ns = {latch_time(figures) * 1e9:.4f}")
     for name, value in mechanisms.items():
         print(f"{name}_uv = {value * 1e6:.3f}")
     for name, value in groups.items():

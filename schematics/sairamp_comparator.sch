@@ -13,6 +13,10 @@ C {opin.sym} -400 -300 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p6 lab=ibias}
 C {opin.sym} -400 -260 0 0 {name=p7 lab=pre1}
 C {opin.sym} -400 -240 0 0 {name=p8 lab=pre2}
+C {opin.sym} -400 -220 0 0 {name=p9 lab=x1}
+C {opin.sym} -400 -200 0 0 {name=p10 lab=x2}
+C {opin.sym} -400 -180 0 0 {name=p11 lab=o1}
+C {opin.sym} -400 -160 0 0 {name=p12 lab=o2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}

@@ -15,7 +15,8 @@ xswitch vdd vss ctiain vref vref_f ctiaout vhold otaout rst rst_fine hold sairam
 xccomp ctiaout vss cap_cmim w=56u l=56u m=1
 
 * COMPARATOR
-* The preamplifier's outputs are nets of the core, so that a bench probes them by one name on the
+* The preamplifier's outputs and the latch's inner nodes (x1, x2 under the pair, o1, o2 at the
+* cross-coupled outputs) are nets of the core, so that a bench reaches them by one name on the
 * schematic and on the extracted netlist.
-xcmp vdd vss ctiaout vth clk cmp ibias_cmp cmp_pre1 cmp_pre2 sairamp_comparator
+xcmp vdd vss ctiaout vth clk cmp ibias_cmp cmp_pre1 cmp_pre2 cmp_x1 cmp_x2 cmp_o1 cmp_o2 sairamp_comparator
 .ends

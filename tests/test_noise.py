@@ -192,3 +192,65 @@ def test_extracted_core_devices_join_blocks_by_their_nets():
     with pytest.raises(ValueError):
         noise.group_of("n.xchannel.xcore.x99.nsg13_lv_nmos", core)
     assert noise.group_of("n.xchannel.xbuffer_rst.xn0.nsg13_lv_nmos", core) == "other"
+
+
+LATCH_FIGURES = {"latch_dv_v": 0.5, "latch_i_ua": 10.0, "latch_c_ff": 4.0, "latch_gm_us": 200.0}
+LATCH_FREQUENCY = np.logspace(1, 11, 2001)
+
+
+def test_integration_weight_averages_white_noise_over_its_interval():
+    # the mean of white noise of one-sided density S over T has a variance S / (2 T)
+    frequency = np.logspace(0, 13, 20001)
+    interval = 0.2e-9
+    variance = noise.band_power(frequency, np.full_like(frequency, 1e-20), noise.integration_weight(frequency, interval))
+    assert variance == pytest.approx(1e-20 / (2 * interval), rel=0.02)
+
+
+def test_latch_time_is_its_fall_at_the_pair_current():
+    # 4 fF moved by 0.5 V at 10 uA takes 0.2 ns; a swapped ratio would read 5 ns or 0.8 ns
+    assert noise.latch_time(LATCH_FIGURES) == pytest.approx(0.2e-9, rel=1e-9)
+
+
+def test_latch_pair_noise_is_referred_through_its_transconductance_and_the_preamplifier():
+    figures = FIGURES | LATCH_FIGURES
+    current = 4 * noise.BOLTZMANN * 300 * 0.7 * 200e-6
+    transimpedance = 1e6 / (1 + 1j * LATCH_FREQUENCY / 3e7)
+    squared = np.abs(transimpedance) ** 2
+    latch = (LATCH_FREQUENCY, {"n.xchannel.xcore.xcmp.xmnl1.nsg13_lv_nmos": current * squared,
+                               "n.xchannel.xcore.xcmp.xmn1.nsg13_lv_nmos": current * squared,
+                               "n.xchannel.xbias.xmfr.nsg13_lv_nmos": current * squared}, squared)
+    parts = noise.latch_contributions(latch, figures)
+    # only the latch's own device counts: the preamplifier and the references reach x1 through pre1
+    assert set(parts) == {"n.xchannel.xcore.xcmp.xmnl1.nsg13_lv_nmos"}
+    expected = current / (2 * noise.latch_time(figures)) / (200e-6) ** 2 / FIGURES["preamp_gain"] ** 2
+    assert parts["n.xchannel.xcore.xcmp.xmnl1.nsg13_lv_nmos"] == pytest.approx(expected, rel=0.03)
+    # twice the transconductance refers a quarter of the variance
+    stronger = noise.latch_contributions(latch, figures | {"latch_gm_us": 400.0})
+    assert stronger["n.xchannel.xcore.xcmp.xmnl1.nsg13_lv_nmos"] == pytest.approx(expected / 4, rel=0.03)
+
+
+def test_latch_spectrum_needs_its_input_gain(tmp_path):
+    path = write_raw(tmp_path / "latch.raw", LATCH_FREQUENCY, {"onoise_n.xchannel.xcore.xcmp.xmnl1.nsg13_lv_nmos":
+                                                              np.full(len(LATCH_FREQUENCY), 1e-12)})
+    # write_raw leaves inoise_spectrum at zero, which gives no gain
+    with pytest.raises(ValueError, match="gain"):
+        noise.read_raw(path, gain=True)
+    assert len(noise.read_raw(path)) == 2
+
+
+def test_latch_figures_must_be_printed():
+    log = "latch_dv_v = 0.5\nlatch_i_ua = 10\nlatch_c_ff = 4\n"
+    with pytest.raises(ValueError, match="latch_gm_us"):
+        noise.read_figures(log, noise.LATCH_FIGURES)
+
+
+def test_extracted_latch_devices_are_told_from_the_preamplifier():
+    core = noise.core_blocks(".subckt sairamp_core vdd vss clk cmp cmp_pre1 cmp_pre2\n"
+                             "X0 cmp_x1 cmp_pre2 xcmp_lat vss sg13_lv_nmos w=2u l=0.5u\n"
+                             "X1 xcmp_lat clk vss vss sg13_lv_nmos w=0.5u l=2u\n"
+                             "X2 cmp_pre1 cmp_pre1 vdd vdd sg13_lv_pmos w=1u l=2u\n"
+                             "X3 xcmp_d1 ctiaout xcmp_tail vss sg13_lv_nmos w=5u l=6u\n.ends\n")
+    assert core == {"xchannel.xcore.x0": "latch", "xchannel.xcore.x1": "latch",
+                    "xchannel.xcore.x2": "comparator", "xchannel.xcore.x3": "comparator"}
+    assert noise.group_of("n.xchannel.xcore.xcmp.xmnl2.nsg13_lv_nmos") == "latch"
+    assert noise.group_of("n.xchannel.xcore.xcmp.xmp3.nsg13_lv_pmos") == "comparator"

@@ -148,13 +148,37 @@ come from schematic simulations at the corner named.
 The comparator bench runs its transient with a 0.2 ns maximum step. The slow-corner deck without
 it ran through with the same figures, so the step is a precaution at the latch edges, not a fix.
 
-The latch's own noise is estimated by hand, since the bench's .noise sees only the preamplifier.
-MNL1 and MNL2 integrate their drain noise onto x1 and x2 until the cross-coupled nMOS turn on, a
-threshold (about 0.45 V) below vdd. The input-referred variance is then
-4 kT gamma / ((gm/I) C_x dV). A transient of one clock edge at tt gives gm/I = 23 /V for MNL1 over
-the 0.41 ns of integration, at 5.2 uA, so C_x = I t / dV is near 5 fF. With gamma = 0.7 this is
-0.48 mV at the latch, or 19 uV behind the gain of 25 (about 22 uV at 85 C). It adds in
-quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
+The latch's own noise was first estimated by hand: MNL1 and MNL2 integrate their drain noise onto
+x1 and x2 until the cross-coupled nMOS turn on, a threshold (about 0.45 V) below vdd, so the
+variance at pre1 less pre2 is 4 kT gamma / ((gm/I) C_x dV). With gm/I = 23 /V, C_x near 5 fF and
+gamma = 0.7 this was 0.48 mV at the latch, or 19 uV behind the gain of 25 (about 22 uV at 85 C).
+
+The noise bench now computes it from .noise (benches/noise.sp, Latch; sairamp/noise.py). One clock
+edge from the reset state at the trip gives the fall dV of x1 and x2 over the integration phase,
+from their highest level after the edge to their level when the outputs' common mode has fallen by
+a tenth of vdd. Then an operating point with the clock high, x1 and x2 held halfway down that fall
+and o1 and o2 at vdd (noiseless 1 GH paths, open above a few hertz) gives the pair's current I,
+the capacitance C_x of each side at 1 GHz, the pair's gm from pre1 less pre2 to a current into x1,
+and the spectrum at x1 less x2 of each latch device, referred to a current into x1. Each device's
+current noise is averaged over T = C_x dV / I (the sinc^2 window of a mean over T), divided by gm^2
+and by the preamplifier's gain squared. This is the hand formula with the kit's noise models and
+every latch device in it. It is an estimate: the latch is not at an operating point while it
+decides. The variance goes as 1 / ((gm/I) C_x dV), whatever the current, and the pair's current at
+the held point (13.4 uA at tt on the schematic) is above the mean current of the transient's fall
+(about 7 uA), where gm/I is higher, so the figure errs high. The schematic at tt read gm/I = 13.6 /V, C_x = 4.4 fF, dV = 0.68 V, T = 0.23 ns and
+22.5 uV at the input (run of the commit that added it, `signoff sim ... noise --corner tt
+--schematic`); the extracted core at fast read C_x = 19.8 fF, T = 0.65 ns and 13.4 uV (the same
+commit, `signoff sim ... noise --corner fast`). The latch's nodes x1, x2, o1 and o2 became ports
+of the comparator, as pre1 and pre2 had, so that the bench reaches them by one name in both views.
+
+- **The transient of the latch's edge stopped at its first time point** ("timestep too small",
+  node iref) in the channel with the bench's 1 GH holding paths, each behind 1e15 Ohm while it is
+  open. With 1 mH in those paths it runs; the bench sets them to 1 mH for the 4 ns transient
+  alone, where they stay open, and back to 1 GH for the ac and noise runs.
+- **The extracted latch nodes carry 4.5 times the schematic's capacitance** (19.8 fF against
+  4.4 fF on x1): the matched-length x1 and x2 trunks and the junctions of the devices and dummies
+  on them. The latch integrates longer on it (0.65 ns against 0.23 ns to the outputs' fall), which
+  lowers its noise and costs nothing at a 40 ns clock. Not changed.
 
 ## Logic
 
@@ -406,7 +430,8 @@ quadrature to the preamplifier's 52 uV at the fast corner, for about 57 uV.
 - **Result** (noise bench, schematic, commit of this note): 147 uV at tt, 128 uV at slow and
   168 uV at fast against 200 uV. At fast: forward ramp 116 uV (bolometers 81, bridge bias 84),
   references 60, back ramp 90 (OTA 78, discharge 34), comparator 53, reset kT/C 19. The latch's
-  own noise is not in the bench; its hand estimate is about 22 uV at 85 C (Comparator).
+  own noise was not in the bench then; it is now (Comparator), and adds 13 uV on the extracted
+  core at fast.
 - **The bench's C_total reads 18.0 pF at tt** from a 10 kHz current into ctiain, against about
   16.2 pF from the forward ramp's rise in the channel bench. The ratio C_total / C_int weights the
   forward and vref_f terms, so those two read up to 8 % high at tt. Not resolved.
