@@ -49,7 +49,7 @@ one tap behind a 0.8 kHz filter through two identical followers.
 | ctiain, ctiaout | probe | for benches only |
 
 The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise
-bench at its balanced operating point, extracted core, CI run of commit f9e2ab5), of which about 5 uA is
+bench at its balanced operating point, extracted core, CI run of commit def7cbe), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
@@ -111,7 +111,7 @@ and LVS catches it.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit f9e2ab5 on 2026-12-21 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit def7cbe on 2026-12-22 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF OPEN: only the rows of `signoff/pending` are open). The view column says what was
 simulated: "extracted" rows ran the channel with `sairamp_core` from its layout (Magic's
@@ -134,8 +134,8 @@ comparator alone). All figures are ngspice simulations; none comes from a model.
 | overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr | extracted |
 | loop_gain, core_loop_gain (dB) | at least 60 | 87.0 | 86.2 | 71.5 | loop | extracted |
 | phase_margin, core_phase_margin (deg) | at least 55 | 76.4 | 77.7 | 63.6 | loop | extracted |
-| noise (uV) | at most 200 | 147.7 | 128.6 | 168.8 | noise | extracted |
-| noise (uV), same bench with `--schematic` | at most 200 | 148.5 | 129.0 | 170.0 | noise | schematic |
+| noise (uV) | at most 200 | 148.2 | 129.2 | 169.3 | noise | extracted |
+| noise (uV), same bench with `--schematic` | at most 200 | 150.2 | 130.7 | 171.9 | noise | schematic |
 | hold_level (own row, mV) | -2 to 2 at tt | 0.00002 | | | noise | extracted |
 | mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 3 (worst of 30 samples) | | mc | extracted |
 | vref_f_noise (own row, uV) | at most 40 | 14.2 | 11.8 | 17.0 | references | schematic |
@@ -149,16 +149,18 @@ comparator alone). All figures are ngspice simulations; none comes from a model.
 | power (uW) | at most 120 at tt | 77.8 (analog 55.0 over a whole conversion near full scale, logic 22.8) | | | power | extracted |
 
 The schematic noise row is `signoff sim signoff/sairamp.toml noise --corner CORNER --schematic`
-at commit 669306d, outside CI. The layout adds 1.65 pF of wiring to the core; its effects that
+at commit def7cbe, outside CI. The layout adds 1.65 pF of wiring to the core; its effects that
 the runs show: the OTA loop's phase margin at fast is 63.6 degrees against 71.5 on the schematic,
 the channel's codes at tt are 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353, and
 the analog power is 55.0 uW against 52.2 (`doc/design_notes.md`, Layout).
 
 The extracted noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81,
 bridge bias 83), the references as sampled 61, the back ramp 93 (OTA 81, discharge 34), the
-comparator's preamplifier 49 and the reset's kT/C 19. The comparator's latch adds about 22 uV by
-hand estimate, which no bench computes (`signoff/pending`, noise_comparator). Every mismatch
-sample ran with the fast step control at the first try.
+comparator's preamplifier 49, its latch 13 and the reset's kT/C 19. The latch's figure is an
+estimate from .noise at a held point of its integration phase, timed by one clock edge
+(`doc/design_notes.md`, Comparator): 12.5, 11.7 and 13.4 uV at tt, slow and fast on the extracted
+core, 22.5, 21.1 and 25.3 uV on the schematic, whose latch nodes carry a quarter of the extracted
+capacitance. Every mismatch sample ran with the fast step control at the first try.
 
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
 (`doc/channel_transfer.png`, made by `python3 -m sairamp.plots` from that run's log at tt). The
@@ -213,23 +215,24 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit f9e2ab5, clean clone, empty HOME, 8 cores): 41 minutes
-(2448 s), of which the channel's sign-off took 38 (2307 s for its rows) and the core's under a
-minute. The bench minutes below are from the run before it (commit 669306d, 2415 s), which gave
-the same figures. Minutes of each bench in that run, each run timed from its command file to its last
-output in its run folder and summed; every run is one single-threaded ngspice, so this is close
-to its CPU time:
+Wall time of the last full run (commit def7cbe, clean clone, empty HOME, 8 cores): 47 minutes
+(2830 s), against 41 minutes (2448 s) for commit f9e2ab5 with the same benches but for the latch
+part of the noise bench. Every other bench took about a sixth longer in this run than in that of
+commit 669306d (mc 202 minutes against 172) with the same decks; the cause was not looked into. Minutes of each bench in that run, each run timed
+from its command file to its last output in its run folder and summed; every run is one
+single-threaded ngspice, so this is close to its CPU time:
 
 | bench | runs | minutes |
 |---|---|---|
-| mc (30 samples, two decks each) | 30 | 172 |
-| channel | 3 | 41 |
+| mc (30 samples, two decks each) | 30 | 202 |
+| channel | 3 | 49 |
 | comparator (30 offset samples at slow) | 33 | 27 |
-| ovr | 3 | 21 |
+| ovr | 3 | 24 |
+| tester | 3 | 10 |
 | power | 1 | 9 |
-| tester | 3 | 9 |
-| noise, references, reference_loops, loop | 42 | 3 |
-| planted faults (hold_level; the core's LVS) | 2 | 1 |
+| noise | 3 | 2 |
+| references, reference_loops, loop | 39 | 2 |
+| planted faults (hold_level; the core's LVS) | 2 | 3 |
 | the core's DRC, LVS, extraction and loop rows | | 1 |
 
 The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
