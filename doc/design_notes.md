@@ -166,9 +166,9 @@ every latch device in it. It is an estimate: the latch is not at an operating po
 decides. The variance goes as 1 / ((gm/I) C_x dV), whatever the current, and the pair's current at
 the held point (13.4 uA at tt on the schematic) is above the mean current of the transient's fall
 (about 7 uA), where gm/I is higher, so the figure errs high. The schematic at tt read gm/I = 13.6 /V, C_x = 4.4 fF, dV = 0.68 V, T = 0.23 ns and
-22.5 uV at the input (run of the commit that added it, `signoff sim ... noise --corner tt
---schematic`); the extracted core at fast read C_x = 19.8 fF, T = 0.65 ns and 13.4 uV (the same
-commit, `signoff sim ... noise --corner fast`). The latch's nodes x1, x2, o1 and o2 became ports
+22.5 uV at the input (commit def7cbe, `signoff sim signoff/sairamp.toml noise --corner tt
+--schematic`); the extracted core at fast read C_x = 19.8 fF, T = 0.65 ns and 13.4 uV (CI run of
+the same commit). The latch's nodes x1, x2, o1 and o2 became ports
 of the comparator, as pre1 and pre2 had, so that the bench reaches them by one name in both views.
 
 - **The transient of the latch's edge stopped at its first time point** ("timestep too small",
