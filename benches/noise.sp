@@ -39,6 +39,7 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel 1k
 vdis dis_source 0 {vdd * back}
 rdis dis_source dis_in 1k
+* cmp_en high lets vclock through the channel's clock gate to the comparator.
 vcmpen cmpen_source 0 {vdd}
 rcmpen cmpen_source cmp_en 1k
 
@@ -206,7 +207,9 @@ alterparam latch=1
 alterparam xlevel=$&x_half
 reset
 op
-let latch_i_ua = abs(i(lhx1) + i(lhx2) + i(lho1) + i(lho2)) / 2 * 1e6
+* The pair draws its current out of the holding paths, so their branch currents are negative;
+* a positive sum, which the Python refuses, would mean the latch is not in this state.
+let latch_i_ua = -(i(lhx1) + i(lhx2) + i(lho1) + i(lho2)) / 2 * 1e6
 echo "latch_i_ua = $&latch_i_ua"
 alter vvdd acmag=0
 * The capacitance on which each side integrates: a common current into x1 and x2 at 1 GHz.

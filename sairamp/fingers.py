@@ -4,7 +4,7 @@ Magic extracts each gate finger as its own MOSFET. The schematic's devices are m
 (ng), and PSP computes a finger's narrow-width effects from w / ng, so a device of ng equal
 fingers in parallel is the same device as ng separate ones; ngspice runs it about as fast as one.
 Fingers merge when they have the same model, gate, bulk, length, finger width and pair of
-source and drain nets (either way round). Widths and junction areas and perimeters add up, each
+source and drain nets (either way round), and must agree in every other parameter. Widths and junction areas and perimeters add up, each
 finger's source and drain taken in the merged device's orientation. A device whose four
 terminals are one net carries no current and holds no charge, and is left out. Capacitors and
 every other line pass unchanged.
@@ -79,7 +79,8 @@ def merge(text):
             group[theirs] += value(parameters.get(own if flipped else theirs, "0"))
         for key_name, text_value in parameters.items():
             if key_name not in ("w", "l", "ng", "ad", "as", "pd", "ps", "m"):
-                group["rest"].setdefault(key_name, text_value)
+                if group["rest"].setdefault(key_name, text_value) != text_value:
+                    raise ValueError(f"{name}: {key_name}={text_value} differs from the fingers it joins")
         if value(parameters.get("m", "1")) != 1:
             raise ValueError(f"{name}: m other than 1 is not merged")
     lines = []

@@ -113,6 +113,9 @@ def core_blocks(netlist_text):
         if not words or not words[0].lower().startswith("x"):
             continue
         nets = {word.lower() for word in words[1:] if "=" not in word}
+        if any(net.startswith("sairamp_") for net in nets):
+            # an instance of a block (the schematic core): its devices go by their paths
+            continue
         if nets & SWITCH_NETS or any(net.startswith("xswitch_") for net in nets):
             block = "switches"
         elif nets & LATCH_NETS:

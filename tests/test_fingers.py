@@ -51,6 +51,10 @@ def test_garbled_lines_fail():
         fingers.merge("X0 a g b vss sg13_lv_nmos w=1x l=1u\n")
     with pytest.raises(ValueError):
         fingers.merge("X0 a g b vss sg13_lv_nmos w=1u\n+ l=1u\n")
+    # fingers that would merge but disagree in another parameter
+    with pytest.raises(ValueError, match="differs"):
+        fingers.merge("X0 a g b vss sg13_lv_nmos w=1u l=1u pre_layout=0\n"
+                      "X1 a g b vss sg13_lv_nmos w=1u l=1u pre_layout=1\n")
 
 
 def test_command_refuses_a_file_without_subckt(tmp_path):

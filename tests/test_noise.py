@@ -254,3 +254,10 @@ def test_extracted_latch_devices_are_told_from_the_preamplifier():
                     "xchannel.xcore.x2": "comparator", "xchannel.xcore.x3": "comparator"}
     assert noise.group_of("n.xchannel.xcore.xcmp.xmnl2.nsg13_lv_nmos") == "latch"
     assert noise.group_of("n.xchannel.xcore.xcmp.xmp3.nsg13_lv_pmos") == "comparator"
+
+
+def test_block_instances_of_the_schematic_core_are_not_devices():
+    core = noise.core_blocks(".subckt sairamp_core vdd vss clk cmp\n"
+                             "xcmp vdd vss ctiaout vth clk cmp ibias_cmp cmp_pre1 cmp_pre2 sairamp_comparator\n"
+                             "xcint1 ctiain ctiaout cap_cmim w=73u l=73u m=1\n.ends\n")
+    assert core == {"xchannel.xcore.xcint1": "core"}
