@@ -111,7 +111,7 @@ and LVS catches it.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit def7cbe on 2026-12-22 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit def7cbe on 2026-12-22 with an empty HOME (commit 43f6f1d gave the same figures), that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF OPEN: only the rows of `signoff/pending` are open). The view column says what was
 simulated: "extracted" rows ran the channel with `sairamp_core` from its layout (Magic's
@@ -215,12 +215,12 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit def7cbe, clean clone, empty HOME, 8 cores): 47 minutes
-(2830 s), against 41 minutes (2448 s) for commit f9e2ab5 with the same benches but for the latch
-part of the noise bench. Every other bench took about a sixth longer in this run than in that of
-commit 669306d (mc 202 minutes against 172) with the same decks; the cause was not looked into. Minutes of each bench in that run, each run timed
-from its command file to its last output in its run folder and summed; every run is one
-single-threaded ngspice, so this is close to its CPU time:
+Wall time of the last full run (commit 43f6f1d, clean clone, empty HOME, 8 cores): 43 minutes
+(2608 s), with the same figures as the run of commit def7cbe (47 minutes, 2830 s). The bench
+minutes below are from the run of def7cbe; every bench but noise took about a sixth longer there
+than in the run of commit 669306d (mc 202 minutes against 172) with the same decks, and the cause
+was not looked into. Each run is timed from its command file to its last output in its run folder
+and summed; every run is one single-threaded ngspice, so this is close to its CPU time:
 
 | bench | runs | minutes |
 |---|---|---|
