@@ -12,12 +12,6 @@ from sairamp import tester  # noqa: E402
 
 TEST_LEVELS = ("low", "high")
 CLOCK = 40e-9
-# Start edges in clocks. The rig takes the operating point in the reset state, so the first start
-# needs no wake-up. The second leaves room for the low level's code at 15 % above the typical gain
-# plus 8 clocks, and END_EDGE as much for the high level; a run stops 2 clocks after its last code.
-START_EDGES = (6, 262)
-END_EDGE = 662
-AFTER_DONE = 2 * CLOCK
 
 
 def ns(seconds):
@@ -44,6 +38,8 @@ COMPARATOR_EDGE_STOP = 12e-6  # the comparator deck's run
 EDGE_FILES = {
     "benches/edges_channel.spice": (240e-9, 8720e-9, 19520e-9, 32600e-9, 48000e-9),
     "benches/edges_ovr.spice": (240e-9, 8040e-9, 25280e-9, 36920e-9),
+    "benches/edges_test_mode.spice": (240e-9, 10480e-9),
+    "benches/edges_power.spice": (240e-9,),
 }
 
 
@@ -71,49 +67,38 @@ def edge_source(windows):
                       "redges edge_points 0 1k"]) + "\n"
 
 
-def stop_after_last_code(last_start):
-    """Control lines that end the run AFTER_DONE after the first done of the conversion started at
-    last_start. done still reads the previous code for a few ns after a start, so the search begins
-    after the reset phase."""
-    return [
-        f"stop when time gt {ns(last_start + 25 * CLOCK)} when v(done) gt 0.6",
-        "run",
-        "delete all",
-        f"let run_end = time[length(time) - 1] + {ns(AFTER_DONE)}",
-        "stop when time gt $&run_end",
-        "resume",
-    ]
+def without_subcircuits(text, names):
+    """text without the .subckt blocks of the given names."""
+    kept, skipping = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept)
 
 
-def rig_deck(header, netlist, stimulus, stop, saves, control, last_start=None, starts=()):
-    """The channel and its co-simulated logic on the bench rig, with a bench's own stimulus and measures.
-    With last_start, the run ends soon after the first done past that time instead of at stop. The
-    back ramps of the conversions started at starts get the edge time points."""
-    body = [
-        "* sairamp conversions",
-        header,
-        netlist,
-        read_text(ROOT / "spice/sairamp_channel.spice"),
-        read_text(ROOT / "spice/sairamp_core.spice"),
-        read_text(ROOT / "spice/sairamp_logic_cosim.spice"),
-        ".param ract0=300k tcr=0.04",
-        read_text(ROOT / "benches/rig.spice"),
-        "* test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig),",
-        "* and the bench drives the logic's own tsel pin on tsel_pin.",
-        "xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
-        "+ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en sairamp_logic_cosim",
-        *stimulus,
-        edge_source(clocked_windows(starts)),
-        f".tran 20n {ns(stop)}",
-        ".save " + " ".join(saves),
-        ".control",
-        "set num_threads=1",
-        *(stop_after_last_code(last_start) if last_start is not None else ["run"]),
-        *control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(body) + "\n"
+def plain_deck(path, header, netlist):
+    """A plain deck of benches/ as signoff runs it: its title, the corner's header and the cells'
+    netlist, then its own lines with each .include read in place and every subcircuit that the
+    netlist defines (the drawn core, for one) left out of the included files."""
+    path = Path(path)
+    lines = path.read_text().split("\n")
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
+    body = [lines[0], header, netlist]
+    for line in lines[1:]:
+        included = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line)
+        if included:
+            source = (path.parent / included[1]).resolve()
+            if not source.is_file():
+                raise SystemExit(f"{path}: included file {source} is missing")
+            body += [f"* {line.strip()}", without_subcircuits(read_text(source), defined)]
+        else:
+            body.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(body).rstrip("\n") + "\n"
 
 
 def start_pulses(starts):
@@ -125,50 +110,8 @@ def start_pulses(starts):
 
 
 def test_mode_deck(header, netlist):
-    """Two test-mode conversions back to back, tsel low then high."""
-    starts = [edge * CLOCK for edge in START_EDGES]
-    # The logic takes tsel when it accepts start, so the pin rises 5 clocks before the second one.
-    tsel_edge = starts[1] - 5 * CLOCK
-    stimulus = [
-        "vtm tm_source 0 {vdd}",
-        "rtm tm_source tm 1k",
-        f"vtsel tsel_source 0 pwl(0 0 {ns(tsel_edge)} 0 {ns(tsel_edge + 1e-9)} {{vdd}})",
-        "rtsel tsel_source tsel_pin 1k",
-        f"vbalance balance 0 pwl(0 {{vdd}} {ns(starts[0] + 460e-9)} {{vdd}} {ns(starts[0] + 461e-9)} 0)",
-        "vdtscene dtscene 0 0",
-        start_pulses(starts),
-    ]
-    saves = ["v(done)", "v(ovr)", *(f"v(code{bit})" for bit in range(9)), "v(ctiaout)", "v(xchannel.vth)"]
-    # The held output level just before the first back ramp: ctiaout against vth.
-    hold_at = starts[0] + (25 + 149) * CLOCK + 0.5 * CLOCK
-    control = [
-        "meas tran vhigh max v(done)",
-        f"meas tran hold_out find v(ctiaout) at={ns(hold_at)}",
-        f"meas tran hold_threshold find v(xchannel.vth) at={ns(hold_at)}",
-        "let hold_error = (hold_out - hold_threshold) * 1000",
-        'echo "hold_error_mv = $&hold_error"',
-    ]
-    for index, start in enumerate(starts):
-        ramp_start = start + (25 + 150) * CLOCK
-        control += [
-            f"meas tran done_at{index} when v(done)=0.5*vhigh rise=1 td={ns(start)}",
-            f"meas tran crossing_at{index} when v(ctiaout)=v(xchannel.vth) rise=1 td={ns(ramp_start + 0.5 * CLOCK)}",
-            f"let crossing = (crossing_at{index} - {ns(start + 25 * CLOCK)}) * 1e9",
-            f"let read_at = done_at{index} + 20n",
-            "let code = 0",
-            "let weight = 1",
-            "foreach bit 0 1 2 3 4 5 6 7 8",
-            "  meas tran level find v(code$bit) at=$&read_at",
-            "  let code = code + weight * (level gt (0.5 * vhigh))",
-            "  let weight = weight * 2",
-            "end",
-            "meas tran overrange find v(ovr) at=$&read_at",
-            "let flag = overrange gt (0.5 * vhigh)",
-            f'echo "code{index} = $&code"',
-            f'echo "ovr{index} = $&flag"',
-            f'echo "crossing{index} = $&crossing"',
-        ]
-    return rig_deck(header, netlist, stimulus, END_EDGE * CLOCK, saves, control, last_start=starts[1], starts=starts)
+    """Two test-mode conversions back to back, tsel low then high (benches/test_mode.sp)."""
+    return plain_deck(ROOT / "benches/test_mode.sp", header, netlist)
 
 
 # ANALOG AND LOGIC POWER
@@ -177,35 +120,14 @@ def test_mode_deck(header, netlist):
 # 22 CPU-minutes for 30 clocks, so it keeps 30 clocks of the forward ramp. The logic's switching is
 # the counter's, and the counter counts every clock from start to done (reset, forward and back ramp
 # alike) and holds only between done and the next start, so those 30 clocks stand for the conversion.
-POWER_START = 6 * CLOCK
-POWER_SCENE = 2.27  # K, about 95 % of full scale
 LOGIC_WINDOW = (1.4e-6, 2.6e-6)
-POWER_END_EDGE = 6 + 25 + 400 + 40
+POWER_END_EDGE = 6 + 25 + 400 + 40  # the analog deck's latest end
 
 
 def analog_power_deck(header, netlist):
-    """The channel near full scale, its supply current averaged over one whole conversion."""
-    stimulus = [
-        "vtm tm_source 0 0",
-        "rtm tm_source tm 1k",
-        "vtsel tsel_source 0 0",
-        "rtsel tsel_source tsel_pin 1k",
-        f"vbalance balance 0 pwl(0 {{vdd}} {ns(POWER_START + 460e-9)} {{vdd}} {ns(POWER_START + 461e-9)} 0)",
-        f"vdtscene dtscene 0 pwl(0 0 {ns(POWER_START + 480e-9)} 0 {ns(POWER_START + 580e-9)} {POWER_SCENE})",
-        start_pulses([POWER_START]),
-    ]
-    control = [
-        "meas tran vhigh max v(done)",
-        f"meas tran done_at when v(done)=0.5*vhigh rise=1 td={ns(POWER_START)}",
-        f"meas tran supply_current avg i(vvdd) from={ns(POWER_START)} to=$&done_at",
-        f"meas tran supply_volts avg v(vdd) from={ns(POWER_START)} to=$&done_at",
-        "let analog_uw = -supply_current * supply_volts * 1e6",
-        'echo "analog_uw = $&analog_uw"',
-        f"let conversion_clocks = (done_at - {ns(POWER_START)}) / {ns(CLOCK)}",
-        'echo "conversion_clocks = $&conversion_clocks"',
-    ]
-    return rig_deck(header, netlist, stimulus, POWER_END_EDGE * CLOCK, ["v(done)", "i(vvdd)", "v(vdd)"], control,
-                    last_start=POWER_START, starts=[POWER_START])
+    """The channel near full scale, its supply current averaged over one whole conversion
+    (benches/power_analog.sp)."""
+    return plain_deck(ROOT / "benches/power_analog.sp", header, netlist)
 
 
 def logic_power_deck(header):

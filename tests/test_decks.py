@@ -1,4 +1,5 @@
 """Decks of the command benches and the runs that take them."""
+import math
 import os
 import re
 import sys
@@ -22,7 +23,7 @@ def test_ns_keeps_one_nanosecond_steps_past_ten_microseconds():
 
 
 def test_start_pulses_rise_in_time_at_every_start():
-    starts = [edge * conversions.CLOCK for edge in conversions.START_EDGES]
+    starts = [240e-9, 10480e-9]
     times = pwl_times(conversions.start_pulses(starts))
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert len(times) == 1 + 4 * len(starts)
@@ -35,18 +36,40 @@ def test_operating_point_is_taken_in_the_reset_state():
     assert "v(ctiain)" not in rig
 
 
-def test_test_mode_run_ends_two_clocks_after_the_second_code():
-    lines = conversions.test_mode_deck("* header", "* cells").split("\n")
-    second = conversions.START_EDGES[1] * conversions.CLOCK
-    search = lines.index(f"stop when time gt {conversions.ns(second + 25 * conversions.CLOCK)} when v(done) gt 0.6")
-    assert lines[search + 1:search + 6] == ["run", "delete all", "let run_end = time[length(time) - 1] + 80.000n",
-                                            "stop when time gt $&run_end", "resume"]
-    assert lines.count("run") == 1
+def test_plain_deck_takes_header_and_netlist_after_its_title(tmp_path):
+    deck = tmp_path / "benches" / "bench.sp"
+    deck.parent.mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "top.spice").write_text(
+        ".subckt top a b\nxcore a b core\n.ends top\n.subckt core a b\nr1 a b 1k\n.ends core\n")
+    deck.write_text("bench title\n.include ../spice/top.spice\nv1 a 0 1\n.end\n")
+    text = conversions.plain_deck(deck, "* header", "* cells\n.SUBCKT core a b\nc1 a b 1p\n.ends\n")
+    lines = text.split("\n")
+    assert lines[:2] == ["bench title", "* header"]
+    assert text.count(".subckt top") == 1 and "xcore a b core" in text
+    # the netlist's own core stands, the included copy is left out
+    assert "r1 a b 1k" not in text and "c1 a b 1p" in text
+    assert text.index("v1 a 0 1") > text.index(".ends top")
+
+
+def test_plain_deck_with_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\n.include nowhere.spice\n")
+    with pytest.raises(SystemExit, match="nowhere.spice is missing"):
+        conversions.plain_deck(deck, "* header", "* cells")
+
+
+def test_test_mode_deck_ends_two_clocks_after_the_second_code():
+    deck = conversions.test_mode_deck("* header", "* cells")
+    control = deck.split(".control")[1].split("\n")
+    assert control[2:8] == ["stop when time gt 11480n when v(done) gt 0.6", "run", "delete all",
+                            "let run_end = time[length(time) - 1] + 80n", "stop when time gt $&run_end", "resume"]
+    assert control.count("run") == 1
 
 
 def test_power_deck_averages_from_start_to_done():
     deck = conversions.analog_power_deck("* header", "* cells")
-    assert f"avg i(vvdd) from={conversions.ns(conversions.POWER_START)} to=$&done_at" in deck
+    assert "avg i(vvdd) from=240n to=$&done_at" in deck
     assert "td=" not in deck.split(".control")[0]
 
 
@@ -151,6 +174,21 @@ def test_edge_window_ends_at_the_next_start():
 def test_committed_edge_files_match_their_conversions():
     for name, starts in conversions.EDGE_FILES.items():
         assert (Path(conversions.ROOT) / name).read_text() == conversions.edge_source(conversions.clocked_windows(starts))
-    deck = conversions.test_mode_deck("* header", "* cells")
-    starts = [edge * conversions.CLOCK for edge in conversions.START_EDGES]
-    assert conversions.edge_source(conversions.clocked_windows(starts)) in deck
+    # The ovr deck holds its third start high over several edges, so its edges follow the logic, not the pulse.
+    for name in ("test_mode", "power_analog", "channel"):
+        deck = (Path(conversions.ROOT) / f"benches/{name}.sp").read_text()
+        edges = re.search(r"(?m)^\.include (edges_\w+\.spice)$", deck)[1]
+        assert start_edges(deck) == pytest.approx(conversions.EDGE_FILES[f"benches/{edges}"])
+
+
+def start_edges(deck):
+    """The clock edges (k * 40 ns) inside each high interval of a deck's vstart_plan."""
+    text = re.search(r"(?ms)^vstart_plan start_plan 0 pwl\((.*?)\)", deck)[1].replace("+", " ")
+    values = text.split()
+    times = [float(value[:-1]) * 1e-9 if value.endswith("n") else float(value) for value in values[0::2]]
+    high = [value == "{vdd}" for value in values[1::2]]
+    edges = []
+    for (time, level), (later, next_level) in zip(zip(times, high), zip(times[1:], high[1:])):
+        if level and next_level:
+            edges.append(math.ceil(time / conversions.CLOCK) * conversions.CLOCK)
+    return edges
