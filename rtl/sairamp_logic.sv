@@ -17,7 +17,8 @@ module sairamp_logic (
   output logic       test_en,
   output logic       test_level,  // tsel captured at start
   output logic       dis_in,
-  output logic       cmp_en       // dis_in retimed to the falling edge
+  output logic       cmp_en,      // dis_in retimed to the falling edge
+  output logic       valid        // one clock with each new code
 );
 
   logic       count_load;
@@ -55,7 +56,8 @@ module sairamp_logic (
     .bridge_in    (bridge_in),
     .test_en      (test_en),
     .test_level   (test_level),
-    .dis_in       (dis_in)
+    .dis_in       (dis_in),
+    .valid        (valid)
   );
 
   // COMPARATOR CLOCK ENABLE

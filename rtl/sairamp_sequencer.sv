@@ -20,7 +20,8 @@ module sairamp_sequencer (
   output logic       bridge_in,
   output logic       test_en,
   output logic       test_level,
-  output logic       dis_in
+  output logic       dis_in,
+  output logic       valid
 );
 
   // PHASES AND COUNT MARKS
@@ -92,7 +93,10 @@ module sairamp_sequencer (
       test_mode  <= 1'b0;
       test_level <= 1'b0;
       dis_in     <= 1'b0;
+      valid      <= 1'b0;
     end else begin
+      valid <= 1'b0;
+
       // The followers stay on for 0.5 us after count 150, also when the trip comes first.
       if (count == BIAS_LAST)
         bias_en <= 1'b0;
@@ -101,9 +105,7 @@ module sairamp_sequencer (
         IDLE:
           if (launch) begin
             phase      <= RESET;
-            code       <= '0;
             done       <= 1'b0;
-            ovr        <= 1'b0;
             bias_en    <= 1'b1;
             test_mode  <= tm;
             test_level <= tsel;
@@ -133,10 +135,13 @@ module sairamp_sequencer (
             dis_in    <= 1'b1;
           end
 
+        // code and ovr hold the result until the next conversion ends, so the column readout
+        // can take it while that conversion runs. ovr also selects the long reset at the next start.
         BACK:
           if (trip || overrange) begin
             phase    <= IDLE;
             done     <= 1'b1;
+            valid    <= 1'b1;
             ovr      <= overrange;
             rst_ctia <= 1'b1;
             hold     <= 1'b1;
