@@ -30,12 +30,13 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 cosim: build/cosim/sairamp_cosim.so
 gates: build/logic/sairamp_logic_gates.spice
 
-logic-tb: $(RTL) tb/sairamp_logic_tb.sv
+# Both testbenches in Icarus, as the logic bench of the sign-off runs them.
+logic-tb: $(RTL) tb/sairamp_logic_tb.sv tb/sairamp_logic_reset_tb.sv sairamp/logic.py
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/sairamp_logic_tb.vvp tb/sairamp_logic_tb.sv $(RTL)
-	vvp -n build/logic/sairamp_logic_tb.vvp | tee build/logic/sairamp_logic_tb.log
-	@grep -q '^failures = 0$$' build/logic/sairamp_logic_tb.log
-	@grep -q '^unknown_outputs = 0$$' build/logic/sairamp_logic_tb.log
+	$(PYTHON) -m sairamp.logic build/logic/rtl > build/logic/rtl.log || { cat build/logic/rtl.log; exit 1; }
+	@cat build/logic/rtl.log
+	@grep -q '^failures = 0$$' build/logic/rtl.log
+	@grep -q '^unknown_outputs = 0$$' build/logic/rtl.log
 
 # vlnggen names its library after the first .v source, so with .sv sources it
 # writes a bare .so, which is renamed here.
@@ -65,16 +66,17 @@ build/logic/sairamp_logic_gates.spice: $(RTL) sairamp/gates.py
 	yosys -q -l build/logic/yosys.log -p '$(GATES_SCRIPT)'
 	$(PYTHON) -m sairamp.gates build/logic/sairamp_logic_gates.json $(STDCELL_SPICE) $@
 
-# The mapped netlist runs the same testbench on the kit's cell models. Icarus cannot
+# The mapped netlist runs the same testbenches on the kit's cell models. Icarus cannot
 # read their specify blocks, so -gno-specify drops them and the run is functional only.
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-gates-tb: build/logic/sairamp_logic_gates.spice tb/sairamp_logic_tb.sv
+gates-tb: build/logic/sairamp_logic_gates.spice tb/sairamp_logic_tb.sv tb/sairamp_logic_reset_tb.sv sairamp/logic.py
 	yosys -q -p 'read_json build/logic/sairamp_logic_gates.json; write_verilog -noattr build/logic/sairamp_logic_gates.v'
-	iverilog -g2012 -gno-specify -o build/logic/sairamp_logic_gates_tb.vvp tb/sairamp_logic_tb.sv \
-	  build/logic/sairamp_logic_gates.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v 2> build/logic/gates_tb.err || { cat build/logic/gates_tb.err; exit 1; }
-	vvp -n build/logic/sairamp_logic_gates_tb.vvp | tee build/logic/sairamp_logic_gates_tb.log
-	@grep -q '^failures = 0$$' build/logic/sairamp_logic_gates_tb.log
-	@grep -q '^unknown_outputs = 0$$' build/logic/sairamp_logic_gates_tb.log
+	$(PYTHON) -m sairamp.logic build/logic/gates --design build/logic/sairamp_logic_gates.v \
+	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v > build/logic/gates.log \
+	  || { cat build/logic/gates.log; exit 1; }
+	@cat build/logic/gates.log
+	@grep -q '^failures = 0$$' build/logic/gates.log
+	@grep -q '^unknown_outputs = 0$$' build/logic/gates.log
 
 # PYTHON
 test:
@@ -134,10 +136,10 @@ core: build core-layout
 	signoff run signoff/sairamp_core.toml
 
 # SIGN-OFF
-# The tests and the whole sign-off; .ci/run prints the list of what is still open after it.
+# The tests and the whole sign-off, whose logic bench runs the Icarus testbenches. .ci/run prints
+# the list of what is still open after it.
 check: build
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) logic-tb
 	status=0; signoff run signoff/sairamp_core.toml || status=1; \
 	  signoff run signoff/sairamp.toml || status=1; exit $$status
 
