@@ -170,8 +170,9 @@ module sairamp_logic_tb;
   // Runs one conversion of a bridge current in nA, or of the test source when test_mode is set, and
   // checks every output after every rising edge. start_cycles holds start as a level, and late_start
   // pulses it again at that edge. toggle_pins inverts tm and tsel after every edge from the start on,
-  // and flip_at inverts them once at that edge. abort_at applies rst_n after that edge. With chain,
-  // start rises right after the trip, so the next conversion starts on the first edge the logic accepts.
+  // and flip_at inverts them once at that edge. abort_at applies rst_n one clock after that edge.
+  // With chain, start rises right after the trip, so the next conversion starts on the first edge
+  // that the logic accepts.
   task automatic convert(real bridge_na, bit test_mode = 1'b0, bit level = 1'b0, bit glitch_150 = 1'b0,
                          int start_cycles = 1, int late_start = -1, bit toggle_pins = 1'b0, int flip_at = -1,
                          int abort_at = -1, bit chain = 1'b0);

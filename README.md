@@ -52,11 +52,26 @@ The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua
 bench at its balanced operating point, extracted core, CI run of commit def7cbe), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
-The logic (`rtl/sairamp_logic.sv`) takes `clk`, `rst_n` (asynchronous, active low), `start`, `tm`,
-`tsel` and `cmp`, and gives `code[8:0]`, `done`, `ovr`, `test_level` and the controls above. It
-captures tm and tsel when it accepts start, so a pin that changes during a conversion acts on the
-next one. cmp_en is dis_in retimed to the falling clock edge, and the channel clocks the comparator
-only while it is high.
+The logic (`rtl/sairamp_logic.sv`) is a sequencer and a 9-bit counter. It captures tm and tsel
+when it accepts start, so a pin that changes during a conversion acts on the next one. The code and
+its ovr flag sit in an output register from one done to the next, so the column readout can take a
+result while the next conversion runs, and valid marks the clock on which a new result is loaded.
+cmp_en is dis_in retimed to the falling clock edge, and the channel clocks the comparator only while
+it is high.
+
+| pin of sairamp_logic | direction | function |
+|---|---|---|
+| clk | in | 25 MHz clock |
+| rst_n | in | asynchronous reset, active low, which also clears the held result |
+| start | in | starts a conversion at a rising edge when none is running, and is ignored during one |
+| tm, tsel | in | test mode and test level, captured at start |
+| cmp | in | comparator decision, sampled on the falling edge |
+| code[8:0] | out | last result, held until the next conversion ends |
+| ovr | out | 1 when the last result is an overrange (code 400) |
+| done | out | 1 from the trip to the next accepted start |
+| valid | out | 1 for exactly one clock from the edge that loads a new code (the edge on which done rises) |
+| test_level | out | tsel captured at start, to the channel's tsel |
+| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, dis_in, cmp_en | out | the channel's controls, by phase below |
 
 | phase | clocks | rst_ctia | rst_fine | hold | into ctiain |
 |---|---|---|---|---|---|
@@ -69,7 +84,19 @@ The comparator sees the crossing about six counts late: about 2.3 for the OTA te
 (C_int + C_p)(1 + C_L / C_int) / (gm T_clk) and 3 to 5 for its preamplifier's lag at the back
 ramp's 0.75 mV a clock. The logic ignores decisions before edge 156 and takes the code as the first
 deciding edge less six, so a zero or reversed current reads 150. No trip by edge 405 gives 400 and
-raises ovr, so a full-scale conversion takes 406 clocks after code 0.
+raises ovr, so a full-scale conversion takes 406 clocks after code 0. A start on the first edge
+after done begins the next conversion at once, with the long reset after an overrange.
+
+The logic bench of the sign-off (`python3 -m sairamp.logic`) runs two Icarus testbenches on the RTL.
+`tb/sairamp_logic_tb.sv` drives cmp from a model of the channel, crossing = 150 (1 + I_in / 300 nA)
+clocks after code 0 and decided six counts later, with random decisions before edge 150. It runs
+zero, reversed, mid-scale, full-scale and overrange currents, both test levels, starts during a
+conversion, tm and tsel changed during one, back-to-back conversions and rst_n in each phase, and
+checks every output after every edge against the ideal transfer and the table above.
+`tb/sairamp_logic_reset_tb.sv` starts with every register unknown, applies rst_n with the clock
+stopped and then runs four idle clocks, and counts the output pins that read X or Z at any point
+after rst_n fell. Two planted faults (`tests/faults/decision_at_zero_code.patch`, decisions at edges
+150 to 155 taken, and `tests/faults/valid_without_reset.patch`) must fail the two rows.
 
 The filtered references settle in about 1 ms after the supply and I_ref come up (vref_f 100 us, the
 vth and vhold tap 200 us). The benches start from the settled operating point in the reset state.
@@ -164,7 +191,12 @@ capacitance. Every mismatch sample ran with the fast step control at the first t
 
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
 (`doc/channel_transfer.png`, made by `python3 -m sairamp.plots` from that run's log at tt). The
-model, linearity, logic bench, reset test and flow rows are not built yet.
+model, linearity and flow rows are not built yet.
+
+The logic rows come from `signoff sim signoff/sairamp.toml logic --corner tt` on the logic that holds
+its result and has valid, outside CI: logic_bench 0 failures (53 conversions, 17258 checks) and
+logic_reset 0 unknown output pins. The analog benches above ran on the logic before that change and
+have not been run on it.
 
 The rows not met, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -235,7 +267,8 @@ and summed; every run is one single-threaded ngspice, so this is close to its CP
 | planted faults (hold_level; the core's LVS) | 2 | 3 |
 | the core's DRC, LVS, extraction and loop rows | | 1 |
 
-The test command that it runs (the Python tests, the logic testbench and `signoff run` whole) can
+The test command that it runs (the Python tests and `signoff run` whole, whose logic bench runs the
+Icarus testbenches) can
 be run on its own once the packages are installed; `.ci/run` then prints `signoff/pending`,
 whatever the outcome:
 
@@ -249,7 +282,8 @@ Other targets:
 | `make mc VDD=1.08` | the 30 fixed-seed mismatch samples of test-mode conversions at the slow corner |
 | `make tester` | `python -m sairamp.tester` on a sample codes file with `tester.toml` |
 | `make test` | the Python tests |
-| `make logic-tb` | the self-checking Icarus testbench of the logic |
+| `make logic-tb` | the logic bench's two Icarus testbenches on the RTL, outside the sign-off |
+| `make gates-tb` | the same testbenches on the mapped netlist with the kit's cell models (functional, no timing) |
 | `make crossings` | each block's shortest bench and the channel at the four crossings of `doc/crossings.md` |
 | `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
 | `make core` | draws the core (`build/core/sairamp_core.gds`), merges its extraction and runs `signoff run signoff/sairamp_core.toml` |
@@ -266,7 +300,7 @@ the first comparator, and no longer stops with the present one.
 | `schematics/` | the xschem leaf cells, one block each |
 | `layout/` | the Magic Tcl script that draws sairamp_core |
 | `spice/` | the hand-written core, channel and co-simulated logic |
-| `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench |
+| `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench and reset test |
 | `benches/` | the ngspice decks and the command benches of the sign-off; `edges_*.spice` are written by `python3 benches/conversions.py edges` |
 | `sairamp/` | the measurement code of the benches and the tester script |
 | `signoff/` | the two sign-off configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |

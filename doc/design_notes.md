@@ -225,6 +225,27 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   code.** It judged gain alone and read codes as real numbers. It now fails an offset more than the
   15 counts of the untrimmed offset limit from nominal (`offset_error_counts` in its limits file,
   which must be there) and refuses a code that is not a whole number as an input error.
+- **The code and ovr were cleared when start was accepted**, so a column readout had to take them
+  before the next start. They now stay in the output register until the next conversion ends, and
+  valid is high for the one clock after the edge that loads them. ovr is the same register that
+  selects the 125-clock reset at the next start, so the held flag costs nothing. The valid flop is
+  the only register added, and the mapped netlist has 165 cells against 169 before. The analog benches read the code 20 ns after done rises, where the new
+  code already stands, but they have not been run on this logic.
+- **The low bit of Icarus's $random with seed 1 was 0 in each of the first four draws**, so a
+  comparator model that decided from it would never have gone high before edge 150. The
+  testbench's comparator takes bit 16 of each draw.
+- **A reset test that looks only after idle clocks would miss a register left out of the reset
+  branch**, because the register's own clocked assignment sets it at the first edge. The reset test
+  samples the output pins with the clock stopped from the fall of rst_n, and again after four idle
+  clocks, and counts a pin unknown at any sample. It also stops with an error unless every pin is
+  unknown before reset, because an output declared as a two-state `bit` reads 0 there and would hide
+  a missing reset (tried on a scratch copy with valid as `bit`). With valid left out of the reset
+  branch, as the planted fault does, it counts 1 pin. With the code register left out it counts 9.
+- **The kit's cell models draw "sorry" from Icarus even with -gno-specify** (ifnone with an
+  edge-sensitive path), while a "sorry" about the testbench (an unpacked array parameter of pin
+  names) also ended the compile. The logic bench's script fails a compile on any "sorry" about a
+  file of the project and passes over those about the kit's models, so `make gates-tb` runs both
+  testbenches on the mapped netlist. The pin names of the reset test now come from a function.
 
 ## Channel
 
