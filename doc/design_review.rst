@@ -51,8 +51,8 @@ First review
        is taken while S_hold is still opening, so that seed reads 150 at both levels.
      - blocks function for one seed
      - The sequencer ignores the decision at edge 150.
-     - logic testbench (``make logic-tb``, cmp high only at edge 150 does not trip), mc bench.
-       The sign-off logic bench is pending.
+     - logic bench of the sign-off, row logic_bench (cmp high at edges 150 to 155 does not trip,
+       and the planted fault that takes those decisions fails the row), mc bench.
    * - 6
      - Slow corner, 30 seeds. One count is 0.8 % of the 125-count test span, so a 1 % gain sigma
        breaks the 3 % limit in about one set of 30 in four.
