@@ -76,6 +76,13 @@ gates-tb: build/logic/sairamp_logic_gates.spice tb/sairamp_logic_tb.sv
 	@grep -q '^failures = 0$$' build/logic/sairamp_logic_gates_tb.log
 	@grep -q '^unknown_outputs = 0$$' build/logic/sairamp_logic_gates_tb.log
 
+# STOCK OPENROAD FLOW
+# RTL to a routed, finished layout of the logic in build/flow, with the figures of the sign-off's
+# flow bench (flow/run.py).
+.PHONY: flow
+flow: $(RTL)
+	$(PYTHON) flow/run.py $(RTL)
+
 # PYTHON
 test:
 	$(PYTHON) -m pytest -q tests
