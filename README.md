@@ -109,6 +109,61 @@ runs 74 devices instead of 324 fingers at the same figures. The planted fault
 (`tests/faults/pair_source_via.patch`) leaves out one via1 on a source column of the input pair,
 and LVS catches it.
 
+## Flow
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) with `make flow`, which runs `flow/run.py` on the files of the Makefile's RTL list
+with `flow/config.mk` and `flow/constraint.sdc`. Yosys reads the SystemVerilog with read_slang,
+and the flow floorplans, places, builds the clock tree, routes and fills on two cores in
+`build/flow` (in its run folder when the sign-off's flow bench runs it). The die is 150 um square
+with a 110 um core, because the stock power ring needs a core of about 100 um, so the cells fill
+30% of it. Routing tracks follow the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), and
+only fill cells are placed, because decap cells break rule M1.b of the kit's DRC deck
+(`signoff help closing`, ihp-sg13g2).
+
+The flow repairs timing at two corners at once (CORNERS = slow fast), each with the kit's Liberty
+of sg13g2_stdcell: slow at 1.08 V and 125 C, fast at 1.32 V and -40 C. The SDC sets a 40 ns clock on
+clk with 0.2 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate on cells and nets
+(`set_timing_derate -early 0.95 -late 1.05`). The SDC has no timing exception. rst_n's release is
+timed by recovery and removal checks like any other input.
+
+| ports | delay from the rising edge of clk (max, min) | driver or load |
+|---|---|---|
+| clk | clock, 40 ns | sg13g2_buf_4 |
+| start, tm, tsel, rst_n (from the array's sequencer) | input 12 ns, 1 ns | sg13g2_buf_2 |
+| cmp (sampled on the falling edge) | input 8 ns, 0.5 ns | sg13g2_buf_2 |
+| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, test_level, dis_in | output 30 ns, 0 | 10 fF |
+| cmp_en (launched on the falling edge) | output 5 ns, 0 | 10 fF |
+| code, done, ovr and any output added later | output 10 ns, 0 | 50 fF |
+
+After the flow, `flow/run.py` times the finished design (`6_final.odb` with the flow's OpenRCX
+extraction) in one OpenROAD session for each corner, with that corner's Liberty alone and the
+project's SDC, and prints the worst setup and hold slack of each. The violations are the detailed
+router's last count. The script fails when the flow fails, when a report is missing or cannot be
+read, and when check_setup finds an unconstrained endpoint or a port without a delay
+(`sairamp/flow_reports.py`, tested in `tests/test_flow_reports.py`).
+
+Figures of commit ee305d9 (`make flow`, and the same from `signoff sim signoff/sairamp.toml flow
+--corner tt`):
+
+| figure | limit | value |
+|---|---|---|
+| route_violations | 0 | 0 |
+| setup_slack_slow_ns | at least 0 | 7.631 |
+| hold_slack_slow_ns | at least 0 | 0.378 |
+| setup_slack_fast_ns | at least 0 | 7.736 |
+| hold_slack_fast_ns | at least 0 | 0.130 |
+| standard cells (fill excluded) | | 230 |
+
+The 230 cells are 33 flip-flops, 130 other logic cells, 12 inverters, 37 buffers added by the
+flow's port buffering and repair, and 10 buffers and 8 inverters in the clock tree, on 3,438 um2.
+The worst setup path at both corners is rst_n's release into cmp_en's flip-flop, which is clocked
+on the falling edge. The worst hold path is rst_fine's own feedback at the fast corner.
+
+`time make flow` at that commit took 86 s of wall time and 102 s of CPU time (81 s user, 21 s
+system) on the 8-core machine shared with other jobs. An earlier run of the same files took 123 s
+of CPU time.
+
 ## Results
 
 Run: `bash .ci/run` on a clean clone of commit def7cbe on 2026-12-22 with an empty HOME (commit 43f6f1d gave the same figures), that is
@@ -164,7 +219,8 @@ capacitance. Every mismatch sample ran with the fast step control at the first t
 
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
 (`doc/channel_transfer.png`, made by `python3 -m sairamp.plots` from that run's log at tt). The
-model, linearity, logic bench, reset test and flow rows are not built yet.
+model, linearity, logic bench and reset test rows are not built yet. The flow rows are in the Flow
+section.
 
 The rows not met, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -207,7 +263,8 @@ nodes. The recovery of vhold from an overrange is slower than on the first cut (
 ## Setting up and running
 
 The project needs the machine's own EDA tools on PATH: ngspice with its vlnggen script, xschem,
-Verilator, Yosys with read_slang, Icarus Verilog, Magic and netgen, and `signoff`, the sign-off command that judges
+Verilator, Yosys with read_slang, Icarus Verilog, Magic and netgen, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the sign-off command that judges
 every bench against the locked limits. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -252,6 +309,7 @@ Other targets:
 | `make logic-tb` | the self-checking Icarus testbench of the logic |
 | `make crossings` | each block's shortest bench and the channel at the four crossings of `doc/crossings.md` |
 | `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
+| `make flow` | the logic through the stock OpenROAD flow in `build/flow`, figures out (`flow/run.py`) |
 | `make core` | draws the core (`build/core/sairamp_core.gds`), merges its extraction and runs `signoff run signoff/sairamp_core.toml` |
 | `make model`, `make linearity` | not built yet: they exit with a message |
 
@@ -266,6 +324,7 @@ the first comparator, and no longer stops with the present one.
 | `schematics/` | the xschem leaf cells, one block each |
 | `layout/` | the Magic Tcl script that draws sairamp_core |
 | `spice/` | the hand-written core, channel and co-simulated logic |
+| `flow/` | the stock OpenROAD flow of the logic: its script, flow settings, SDC and STA script |
 | `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench |
 | `benches/` | the ngspice decks and the command benches of the sign-off; `edges_*.spice` are written by `python3 benches/conversions.py edges` |
 | `sairamp/` | the measurement code of the benches and the tester script |
