@@ -100,8 +100,22 @@ channel: build
 mc: build
 	signoff sim signoff/sairamp.toml mc --corner slow --at vdd=$(VDD)
 
-model linearity:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The model's block runs and the channel's five conversions against it, at one corner.
+model: build
+	signoff sim signoff/sairamp.toml model --corner $(CORNER)
+
+# The model over every code at each corner, recorded in doc/linearity.md with doc/linearity.png.
+LINEARITY_CORNERS := tt slow fast
+linearity: build
+	@mkdir -p build/linearity
+	pids=""; for corner in $(LINEARITY_CORNERS); do \
+	  rm -rf build/linearity/$$corner; \
+	  signoff sim signoff/sairamp.toml linearity --corner $$corner --out build/linearity/$$corner \
+	    > build/linearity/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status = 0 ] || { tail -5 build/linearity/*.log; exit 1; }
+	$(PYTHON) -m sairamp.plots linearity build/linearity doc/linearity.png doc/linearity.md $(LINEARITY_CORNERS) \
+	  --noise-png doc/noise_contributors.png
 
 # THE DRAWN CORE
 # layout/sairamp_core.tcl draws sairamp_core in Magic (GDS in build/core). The schematic that

@@ -16,8 +16,9 @@ riref vdd iref 10g
 * CONTROLS
 * back = 0 holds the forward-ramp state (S_hold closed, the OTA off ctiaout) and back = 1 the back
 * ramp (loop closed, discharge steered in). bridge and test steer the bridge and the test source
-* into ctiain; when low, their currents go to vdump. The comparator clock stays low.
-.param back=0 bridge=0 test=0 tsel=0
+* into ctiain; when low, their currents go to vdump. dis = 0 or 1 steers the discharge against the
+* state. The comparator clock stays low.
+.param back=0 bridge=0 test=0 tsel=0 dis=-1
 vclock clock_source 0 0
 rclock clock_source clk 50
 vrst rst_source 0 0
@@ -34,7 +35,7 @@ vtest test_source 0 {vdd * test}
 rtest test_source test_en 1k
 vtsel tsel_source 0 {vdd * tsel}
 rtsel tsel_source tsel 1k
-vdis dis_source 0 {vdd * back}
+vdis dis_source 0 {vdd * (dis < 0 ? back : dis)}
 rdis dis_source dis_in 1k
 vcmpen cmpen_source 0 0
 rcmpen cmpen_source cmp_en 1k
@@ -93,7 +94,9 @@ foreach pass 1 2 3
   reset
 end
 op
-echo "iref_na = 1000"
+* I_ref less what the source's own 10 GOhm takes
+let iref_na = 1000 - (v(vdd) - v(iref)) / 10
+echo "iref_na = $&iref_na"
 let vref_v = v(xchannel.vref)
 let vref_f_v = v(xchannel.vref_f)
 let vdump_v = v(xchannel.vdump)
@@ -167,26 +170,33 @@ alter vx dc=$vref_f_value
 
 * OTA IN ITS LOOP AT THE TRIP
 * Back-ramp state. A path through 1 GH sets ctiain to ctiaout less shift, so the OTA settles in its
-* loop as at the trip and the discharge current leaves through that path. Then the OTA's offset,
-* and the real part of ctiain's impedance below the loop's band, (1 + C_L / C_int) / gm, which the
-* ramp's current turns into the lag of ctiain. C_int is the current through it over its voltage.
+* loop as at the trip. The discharge current leaves ctiain through that path, and its value is the
+* net current out of ctiain, leakage included. The OTA's own offset is taken with the discharge in
+* vdump, because with it in ctiain the OTA sources I_dis and its input moves by I_dis / gm. The real
+* part of ctiain's impedance below the loop's band, (1 + C_L / C_int) / gm, is what the ramp's
+* current turns into the lag of ctiain at the trip. C_int is the current through it over its voltage.
 alterparam back=1
 alterparam held=0
 alterparam loop=1
 reset
 op
 let shift_value = v(xchannel.vth) - v(xchannel.vref_f)
-alterparam shift=$&shift_value
+set shift_set = $&shift_value
+alterparam shift=$shift_set
 reset
 op
 let discharge_na = -i(lloop) * 1e9
 echo "discharge_na = $&discharge_na"
-let ota_offset_mv = (v(ctiain) - v(xchannel.vref_f)) * 1000
-echo "ota_offset_mv = $&ota_offset_mv"
 alter iprobe acmag=1
 ac lin 1 10k 10k
 let z_back_kohm = real(v(ctiain)) / 1000
 echo "z_back_kohm = $&z_back_kohm"
 let cint_pf = 1e12 / (2 * pi * 1e4 * mag(v(ctiaout) - v(ctiain)))
 echo "cint_pf = $&cint_pf"
+alter iprobe acmag=0
+alterparam dis=0
+reset
+op
+let ota_offset_mv = (v(ctiain) - v(xchannel.vref_f)) * 1000
+echo "ota_offset_mv = $&ota_offset_mv"
 .endc

@@ -264,6 +264,18 @@ def budget(parts, figures, temperature_c, core=None):
     return rms(mechanisms), rms(groups), rms(devices), math.sqrt(total)
 
 
+def analyse(folder, log, temperature, cells):
+    """(figures, rms by mechanism, by block and by device, and the total) of a noise bench's run in
+    folder, whose log and cell netlists are given as text."""
+    folder = Path(folder)
+    figures = read_figures(log, FIGURES + LATCH_FIGURES)
+    spectra = {name: read_raw(folder / file) for name, file in SPECTRA.items()}
+    latch = read_raw(folder / LATCH_SPECTRUM, gain=True)
+    core = core_blocks(cells)
+    mechanisms, groups, devices, total = budget(contributions(spectra, figures, core, latch), figures, temperature, core)
+    return figures, mechanisms, groups, devices, total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator-input noise from the noise bench's spectra")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -278,15 +290,11 @@ def main(argv=None):
         log = folder / "run.log"
         if not log.is_file():
             raise ValueError(f"{log}: no such log")
-        figures = read_figures(log.read_text(), FIGURES + LATCH_FIGURES)
-        spectra = {name: read_raw(folder / file) for name, file in SPECTRA.items()}
-        latch = read_raw(folder / LATCH_SPECTRUM, gain=True)
         # signoff writes the run's cell netlists beside the deck; the extracted core's devices
         # find their blocks there
         cells = folder / "cells.spice"
-        core = core_blocks(cells.read_text()) if cells.is_file() else {}
-        mechanisms, groups, devices, total = budget(contributions(spectra, figures, core, latch), figures,
-                                                    float(temperature), core)
+        figures, mechanisms, groups, devices, total = analyse(folder, log.read_text(), float(temperature),
+                                                              cells.read_text() if cells.is_file() else "")
     except ValueError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
