@@ -101,6 +101,51 @@ after rst_n fell. Two planted faults (`tests/faults/decision_at_zero_code.patch`
 The filtered references settle in about 1 ms after the supply and I_ref come up (vref_f 100 us, the
 vth and vhold tap 200 us). The benches start from the settled operating point in the reset state.
 
+## Model
+
+`sairamp/model.py` gives the code of a conversion from the charge balance on ctiain at the trip,
+with ctiain back near vref_f and ctiaout at vth plus the comparator's offset, against the opening
+of the fine reset switch:
+
+    I_back T_back = Q_signal + Q_leak + Q_inj + C_int (vth - vhold) - C_total (V_os,ota - I_back Z)
+    crossing      = 150 + T_back / T_clk + V_os,cmp / (I_back T_clk / C_int) + lag
+    code          = max(ceil(crossing), 156) - 6, or 400 with ovr past edge 405
+
+Q_signal integrates the bridge's or the test source's current over the 150 clocks of the forward
+ramp while ctiain rises, so the followers' output conductance enters through the current's
+dependence on ctiain's level. Z is the real part of ctiain's impedance in the closed loop,
+(1 + C_L / C_int) / gm, which the back ramp's current turns into the OTA term. The ideal code is
+ceil(150 (1 + I_in / I_dis)) with I_dis = 0.3 I_ref. The model prints each term in counts:
+
+| term | what it holds | block run |
+|---|---|---|
+| discharge | I_back against 0.3 I_ref | currents into ctiain, back-ramp state with the loop closed |
+| test_ratio | the test source at vref_f against I_ref / 8 and 3 I_ref / 8 | currents, forward-ramp state |
+| conductance | the source's current as ctiain rises | currents, DC sweeps of ctiain at zero scene and near full scale |
+| leakage | current into ctiain with nothing steered in | currents, DC sweep |
+| injection | fine switch, steering at counts 0 and 150, the loop's closing | steering: ctiain held on vref_f, steps in the charge |
+| hold | ctiaout less vth while S_hold holds it | currents, forward-ramp state |
+| ota | C_total (I_back Z - V_os,ota) over a count | currents: Z at 10 kHz in the loop, V_os,ota with the discharge in vdump |
+| comparator_offset, comparator_lag | decision on slow and back-ramp-slope ramps of ctiaout driven by the OTA's loop | comparator: the drawn core with bench references |
+
+Its noise is the variance of each block at the comparator input from the noise bench, over a count
+of 0.75 mV. Every parameter comes from the block runs that the model and linearity benches make
+at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (`benches/model.py`, decks
+`benches/model_currents.sp`, `model_steering.sp`, `model_comparator.sp` and `noise.sp`), written to
+`model_parameters.json` in the run folder. The model bench then runs `benches/channel.sp` with the
+same header and compares the five codes (`agreement_counts`). The linearity bench finds the model's
+transition level of every code from 151 to 400 by bisection, takes the INL against the line through
+the first and the last, and the temporal noise as the rms over 40 inputs of the code's spread over
+200 seeded conversions each. `make model` runs the model bench at one corner, and `make linearity`
+runs the linearity bench at the three corners and writes `doc/linearity.md`, `doc/linearity.png`
+and `doc/noise_contributors.png`.
+
+The model bench costs about 3.3 CPU-minutes of block runs and 9 of channel deck at tt (12.5 in
+all, `signoff sim` at commit 1eeaf1b), the linearity bench the block runs alone. A discharge mirror
+with one finger left out (`tests/faults/discharge_finger.patch`) raises the model's gain by half
+through its block run, and the row model_gain (the linearity bench at tt, at most 0.8 %) must catch
+it.
+
 ## Layout
 
 ![sairamp_core as drawn](doc/core_layout.png)
@@ -245,7 +290,7 @@ core, 22.5, 21.1 and 25.3 uV on the schematic, whose latch nodes carry a quarter
 capacitance. Every mismatch sample ran with the fast step control at the first try.
 
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
-(`doc/channel_transfer.png`, made by `python3 -m sairamp.plots` from that run's log at tt). The
+(`doc/channel_transfer.png`, made by `python3 -m sairamp.plots transfer` from that run's log at tt). The
 model, linearity and flow rows are not built yet.
 
 The logic rows come from `signoff sim signoff/sairamp.toml logic --corner tt` on the logic that holds

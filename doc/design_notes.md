@@ -455,7 +455,11 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   core at fast.
 - **The bench's C_total reads 18.0 pF at tt** from a 10 kHz current into ctiain, against about
   16.2 pF from the forward ramp's rise in the channel bench. The ratio C_total / C_int weights the
-  forward and vref_f terms, so those two read up to 8 % high at tt. Not resolved.
+  forward and vref_f terms, so those two read up to 8 % high at tt. The cause was found with the
+  model's block runs (Model): ctiain carries 18.6 pF at vref_f, where the OTA's input pair is
+  balanced, and 16.2 pF from 50 mV above it, where the ctiain side of the pair is off. The bench
+  takes its spectra at vref_f, so the forward term stays weighted by the larger figure, which errs
+  high. Not changed.
 
 ## Layout
 
@@ -512,3 +516,43 @@ bus lines at the left edge, and the MIMs above the rows in a p+ substrate ring o
   loads') carry no current and hold no charge, and sairamp/fingers.py leaves them out; the others
   are simulated as Magic gives them, which puts roughly 100 fF too much on the comparator's tail,
   a common-mode node, and about 10 fF on each top-mirror source.
+
+## Model
+
+The model (`sairamp/model.py`) takes its parameters from four block runs at the corner
+(`benches/model.py`): the currents into ctiain with ctiain held in the channel's states, the charge
+of the fine switch, the steering switches and the loop's closing, the comparator on ramps of the
+drawn core driven by the OTA's own loop, and the noise bench. Figures below are from the extracted
+core at tt unless named.
+
+- **The comparator's delay read 3.1 counts on ramps from an ideal source and 2.2 counts on ramps
+  of the OTA's loop that started 3 mV under the threshold**, while the channel's test-mode deck
+  showed 4.0 to 4.9 counts between the smooth crossing of ctiaout and the deciding edge. The
+  preamplifier's time constant is about 4 clocks, and a ramp that starts a few clocks before the
+  crossing reaches it before the preamplifier has built up its steady lag. The deck's ramps now
+  start 20 mV under the threshold (28 clocks) and read 4.33 counts at tt, inside the channel's
+  own bounds.
+- **The OTA's offset read -1.14 mV in the back-ramp state.** That was I_dis / gm, because the
+  discharge current left ctiain through the bench's DC path and the OTA sourced it. The offset is
+  now taken with the discharge in vdump (0.6 uV), and the current's share is the OTA term, from the
+  real part of ctiain's impedance in the loop at 10 kHz (5.19 kOhm). The back ramp of the steering
+  deck holds ctiain 1.54 mV under vref_f, against 1.55 mV from I_back times that impedance.
+- **A switch's charge did not follow from the step of the floating ctiain.** The slopes before and
+  after each event gave capacitances from 12.8 to 18.6 pF, because ctiain's capacitance peaks at
+  vref_f (see Noise). The steering deck now holds ctiain at vref_f with a bench source and takes each
+  charge as the step in the integral of that source's current, which is what the charge balance
+  needs, since ctiain is back at vref_f at the trip.
+- **The model read the channel's codes 1.4 counts low at tt** after the first full run: the lag was
+  taken as the delay plus the offset's share instead of less it. A test of the measure with a
+  comparator of known offset and lag now pins the sign.
+- **What the model leaves out.** At tt it gives the channel's five bridge codes exactly (176, 223,
+  271, 318 and 353, `signoff sim signoff/sairamp.toml model --corner tt` at commit 1eeaf1b with the
+  lag's sign mended), and the test levels one and two counts low (214 and 339 against the tester
+  bench's 215 and 341). The waveforms of the tt test-mode deck (ctiaout, vth, ctiain and vref_f
+  written out, run by hand) show three effects that no block run holds. ctiaout sits 0.23 and
+  0.45 mV under vth when the fine switch opens, where the held operating point gives 0.00002 mV
+  (a transient of reset, not looked into further). vref_f falls 0.16 and 0.21 mV between count 0
+  and the trip, the tail's kick when the loop closes with ctiain far from vref_f. The forward
+  charge is 0.47 and 0.49 % above the DC test current over 150 clocks, for a cause not found.
+  Together they are about 0.8 and 1.9 counts at the two levels, which is the test levels' error.
+  They stay out of the model.
