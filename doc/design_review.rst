@@ -101,9 +101,9 @@ Second review
      - 85 C. The bolometers' thermal noise was left out of the noise bench, and with it the total is
        about 210 uV.
      - misses noise
-     - The noise bench keeps the bench bolometers' thermal noise in the total. The row is still
-       missed (576 uV at tt) and is on the pending list.
-     - noise bench
+     - The noise bench keeps the bench bolometers' thermal noise in the total. The row was first
+       missed (576 uV at tt) and is met since the plan's revision (third table).
+     - noise bench at every corner (row noise), and the model's noise terms (linearity bench)
    * - 4
      - A conversion started at done after an overrange keeps about 1.8 pC of the old charge, so a
        zero-current pixel reads about 300.
@@ -135,8 +135,11 @@ start, and a CPU budget.
      - Typical corner, 70 % input. At 16 pF the OTA term is about 1.7 counts, and with one count
        taken off the error budget reaches 2.01 counts.
      - misses code_error
-     - The logic takes two counts off (code = k - 2 for a decision at edge k, clipped at 150).
-     - logic testbench (cases pinning the offset), channel bench at tt (row code_error)
+     - The logic takes counts off the deciding edge for the OTA term and the comparator's delay: two
+       in the plan, six once the comparator's preamplifier lag was measured (code = k - 6, decisions
+       before edge 156 ignored). The model takes both terms from its block runs at every corner.
+     - logic bench (row logic_bench), channel bench at tt (row code_error), model bench at every
+       corner (row model_agreement, terms ota and comparator_lag)
    * - 2
      - 85 C, noise. ctiain's charge is fixed when S_rst opens on the wideband vref, and vhold counts
        at that instant, not when S_hold opens.

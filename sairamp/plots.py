@@ -1,7 +1,5 @@
 import argparse
 import csv
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from sairamp import channel, transfer  # noqa: E402
+from sairamp import channel, model_blocks, transfer  # noqa: E402
 
 LINEARITY_FIGURES = ("inl_counts", "noise_counts", "gain_counts_per_na", "gain_error_pct", "transfer_error_counts",
                      "noise_rms_crossing_counts")
@@ -22,21 +20,13 @@ NOISE_FIGURES = ("noise_bolometers_uv", "noise_bridge_bias_uv", "noise_reference
 
 def read_figures(log, names):
     """{name: value} of the lines 'name = number' of a bench's log; each must be there once."""
-    text = Path(log).read_text(errors="replace") if Path(log).is_file() else None
-    if text is None:
+    log = Path(log)
+    if not log.is_file():
         raise ValueError(f"{log}: no such log")
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
-        if len(lines) != 1:
-            raise ValueError(f"{log}: {len(lines)} lines '{name} = number'")
-        try:
-            found[name] = float(lines[0])
-        except ValueError:
-            raise ValueError(f"{log}: {name} = {lines[0]} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise ValueError(f"{log}: {name} is not finite")
-    return found
+    try:
+        return model_blocks.read_figures(log.read_text(errors="replace"), names)
+    except model_blocks.BlockError as error:
+        raise ValueError(f"{log}: {error}") from None
 
 
 def read_inl(path):
