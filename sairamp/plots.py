@@ -95,9 +95,11 @@ def linearity_record(folder, png, record, corners):
         f"Written by `make linearity` (`python3 -m sairamp.plots linearity`) from the linearity bench at commit "
         f"{commit()}, one `signoff sim` run at each corner. Every figure comes from the model, whose parameters "
         "come from block runs of the schematic blocks and the extracted core at the same corner. INL is taken "
-        "from the model's transition levels against the straight line through the first and the last; the "
-        "transfer error is against the ideal staircase. The temporal noise is the rms over 40 inputs of the "
-        "code's spread over 200 seeded conversions each, quantization included.",
+        "from the model's transition levels against the straight line through the first and the last. The "
+        "transfer error is the largest distance of a transition from the ideal staircase's, in counts, negative "
+        "where a code is reached at a lower current than the ideal one, so that the code reads high. The "
+        "temporal noise is the rms over 40 inputs of the code's spread over 200 seeded conversions each, "
+        "quantization included.",
         "",
         "| corner | INL (counts) | temporal noise (counts rms) | crossing noise (counts rms) | gain (counts/nA) "
         "| gain error (%) | transfer error (counts) |",
