@@ -14,7 +14,7 @@ import conversions  # noqa: E402
 from sairamp import channel, model, model_blocks, noise  # noqa: E402
 
 CAREFUL = conversions.ATTEMPTS[1:]
-CURRENT_FIGURES = ("iref_na", "vref_f_v", "vdump_v", "vth_v", "hold_error_mv", "bridge_zero_na", "bridge_scene_na",
+CURRENT_FIGURES = ("iref_na", "vref_v", "vref_f_v", "vdump_v", "vth_v", "hold_error_mv", "bridge_zero_na", "bridge_scene_na",
                    "ctotal_0", "ctotal_0.1", "discharge_na", "z_back_kohm", "cint_pf", "ota_offset_mv")
 SWEEP_FILES = {"leakage": "model_leakage.txt", "bridge_zero": "model_bridge_zero.txt",
                "bridge_scene": "model_bridge_scene.txt", "test_low": "model_test_low.txt",
@@ -77,9 +77,19 @@ def steering(folder, header, netlist, found):
     return charges, q_loop
 
 
-def comparator(folder, header, netlist, vdd):
-    schedule = run(folder, "model_comparator", deck("model_comparator.sp", header, netlist), COMPARATOR_SCHEDULE,
-                   attempts=conversions.ATTEMPTS)
+LEVELS_LINE = ".param vref_level=0.42 vth_level=0.72"
+
+
+def with_levels(text, vref, vth):
+    """The comparator deck with the corner's vref and vth in place of its tt levels."""
+    if text.count(LEVELS_LINE) != 1:
+        raise SystemExit(f"model_comparator.sp has no line '{LEVELS_LINE}'")
+    return text.replace(LEVELS_LINE, f".param vref_level={vref:.6f} vth_level={vth:.6f}")
+
+
+def comparator(folder, header, netlist, vdd, levels):
+    text = with_levels(deck("model_comparator.sp", header, netlist), levels["vref_v"], levels["vth_v"])
+    schedule = run(folder, "model_comparator", text, COMPARATOR_SCHEDULE, attempts=conversions.ATTEMPTS)
     time, (ctiaout, vth, decision) = checked(model_blocks.read_columns, folder / "model_comparator.txt", 3)
     return checked(model_blocks.comparator, time, ctiaout - vth, decision,
                    {name: value * 1e-9 for name, value in schedule.items()}, 0.5 * vdd)
@@ -106,7 +116,7 @@ def parameters(folder, header, netlist, vdd, temperature):
     """The model's parameters from the block runs at this corner, written to model_parameters.json."""
     found, levels, sweeps = currents(folder, header, netlist)
     charges, q_loop = steering(folder, header, netlist, found)
-    compared = comparator(folder, header, netlist, vdd)
+    compared = comparator(folder, header, netlist, vdd, found)
     variances = noise_variances(folder / "noise", header, netlist, temperature)
     data = {
         "i_ref": found["iref_na"] * 1e-9,

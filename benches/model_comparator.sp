@@ -9,17 +9,20 @@ iota ibias_ota 0 2u
 icmp ibias_cmp 0 1u
 
 * REFERENCES THROUGH FOLLOWER OUTPUT IMPEDANCE
-* vth and vhold carry the 28 pF of their followers, which take the comparator's kickback as in the
-* channel. vhold sits under vth, 6 mV for the offset's ramps and 20 mV for the lag's, so that each
-* ramp starts well below the threshold and the preamplifier follows it as in a back ramp.
-vrefsrc vref_src 0 0.42
+* The levels are those of the bias block at tt; the model's bench sets the corner's own from its
+* currents deck. vth and vhold carry the 28 pF of their followers, which take the comparator's
+* kickback as in the channel. vhold sits under vth, 6 mV for the offset's ramps and 20 mV for the
+* lag's, so that each ramp starts well below the threshold and the preamplifier follows it as in a
+* back ramp.
+.param vref_level=0.42 vth_level=0.72
+vrefsrc vref_src 0 {vref_level}
 rref vref_src vref 2k
 rref_f vref vref_f 5meg
 cref_f vref_f 0 20p
-vthsrc vth_src 0 0.72
+vthsrc vth_src 0 {vth_level}
 rth vth_src vth 2k
 cth vth 0 28p
-vholdsrc vhold_src 0 pwl(0 0.714 {down_end} 0.714 {down_end + 1n} 0.7)
+vholdsrc vhold_src 0 pwl(0 {vth_level - 6m} {down_end} {vth_level - 6m} {down_end + 1n} {vth_level - 20m})
 rhold vhold_src vhold 500
 chold vhold 0 28p
 

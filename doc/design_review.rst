@@ -2,8 +2,10 @@ Design review of the channel plan
 =================================
 
 The plan was reviewed twice before transistor work, each time from the requirements and the plan
-alone, with no simulation. The plan was changed where a finding held, and no limit was eased. The last column names the run that covers each case. A case whose
-covering bench is not built yet is also on the pending list (``signoff/pending``).
+alone, with no simulation, and once more after the first cut, from its figures too. The plan was
+changed where a finding held, and no limit was eased. The last column names the bench or test that
+covers each case. Every one of them ran in the CI run of commit 20ac408 (``bash .ci/run`` on a
+clean clone, see the README's Results), unless the row names another run.
 
 First review
 ------------
@@ -176,7 +178,7 @@ start, and a CPU budget.
      - tsel drives the test source straight from its pin.
      - wrong test code
      - The logic captures tm and tsel at start and drives the test source from test_level.
-     - logic testbench (tm and tsel changed in every phase of a conversion)
+     - logic bench (row logic_bench: tm and tsel changed in every phase of a conversion)
    * - 8
      - ss, -20 C, 1.32 V: the channel deck stops with "timestep too small".
      - a user's run crashes
@@ -184,7 +186,8 @@ start, and a CPU budget.
        decks place time points through each clock edge of the back ramp.
      - comparator edge deck (``tests/test_comparator_edge.py``; its case without the edge points is
        a listed miss, because the present comparator no longer stops there), channel bench at
-       ss, -20 C, 1.32 V in the crossings table
+       ss, -20 C, 1.32 V in the crossings table (``make crossings`` at commit 3a6e0c3, outside CI,
+       on the schematic core)
    * - 9
      - 87.9 uA from vdet that nothing reports.
      - unreported supply current

@@ -111,3 +111,14 @@ def test_comparator_that_never_decides_fails():
     time, difference, decision = comparator_run(0.0, 3.0)
     with pytest.raises(model_blocks.BlockError, match="no rising decision"):
         model_blocks.comparator(time, difference, np.zeros_like(decision), SCHEDULE, 0.6)
+
+
+def test_comparator_deck_takes_the_corners_levels():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import model as bench
+    text = bench.with_levels(bench.deck("model_comparator.sp", "* header", "* cells"), 0.392013, 0.667506)
+    assert ".param vref_level=0.392013 vth_level=0.667506" in text and bench.LEVELS_LINE not in text
+    with pytest.raises(SystemExit, match="has no line"):
+        bench.with_levels("* a deck without the line\n", 0.4, 0.7)

@@ -532,6 +532,9 @@ core at tt unless named.
   crossing reaches it before the preamplifier has built up its steady lag. The deck's ramps now
   start 20 mV under the threshold (28 clocks) and read 4.33 counts at tt, inside the channel's
   own bounds.
+- **The comparator deck first ran at the tt levels of vref and vth at every corner**, while vth
+  is 0.668 V at fast and 0.762 V at slow. It now takes the corner's vref and vth from the currents
+  deck of the same run.
 - **The OTA's offset read -1.14 mV in the back-ramp state.** That was I_dis / gm, because the
   discharge current left ctiain through the bench's DC path and the OTA sourced it. The offset is
   now taken with the discharge in vdump (0.6 uV), and the current's share is the OTA term, from the
