@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sairamp import tester  # noqa: E402
+from sairamp import channel, tester  # noqa: E402
 
 TEST_LEVELS = ("low", "high")
 CLOCK = 40e-9
@@ -310,6 +310,23 @@ def main(mode):
         print(f"channel_uw = {analog['analog_uw'] + logic['logic_uw']:.3f}")
         return
 
+    if mode == "channel":
+        words = [word for index in range(1, channel.CONVERSIONS + 1)
+                 for word in (f"current{index}_na", f"code{index}", f"ramp_ratio{index}")]
+        _, runs = run_deck(plain_deck(ROOT / "benches/channel.sp", header, netlist), folder, "run", words)
+        print(f"step_control = {runs}")
+        if channel.main([str(folder / "run.log")]) != 0:
+            raise SystemExit("the channel bench's figures could not be read")
+        return
+
+    if mode == "ovr":
+        words = ["ctiain_max_v", "ctiain_min_v", *(f"{word}{index}" for index in range(4) for word in ("code", "ovr"))]
+        found, runs = run_deck(plain_deck(ROOT / "benches/ovr.sp", header, netlist), folder, "run", words)
+        print(f"step_control = {runs}")
+        for word in words:
+            print(f"{word} = {found[word]:.6g}")
+        return
+
     if mode == "tester":
         results, hold_error, control = simulate(test_mode_deck(header, netlist), folder, "test_mode")
         print(f"step_control = {control + 1}")
@@ -352,6 +369,6 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("tester", "mc", "power", "edges"):
-        raise SystemExit("usage: conversions.py tester|mc|power|edges")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("channel", "ovr", "tester", "mc", "power", "edges"):
+        raise SystemExit("usage: conversions.py channel|ovr|tester|mc|power|edges")
     main(sys.argv[1])

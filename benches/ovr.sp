@@ -35,8 +35,10 @@ vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 
 set num_threads=1
 run
 meas tran vhigh max v(done)
-meas tran ctiain_max_v max v(ctiain)
-meas tran ctiain_min_v min v(ctiain)
+meas tran ctiain_high max v(ctiain)
+meas tran ctiain_low min v(ctiain)
+echo "ctiain_max_v = $&ctiain_high"
+echo "ctiain_min_v = $&ctiain_low"
 let conversion = 0
 foreach start 240n 8040n 25300n 36920n
   let start_edge = $start

@@ -301,10 +301,12 @@ have not been run on it.
 The rows not met, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
 
-The plain decks run with the sign-off's step control (`method=gear reltol=1e-4 rshunt=1e11`, and
-trtol 1 as ngspice sets it for co-simulation). The command benches (tester, mc, power) first run
-each deck with a faster control (`reltol=2e-4`, trtol 7) and run it again with the sign-off's
-control, then with 10 pS of gmin, where ngspice stops it. Every conversion deck takes time points
+Every bench is a plain ngspice deck in `benches/` that can be run as it stands. The conversion decks
+(channel, ovr, test mode, power and the model's block transients) are run by command benches
+(`benches/conversions.py`, `benches/model.py`) with the corner's header, first with a faster step
+control (`reltol=2e-4`, trtol 7) and again with the sign-off's own (`method=gear reltol=1e-4
+rshunt=1e11`, and trtol 1 as ngspice sets it for co-simulation), then with 10 pS of gmin, where
+ngspice stops a run. The other decks run under the sign-off's control as signoff runs them. Every conversion deck takes time points
 at 0.5 ns steps through each clock edge of its back ramps (`benches/edges_*.spice`), because
 Newton's first step into a clock edge of the comparator's latch could diverge in the kit's PSP
 model, which has no voltage limiting, and end the run with "timestep too small"
@@ -389,7 +391,8 @@ Other targets:
 | `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, figures out (`flow/run.py`) |
 | `make core` | draws the core (`build/core/sairamp_core.gds`), merges its extraction and runs `signoff run signoff/sairamp_core.toml` |
-| `make model`, `make linearity` | not built yet: they exit with a message |
+| `make model CORNER=tt` | the model's block runs and the channel's five conversions against it, at one corner |
+| `make linearity` | the model over every code at the three corners, recorded in `doc/linearity.md` with its plots |
 
 One Python test is a listed miss, marked xfail: the reduced comparator deck
 (`benches/comparator_edge.sp`) stopped with "timestep too small" without its edge time points on
@@ -405,8 +408,8 @@ the first comparator, and no longer stops with the present one.
 | `rtl/`, `tb/` | the sequencer and counter, the co-simulation wrapper, the Icarus testbench and reset test |
 | `flow/` | the stock OpenROAD flow of the logic: its script, flow settings, SDC and STA script |
 | `benches/` | the ngspice decks and the command benches of the sign-off; `edges_*.spice` are written by `python3 benches/conversions.py edges` |
-| `sairamp/` | the measurement code of the benches and the tester script |
+| `sairamp/` | the error-and-noise model, the measurement code of the benches, the plots and the tester script |
 | `signoff/` | the two sign-off configurations (the channel, kind models; the drawn core, kind analog), the locked limits and the pending list |
-| `doc/` | the design review table, the design notes and the crossings table |
+| `doc/` | the datasheet, the design review table, the design notes, the crossings table, the linearity record (written by `make linearity`) and the plots |
 
 The Python packages are numpy, scipy, matplotlib and pytest, installed from `requirements.txt`.

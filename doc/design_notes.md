@@ -409,6 +409,11 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   plain decks (channel, ovr) run to their .tran stop again; the early end saved 3 % of the channel
   deck and 1 % of the ovr deck. The command benches keep it, where each run is checked for its
   figures.
+- **The channel and ovr benches cost 16 and 9 CPU-minutes a corner under the sign-off's step
+  control** (CI run of commit 42e502d), as plain decks with no retry. The model bench ran the same
+  channel deck under the fast control at the three corners in 9.2 minutes each, at the first try,
+  with the channel bench's codes. Both now run through `benches/conversions.py` with the fast control
+  first and the careful one where ngspice stops a run, as the tester and mc benches do.
 - **The power bench averaged the analog supply over 30 clocks of the forward ramp,** where the
   comparator is not clocked. The analog deck now runs one conversion near full scale (a scene
   rise of 2.27 K) and averages from its start to done. The gate-level logic deck keeps its
