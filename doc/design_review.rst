@@ -4,7 +4,7 @@ Design review of the channel plan
 The plan was reviewed twice before transistor work, each time from the requirements and the plan
 alone, with no simulation, and once more after the first cut, from its figures too. The plan was
 changed where a finding held, and no limit was eased. The last column names the bench or test that
-covers each case. Every one of them ran in the CI run of commit 20ac408 (``bash .ci/run`` on a
+covers each case. Every one of them ran in the CI run of commit 35629dc (``bash .ci/run`` on a
 clean clone, see the README's Results), unless the row names another run.
 
 First review
@@ -66,8 +66,10 @@ First review
      - CI time
      - One conversion is timed before the run list is fixed, and faults aim at short rows. Measured:
        a test-mode deck of two conversions takes about 7 CPU-minutes with the fast step control,
-       and the whole run of commit 63a8070 took 103 minutes on 8 cores, inside 120 and over the
-       30-minute aim (open).
+       the whole run of commit 63a8070 took 103 minutes on 8 cores. The run of commit 35629dc,
+       with the model, linearity, logic and flow benches and five faults, took 46 minutes on
+       8 cores (about 330 CPU-minutes, of which the mismatch run is 191), inside the 60-minute
+       target and over the 30-minute aim.
      - CI log, wall time in the README
 
 Second review
@@ -161,8 +163,10 @@ start, and a CPU budget.
      - One CI run at the measured unit costs is over 60 minutes.
      - CI time
      - Decks start from the reset state, end two clocks after their last code, and take time points
-       through each clock edge of the back ramp.
-     - CI log, README
+       through each clock edge of the back ramp. The conversion decks take the fast step control
+       first, the model's fault aims at its block runs at tt (linearity bench), not at its
+       conversions.
+     - CI log of commit 35629dc (46 minutes), README's table of bench minutes
    * - 5
      - Noise bench at tt with a fixed 40 kOhm blind bolometer: 1.47 uA of imbalance.
      - row reads low

@@ -49,7 +49,7 @@ one tap behind a 0.8 kHz filter through two identical followers.
 | ctiain, ctiaout | probe | for benches only |
 
 The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise
-bench at its balanced operating point, extracted core, CI run of commit def7cbe), of which about 5 uA is
+bench at its balanced operating point, extracted core, CI run of commit 35629dc), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) is a sequencer and a 9-bit counter. It captures tm and tsel
@@ -227,6 +227,8 @@ Figures of commit ee305d9 (`make flow`, and the same from `signoff sim signoff/s
 | hold_slack_fast_ns | at least 0 | 0.130 |
 | standard cells (fill excluded) | | 230 |
 
+In the CI run of commit 35629dc, on the logic with its held output register and valid, the flow
+bench read 0 violations, 7.668 and 0.388 ns at slow, 7.754 and 0.135 ns at fast, with 243 cells.
 The 230 cells are 33 flip-flops, 130 other logic cells, 12 inverters, 37 buffers added by the
 flow's port buffering and repair, and 10 buffers and 8 inverters in the clock tree, on 3,438 um2.
 The worst setup path at both corners is rst_n's release into cmp_en's flip-flop, which is clocked
@@ -238,20 +240,22 @@ of CPU time.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit def7cbe on 2026-12-22 with an empty HOME (commit 43f6f1d gave the same figures), that is
+Run: `bash .ci/run` on a clean clone of commit 35629dc on 2026-12-22 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
-(SIGNOFF OPEN: only the rows of `signoff/pending` are open). The view column says what was
-simulated: "extracted" rows ran the channel with `sairamp_core` from its layout (Magic's
-capacitance extraction, fingers merged) and every other block from its schematic, since no other
-block is drawn; "schematic" rows are benches of blocks that are not drawn (the references, the
-comparator alone). All figures are ngspice simulations; none comes from a model.
+(SIGNOFF PASS, with an empty pending list). The view column says what was simulated: "extracted"
+rows ran the channel with `sairamp_core` from its layout (Magic's capacitance extraction, fingers
+merged) and every other block from its schematic, since no other block is drawn; "schematic" rows
+are benches of blocks that are not drawn (the references, the comparator alone); "model" rows come
+from `sairamp/model.py` with its parameters from the block runs of the same bench at the same
+corner. signoff's own table says "on the schematic" for every simulated row, because it counts the
+undrawn blocks.
 
 | row | limit | tt | slow | fast | bench | view |
 |---|---|---|---|---|---|---|
 | code_error (counts) | at most 2 at tt | 2 | | | channel | extracted |
 | monotonic | 1 | 1 | 1 | 1 | channel | extracted |
-| gain (counts/nA) | stretch | 0.4990 | 0.5011 | 0.5029 | channel | extracted |
-| goal gain_spread_pct | at most 12 | 0.79 | | | channel | extracted |
+| gain (counts/nA) | stretch | 0.4990 | 0.5010 | 0.5029 | channel | extracted |
+| goal gain_spread_pct | at most 12 | 0.78 | | | channel | extracted |
 | forward_ramp (own row) | 0.8 to 1.25 | 1.031 | 0.924 | 1.198 | channel | extracted |
 | tm_gain (%) | at most 10 | 0.8 (215, 341) | 0.8 (215, 341) | 1.6 (214, 341) | tester | extracted |
 | ctiain_max (V) | at most 1.65 | 1.118 | 1.118 | 1.081 | ovr | extracted |
@@ -265,6 +269,10 @@ comparator alone). All figures are ngspice simulations; none comes from a model.
 | noise (uV), same bench with `--schematic` | at most 200 | 150.2 | 130.7 | 171.9 | noise | schematic |
 | hold_level (own row, mV) | -2 to 2 at tt | 0.00002 | | | noise | extracted |
 | mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 3 (worst of 30 samples) | | mc | extracted |
+| model_agreement (counts) | at most 3 | 0 | 1 | 1 | model | model and extracted |
+| model_gain (own row, %) | at most 0.8 at tt | 0.047 | | | linearity | model |
+| inl (counts) | stretch, at most 2 | 0.044 | 0.028 | 0.227 | linearity | model |
+| temporal_noise (counts) | stretch, at most 0.5 | 0.319 | 0.338 | 0.325 | linearity | model |
 | vref_f_noise (own row, uV) | at most 40 | 14.2 | 11.8 | 17.0 | references | schematic |
 | vth_hold_noise (own row, uV) | at most 40 | 32.3 | 29.2 | 35.8 | references | schematic |
 | vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.262 | | references | schematic |
@@ -273,33 +281,33 @@ comparator alone). All figures are ngspice simulations; none comes from a model.
 | comparator_noise (own row, uV) | at most 60 | 46.4 | 42.0 | 52.4 | comparator | schematic |
 | comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator | schematic |
 | comparator_current (own row, uA) | at most 8 at tt | 7.78 | | | comparator | schematic |
-| power (uW) | at most 120 at tt | 77.8 (analog 55.0 over a whole conversion near full scale, logic 22.8) | | | power | extracted |
+| power (uW) | at most 120 at tt | 78.8 (analog 55.0 over a whole conversion near full scale, logic 23.8) | | | power | extracted |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | RTL in Icarus |
+| route_violations; setup and hold slack at slow, at fast (ns) | 0; at least 0 | 0; 7.67, 0.388; 7.75, 0.135 (243 cells) | | | flow | routed logic |
 
 The schematic noise row is `signoff sim signoff/sairamp.toml noise --corner CORNER --schematic`
 at commit def7cbe, outside CI. The layout adds 1.65 pF of wiring to the core; its effects that
 the runs show: the OTA loop's phase margin at fast is 63.6 degrees against 71.5 on the schematic,
-the channel's codes at tt are 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353, and
-the analog power is 55.0 uW against 52.2 (`doc/design_notes.md`, Layout).
+the channel's codes at tt are 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353 on the
+schematic core, and the analog power is 55.0 uW against 52.2 (`doc/design_notes.md`, Layout).
+The logic's power rose from 22.8 to 23.8 uW with the held output register and valid.
 
 The extracted noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81,
 bridge bias 83), the references as sampled 61, the back ramp 93 (OTA 81, discharge 34), the
 comparator's preamplifier 49, its latch 13 and the reset's kT/C 19. The latch's figure is an
 estimate from .noise at a held point of its integration phase, timed by one clock edge
-(`doc/design_notes.md`, Comparator): 12.5, 11.7 and 13.4 uV at tt, slow and fast on the extracted
-core, 22.5, 21.1 and 25.3 uV on the schematic, whose latch nodes carry a quarter of the extracted
-capacitance. Every mismatch sample ran with the fast step control at the first try.
+(`doc/design_notes.md`, Comparator). Every mismatch sample, channel, ovr, tester and model deck
+ran with the fast step control at the first try.
 
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
-(`doc/channel_transfer.png`, made by `python3 -m sairamp.plots transfer` from that run's log at tt). The
-model, linearity and flow rows are not built yet.
+(`doc/channel_transfer.png`, made by `python3 -m sairamp.plots transfer` from that run's log at
+tt). The model reads the same five codes at tt and is one count off at one of the five at slow
+(279 against 278) and fast (218 against 217); the test levels it reads one and two counts low at
+tt (`doc/design_notes.md`, Model). The datasheet (`doc/datasheet.md`) gives every figure with its
+limit, view and run.
 
-The logic rows come from `signoff sim signoff/sairamp.toml logic --corner tt` on the logic that holds
-its result and has valid, outside CI: logic_bench 0 failures (53 conversions, 17258 checks) and
-logic_reset 0 unknown output pins. The analog benches above ran on the logic before that change and
-have not been run on it.
-
-The rows not met, and every part of the specification not built yet, are listed in
-`signoff/pending`, which CI prints.
+Rows not met and parts of the specification not built yet would be listed in
+`signoff/pending`, which CI prints; it holds none now.
 
 Every bench is a plain ngspice deck in `benches/` that can be run as it stands. The conversion decks
 (channel, ovr, test mode, power and the model's block transients) are run by command benches
@@ -350,25 +358,31 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 43f6f1d, clean clone, empty HOME, 8 cores): 43 minutes
-(2608 s), with the same figures as the run of commit def7cbe (47 minutes, 2830 s). The bench
-minutes below are from the run of def7cbe; every bench but noise took about a sixth longer there
-than in the run of commit 669306d (mc 202 minutes against 172) with the same decks, and the cause
-was not looked into. Each run is timed from its command file to its last output in its run folder
-and summed; every run is one single-threaded ngspice, so this is close to its CPU time:
+Wall time of the last full run (commit 35629dc, clean clone, empty HOME, 8 cores): 46 minutes
+(2776 s), with SIGNOFF PASS on both configurations; the run of commit 42e502d, whose channel and
+ovr benches took the sign-off's careful step control, took 56 minutes (3334 s) with the same codes.
+Each run below is timed from its command file to its last output in its run folder and summed;
+every run is one single-threaded ngspice or tool, so this is close to its CPU time:
 
 | bench | runs | minutes |
 |---|---|---|
-| mc (30 samples, two decks each) | 30 | 202 |
-| channel | 3 | 49 |
-| comparator (30 offset samples at slow) | 33 | 27 |
-| ovr | 3 | 24 |
-| tester | 3 | 10 |
-| power | 1 | 9 |
+| mc (30 samples, two decks each) | 30 | 191 |
+| model (block runs and the channel's five conversions) | 3 | 31 |
+| comparator (30 offset samples at slow) | 33 | 30 |
+| channel | 3 | 25 |
+| ovr | 3 | 14 |
+| tester | 3 | 11 |
+| power | 1 | 11 |
+| linearity (block runs) | 3 | 8 |
+| planted faults (discharge finger, hold_level, two logic faults; the core's LVS) | 5 | 4 |
 | noise | 3 | 2 |
-| references, reference_loops, loop | 39 | 2 |
-| planted faults (hold_level; the core's LVS) | 2 | 3 |
+| flow | 1 | 1 |
+| references, reference_loops, loop, logic | 40 | 2 |
 | the core's DRC, LVS, extraction and loop rows | | 1 |
+
+The table sums to about 330 CPU-minutes, above the 240 at which a machine half as fast would still
+finish inside the 120-minute limit. Most of it is the mismatch run, whose 30 samples each simulate
+the mismatch-free pair again, because benches share no results.
 
 The test command that it runs (the Python tests and `signoff run` whole, whose logic bench runs the
 Icarus testbenches) can
