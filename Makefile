@@ -169,6 +169,7 @@ check: build
 # recorded in doc/crossings.md: each block's shortest bench and the channel at each.
 CROSSINGS := cold_high hot_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES ?= loop reference_loops references comparator noise channel
+CROSSING_SAMPLES ?= 0
 
 .PHONY: crossings
 crossings: build
@@ -183,7 +184,7 @@ crossings: build
 	  '[[corner]]' 'name = "fast_passives_slow"' 'process = "ff"' 'vdd = 1.32' 'temp = 85' \
 	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vdet = 3.3}' > build/crossings.toml
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim build/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	  signoff sim build/crossings.toml $$bench --corner $$corner --samples $(CROSSING_SAMPLES) --out build/crossings/$$bench.$$corner \
 	    > build/crossings/$$bench.$$corner.log 2>&1 & \
 	done; wait; done
 	grep -h "^row" build/crossings/*.log

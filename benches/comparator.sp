@@ -62,7 +62,8 @@ echo "noise_uv = $&noise_uv"
 * offset is the mean of the rising and the falling crossing, so the preamplifier's lag drops out.
 let stop = settle + 2 * slow + 0.4u + fast
 save v(vdd) v(inp) v(inn) v(out_buffered) i(vvdd)
-tran 0.1n $&stop 0 0.2n
+* The 1 ns maximum step keeps the first step into each clock edge under 0.1 ns.
+tran 0.1n $&stop 0 1n
 let half = 0.5 * v(vdd)[0]
 let input = v(inp) - v(inn)
 let peak = settle + slow

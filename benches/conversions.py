@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,11 +34,11 @@ def read_text(path):
 # with corners every 0.5 ns through each edge keeps those steps short while the comparator is
 # clocked. It drives its own resistor and nothing else.
 EDGE_CORNERS_PS = (0, 500, 1000, 1500, 2000, 20000, 20500, 21000)  # after each rising clock edge
-CLOCKED_EDGES = (174, 431)  # first and last clock edge of the back ramp's window, counted from a start
+CLOCKED_EDGES = (174, 432)  # first and last clock edge of the back ramp's window, counted from a start
 COMPARATOR_EDGE_STOP = 12e-6  # the comparator deck's run
 EDGE_FILES = {
     "benches/edges_channel.spice": (240e-9, 8720e-9, 19520e-9, 32600e-9, 48000e-9),
-    "benches/edges_ovr.spice": (240e-9, 8040e-9, 25280e-9, 36920e-9),
+    "benches/edges_ovr.spice": (240e-9, 8040e-9, 25320e-9, 36920e-9),
     "benches/edges_test_mode.spice": (240e-9, 10480e-9),
     "benches/edges_power.spice": (240e-9,),
 }
@@ -198,8 +199,15 @@ def without_mismatch(header):
 # edge, it runs again with the header's control, then with 10 pS of gmin (name, option line,
 # control line). A shorter maximum step with the fast control stopped at the same time point, so
 # it is not tried.
+#
+# The fast control also raises chgtol, the floor of the truncation-error test on each charge, from
+# 10 fC to 100 fC. The small nodes of the latch and the gates then take their steps from the edge
+# time points and the maximum step rather than from their own error test. The count is set by the
+# charge on ctiain, which the solution conserves whatever the step, and the slow test-mode deck at
+# mismatch sample 1 gave the same codes with crossings 0.1 ns apart in 106 s against 173 s. The
+# analog power deck read 54.99 uW against 55.0 uW before.
 ATTEMPTS = (
-    ("fast", ".options reltol=2e-4", "set xtrtol=7"),
+    ("fast", ".options reltol=2e-4 chgtol=1e-13", "set xtrtol=7"),
     ("careful", "", ""),
     ("careful, 10 pS gmin", ".options gmin=1e-11", ""),
 )
@@ -290,13 +298,20 @@ def main(mode):
     limits = ROOT / "tester.toml"
 
     if mode == "power":
-        analog, runs = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "conversion_clocks"])
-        print(f"analog_attempts = {runs}")
-        # The gate-level deck has no co-simulation, so its trtol is 7 already, and its fast run stopped
-        # after 8 minutes in the run of 2026-12-21. It starts with the careful control.
-        logic, runs = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"],
-                               attempts=ATTEMPTS[1:])
-        print(f"logic_attempts = {runs}")
+        # The two decks share nothing, so they run side by side, each in its own folder. The gate-level
+        # deck starts with the careful control. It has no co-simulation, so its trtol is 7 already, and
+        # its figure is the charge of the gates' edges, which the fast control's 100 fC charge tolerance
+        # put at 26.7 uW against 23.0 uW (tt, 2026-12-22).
+        for name in ("analog", "logic"):
+            (folder / name).mkdir(exist_ok=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            analog_run = pool.submit(run_deck, analog_power_deck(header, netlist), folder / "analog", "analog",
+                                     ["analog_uw", "conversion_clocks"])
+            logic_run = pool.submit(run_deck, logic_power_deck(header), folder / "logic", "logic",
+                                    ["logic_uw", "logic_ramp_start_us"], attempts=ATTEMPTS[1:])
+            (analog, analog_runs), (logic, logic_runs) = analog_run.result(), logic_run.result()
+        print(f"analog_attempts = {analog_runs}")
+        print(f"logic_attempts = {logic_runs}")
         if not 1.2e-6 < logic["logic_ramp_start_us"] * 1e-6 < LOGIC_WINDOW[0]:
             raise SystemExit("the logic run did not reach the forward ramp before its window")
         if not 25 + 150 < analog["conversion_clocks"] < POWER_END_EDGE:
@@ -355,8 +370,8 @@ def main(mode):
         control = nominal_control
     print(f"step_control = {control + 1}")
     settings = tester.read_limits(limits)
-    sample_fit, _ = tester.evaluate({level: code for level, (code, _, _) in mismatched.items()}, settings)
-    nominal_fit, _ = tester.evaluate({level: code for level, (code, _, _) in nominal.items()}, settings)
+    sample_fit, _ = tester.evaluate({level: [code] for level, (code, _, _) in mismatched.items()}, settings)
+    nominal_fit, _ = tester.evaluate({level: [code] for level, (code, _, _) in nominal.items()}, settings)
     for label, results in (("sample", mismatched), ("nominal", nominal)):
         for level, (code, _, crossing) in results.items():
             print(f"{label}_code_{level} = {code}")

@@ -171,5 +171,6 @@ vedges edge_points 0 pwl(0 0
 + 17280000p 0 17280500p 0 17281000p 0 17281500p 0 17282000p 0 17300000p 0 17300500p 0 17301000p 0 17320000p 0 17320500p 0 17321000p 0 17321500p 0
 + 17322000p 0 17340000p 0 17340500p 0 17341000p 0 17360000p 0 17360500p 0 17361000p 0 17361500p 0 17362000p 0 17380000p 0 17380500p 0 17381000p 0
 + 17400000p 0 17400500p 0 17401000p 0 17401500p 0 17402000p 0 17420000p 0 17420500p 0 17421000p 0 17440000p 0 17440500p 0 17441000p 0 17441500p 0
-+ 17442000p 0 17460000p 0 17460500p 0 17461000p 0 17480000p 0 17480500p 0 17481000p 0 17481500p 0 17482000p 0 17500000p 0 17500500p 0 17501000p 0)
++ 17442000p 0 17460000p 0 17460500p 0 17461000p 0 17480000p 0 17480500p 0 17481000p 0 17481500p 0 17482000p 0 17500000p 0 17500500p 0 17501000p 0
++ 17520000p 0 17520500p 0 17521000p 0 17521500p 0 17522000p 0 17540000p 0 17540500p 0 17541000p 0)
 redges edge_points 0 1k

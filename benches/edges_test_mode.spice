@@ -227,5 +227,5 @@ vedges edge_points 0 pwl(0 0
 + 27560000p 0 27560500p 0 27561000p 0 27561500p 0 27562000p 0 27580000p 0 27580500p 0 27581000p 0 27600000p 0 27600500p 0 27601000p 0 27601500p 0
 + 27602000p 0 27620000p 0 27620500p 0 27621000p 0 27640000p 0 27640500p 0 27641000p 0 27641500p 0 27642000p 0 27660000p 0 27660500p 0 27661000p 0
 + 27680000p 0 27680500p 0 27681000p 0 27681500p 0 27682000p 0 27700000p 0 27700500p 0 27701000p 0 27720000p 0 27720500p 0 27721000p 0 27721500p 0
-+ 27722000p 0 27740000p 0 27740500p 0 27741000p 0)
++ 27722000p 0 27740000p 0 27740500p 0 27741000p 0 27760000p 0 27760500p 0 27761000p 0 27761500p 0 27762000p 0 27780000p 0 27780500p 0 27781000p 0)
 redges edge_points 0 1k

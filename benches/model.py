@@ -2,6 +2,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,9 @@ import conversions  # noqa: E402
 from sairamp import channel, model, model_blocks, noise  # noqa: E402
 
 CAREFUL = conversions.ATTEMPTS[1:]
+# The steering and comparator decks measure charges of a few fC and lags in fractions of a count, so
+# their fast control keeps the header's charge tolerance.
+BLOCK_ATTEMPTS = (("fast", ".options reltol=2e-4", "set xtrtol=7"), *CAREFUL)
 CURRENT_FIGURES = ("iref_na", "vref_v", "vref_f_v", "vdump_v", "vth_v", "hold_error_mv", "bridge_zero_na", "bridge_scene_na",
                    "ctotal_0", "ctotal_0.1", "discharge_na", "z_back_kohm", "cint_pf", "ota_offset_mv")
 SWEEP_FILES = {"leakage": "model_leakage.txt", "bridge_zero": "model_bridge_zero.txt",
@@ -59,7 +63,7 @@ def currents(folder, header, netlist):
 
 def steering(folder, header, netlist, found):
     schedule = run(folder, "model_steering", deck("model_steering.sp", header, netlist), STEERING_EVENTS,
-                   attempts=conversions.ATTEMPTS)
+                   attempts=BLOCK_ATTEMPTS)
     events = {name: value * 1e-9 for name, value in schedule.items()}
     runs = {}
     for name in ("bridge", "test_low", "test_high"):
@@ -89,7 +93,7 @@ def with_levels(text, vref, vth):
 
 def comparator(folder, header, netlist, vdd, levels):
     text = with_levels(deck("model_comparator.sp", header, netlist), levels["vref_v"], levels["vth_v"])
-    schedule = run(folder, "model_comparator", text, COMPARATOR_SCHEDULE, attempts=conversions.ATTEMPTS)
+    schedule = run(folder, "model_comparator", text, COMPARATOR_SCHEDULE, attempts=BLOCK_ATTEMPTS)
     time, (ctiaout, vth, decision) = checked(model_blocks.read_columns, folder / "model_comparator.txt", 3)
     return checked(model_blocks.comparator, time, ctiaout - vth, decision,
                    {name: value * 1e-9 for name, value in schedule.items()}, 0.5 * vdd)
@@ -177,11 +181,15 @@ def print_terms(label, parts):
 
 
 # THE MODEL AGAINST THE TRANSISTORS
-def agreement(folder, header, netlist, params):
-    """The channel bench's five conversions as transistors, and the model at the same bridge currents."""
+def transistor_codes(folder, header, netlist):
+    """The channel bench's five conversions as transistors."""
     words = [word for index in range(1, channel.CONVERSIONS + 1)
              for word in (f"current{index}_na", f"code{index}", f"ramp_ratio{index}")]
-    found = run(folder / "channel", "channel", deck("channel.sp", header, netlist), words, attempts=conversions.ATTEMPTS)
+    return run(folder / "channel", "channel", deck("channel.sp", header, netlist), words, attempts=conversions.ATTEMPTS)
+
+
+def agreement(found, params):
+    """The model at the bridge currents of the transistor run, against its codes."""
     ours, theirs = [], []
     print(f"# {'current_na':>10} {'transistors':>11} {'model':>6} {'ideal':>6} {'crossing':>9}")
     for index in range(1, channel.CONVERSIONS + 1):
@@ -239,11 +247,17 @@ def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    params = parameters(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    if mode == "agreement":
-        agreement(folder, header, netlist, params)
-    else:
-        linearity(folder, params)
+    vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    if mode == "linearity":
+        linearity(folder, parameters(folder, header, netlist, vdd, temperature))
+        return
+
+    # The transistor run needs nothing from the block runs, so it runs beside them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(transistor_codes, folder, header, netlist)
+        params = parameters(folder, header, netlist, vdd, temperature)
+        found = transistors.result()
+    agreement(found, params)
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ vtsel tsel_source 0 0
 rtsel tsel_source tsel_pin 1k
 vbalance balance 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0 8020n 0 8021n {vdd} 8060n {vdd} 8061n 0
-+ 25230n 0 25231n {vdd} 25370n {vdd} 25371n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0)
-vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25220n 7.1429 25320n 0 37020n 0 37120n -2.5)
++ 25270n 0 25271n {vdd} 25410n {vdd} 25411n 0 36900n 0 36901n {vdd} 36940n {vdd} 36941n 0)
+vdtscene dtscene 0 pwl(0 0 8140n 0 8240n 7.1429 25260n 7.1429 25360n 0 37020n 0 37120n -2.5)
 
 .tran 20n 44.4u
 .save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
@@ -40,7 +40,7 @@ meas tran ctiain_low min v(ctiain)
 echo "ctiain_max_v = $&ctiain_high"
 echo "ctiain_min_v = $&ctiain_low"
 let conversion = 0
-foreach start 240n 8040n 25300n 36920n
+foreach start 240n 8040n 25340n 36920n
   let start_edge = $start
   meas tran done_at when v(done)=0.5*vhigh rise=1 td=$&start_edge
   let read_at = done_at + 20n

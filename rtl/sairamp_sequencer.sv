@@ -35,7 +35,7 @@ module sairamp_sequencer (
   localparam logic [8:0] BIAS_LAST      = 9'd162;
   localparam logic [8:0] ZERO_CODE      = 9'd150;
   localparam logic [8:0] FULL_SCALE     = 9'd400;
-  localparam logic [8:0] DELAY_COUNTS   = 9'd6;  // OTA term and the preamplifier's lag at the back ramp's slope
+  localparam logic [8:0] DELAY_COUNTS   = 9'd7;  // OTA term, comparator lag and offset at the back ramp's slope
   localparam logic [8:0] FIRST_DECISION = ZERO_CODE + DELAY_COUNTS;  // reads 150
   localparam logic [8:0] LAST_DECISION  = FULL_SCALE + DELAY_COUNTS - 9'd1;  // reads 399
 
@@ -71,7 +71,8 @@ module sairamp_sequencer (
 
   // TRIP CODE
   // At the trip edge the count still holds the index of the deciding edge. The comparator sees the
-  // crossing DELAY_COUNTS late (the OTA term and the preamplifier's lag), so they are taken off.
+  // crossing DELAY_COUNTS late (the OTA term, the preamplifier's lag and the comparator's offset),
+  // so they are taken off.
   // Decisions before FIRST_DECISION are ignored: the preamplifier still holds the forward ramp's
   // input then, when the coupling current through S_hold lifts ctiaout a few mV above vth.
   logic [8:0] trip_code;

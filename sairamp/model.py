@@ -15,7 +15,7 @@ FULL_SCALE = 400
 # LOGIC
 # The code is the first deciding edge less DELAY_COUNTS; decisions before FIRST_DECISION are ignored,
 # and no trip by LAST_DECISION gives full scale with ovr.
-DELAY_COUNTS = 6
+DELAY_COUNTS = 7
 FIRST_DECISION = ZERO_CODE + DELAY_COUNTS
 LAST_DECISION = FULL_SCALE + DELAY_COUNTS - 1
 

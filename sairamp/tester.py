@@ -22,7 +22,8 @@ def read_limits(path):
         raise InputError(f"limits {path} is not valid TOML: {error}") from error
 
     keys = [("levels", "low_na"), ("levels", "high_na"), ("nominal", "gain_counts_per_na"),
-            ("nominal", "offset_counts"), ("limits", "gain_error_pct"), ("limits", "offset_error_counts")]
+            ("nominal", "offset_counts"), ("limits", "gain_error_pct"), ("limits", "offset_error_counts"),
+            ("limits", "spread_counts")]
     values = {}
     for table, key in keys:
         value = limits.get(table, {}).get(key)
@@ -33,7 +34,7 @@ def read_limits(path):
         raise InputError(f"limits {path}: levels.high_na must be above levels.low_na")
     if values["gain_counts_per_na"] <= 0:
         raise InputError(f"limits {path}: nominal.gain_counts_per_na must be positive")
-    for key in ("gain_error_pct", "offset_error_counts"):
+    for key in ("gain_error_pct", "offset_error_counts", "spread_counts"):
         if values[key] <= 0:
             raise InputError(f"limits {path}: limits.{key} must be positive")
     return values
@@ -79,17 +80,25 @@ def read_codes(path):
     for level in LEVELS:
         if not codes[level]:
             raise InputError(f"codes {path} has no row for level '{level}'")
-    return {level: sum(values) / len(values) for level, values in codes.items()}
+    return codes
 
 
 def evaluate(codes, limits):
-    low_code, high_code = codes["low"], codes["high"]
+    """Gain and offset from {level: [code, ...]}, each level the mean of its rows, and the reason
+    for a FAIL or None."""
+    spreads = {level: max(codes[level]) - min(codes[level]) for level in LEVELS}
+    low_code, high_code = (sum(codes[level]) / len(codes[level]) for level in LEVELS)
     gain = (high_code - low_code) / (limits["high_na"] - limits["low_na"])
     offset = low_code - gain * limits["low_na"]
     gain_error_pct = abs(gain / limits["gain_counts_per_na"] - 1) * 100
     offset_error = abs(offset - limits["offset_counts"])
 
-    if high_code <= low_code:
+    wide = [level for level in LEVELS if spreads[level] > limits["spread_counts"]]
+    if wide:
+        level = wide[0]
+        reason = (f"{level} level rows spread {spreads[level]:g} counts ({min(codes[level]):g} to "
+                  f"{max(codes[level]):g}), more than {limits['spread_counts']:g}: repeats of one level disagree")
+    elif high_code <= low_code:
         reason = f"high level reads {high_code:g}, not above low level {low_code:g}: levels swapped or dead"
     elif gain_error_pct > limits["gain_error_pct"]:
         reason = f"gain error {gain_error_pct:.3g}% exceeds {limits['gain_error_pct']:g}%"
@@ -103,6 +112,8 @@ def evaluate(codes, limits):
         "offset_counts": offset,
         "gain_error_pct": gain_error_pct,
         "offset_error_counts": offset_error,
+        "spread_low_counts": spreads["low"],
+        "spread_high_counts": spreads["high"],
     }
     return figures, reason
 

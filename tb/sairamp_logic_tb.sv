@@ -28,7 +28,7 @@ module sairamp_logic_tb;
   localparam real I_TEST_LOW = 125.0;   // I_ref / 8
   localparam real I_TEST_HIGH = 375.0;  // 3 I_ref / 8
   localparam real RAMP_CLOCKS = 150.0;
-  localparam int  DELAY_COUNTS = 6;     // the OTA term and the preamplifier's lag
+  localparam int  DELAY_COUNTS = 7;     // the OTA term, the preamplifier's lag and its offset
 
   function automatic real input_current(real bridge_na, bit test_mode, bit level);
     if (!test_mode)
@@ -52,7 +52,7 @@ module sairamp_logic_tb;
   // COMPARATOR
   // The clocked comparator decides 3 ns after each rising edge. From edge 150 on it is high once the
   // crossing lies DELAY_COUNTS or more counts behind the edge. Before edge 150 its input sits near the
-  // threshold, so it decides at random there. With glitch it also reads high at edges 150 to 155, as
+  // threshold, so it decides at random there. With glitch it also reads high at edges 150 to 156, as
   // the preamplifier does while it still holds the forward ramp's input.
   int     edge_index = 0;
   int     count0_edge = 1 << 30;
@@ -190,11 +190,11 @@ module sairamp_logic_tb;
     reset_clocks = held_ovr ? 125 : 25;
     count0_edge = edge_index + 1 + reset_clocks;
 
-    // The trip is taken on the edge after the deciding one, and no trip by edge 405 ends the
-    // conversion on edge 406 with 400 and ovr.
+    // The trip is taken on the edge after the deciding one, and no trip by edge 406 ends the
+    // conversion on edge 407 with 400 and ovr.
     code_exp = ideal_code(crossing);
     ovr_exp = code_exp == 400;
-    trip_edge = reset_clocks + (ovr_exp ? 406 : code_exp + DELAY_COUNTS + 1);
+    trip_edge = reset_clocks + (ovr_exp ? 407 : code_exp + DELAY_COUNTS + 1);
     if (chain)
       last_edge = trip_edge;
     else if (trip_edge + 8 > reset_clocks + BIAS_CLOCKS + 8)
@@ -272,7 +272,7 @@ module sairamp_logic_tb;
     convert(1.0);
     convert(2.02);
 
-    // decisions before edge 156 are ignored
+    // decisions before edge 157 are ignored
     convert(300.0, .glitch_150(1'b1));
     convert(-1100.0, .glitch_150(1'b1));
 

@@ -78,7 +78,7 @@ DECK = "* t\n.option reltol=1e-4\n.tran 20n 1u\n.control\nset num_threads=1\nrun
 
 def test_fast_step_control_comes_before_the_analysis_and_the_run():
     lines = conversions.with_steps(DECK, conversions.ATTEMPTS[0]).split("\n")
-    assert lines.index(".options reltol=2e-4") == lines.index(".tran 20n 1u") - 1
+    assert lines.index(".options reltol=2e-4 chgtol=1e-13") == lines.index(".tran 20n 1u") - 1
     assert lines.index("set xtrtol=7") == lines.index("run") - 1
     assert lines.count("set xtrtol=7") == 1
 
@@ -156,19 +156,19 @@ def test_edge_points_cover_each_back_ramp_and_nothing_else():
     starts = [240e-9, 19520e-9]
     times = corner_times(conversions.edge_source(conversions.clocked_windows(starts)))
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert len(times) == 2 * 8 * (431 - 174 + 1)
+    assert len(times) == 2 * 8 * (432 - 174 + 1)
     first = starts[0] + 174 * conversions.CLOCK
     assert times[0] == pytest.approx(first) and times[1] == pytest.approx(first + 0.5e-9)
     outside = [time for time in times if not any(a - 1e-12 < time < b + 22e-9 for a, b in conversions.clocked_windows(starts))]
     assert outside == []
     falling = [time for time in times if round(time * 1e12) % 40000 == 20000]
-    assert len(falling) == 2 * (431 - 174 + 1)
+    assert len(falling) == 2 * (432 - 174 + 1)
 
 
 def test_edge_window_ends_at_the_next_start():
     first, second = conversions.clocked_windows([240e-9, 8720e-9])
     assert first == pytest.approx((240e-9 + 174 * conversions.CLOCK, 8720e-9))
-    assert second == pytest.approx((8720e-9 + 174 * conversions.CLOCK, 8720e-9 + 431 * conversions.CLOCK))
+    assert second == pytest.approx((8720e-9 + 174 * conversions.CLOCK, 8720e-9 + 432 * conversions.CLOCK))
 
 
 def test_committed_edge_files_match_their_conversions():

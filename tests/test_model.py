@@ -36,16 +36,16 @@ def test_ideal_parameters_give_the_ideal_staircase(ideal):
 
 def test_ideal_crossing_adds_the_lag_that_the_logic_takes_off(ideal):
     _, _, counts, parts = model.bridge_conversion(ideal, 101e-9)
-    assert counts == pytest.approx(150 * (1 + 101 / 300) + 6)
+    assert counts == pytest.approx(150 * (1 + 101 / 300) + 7)
     assert {name for name, value in parts.items() if abs(value) > 1e-9} == {"comparator_lag"}
 
 
 def test_logic_clips_at_zero_and_full_scale():
     assert model.code_from_crossing(151.0) == (150, 0)
-    assert model.code_from_crossing(156.0) == (150, 0)
-    assert model.code_from_crossing(156.2) == (151, 0)
-    assert model.code_from_crossing(405.0) == (399, 0)
-    assert model.code_from_crossing(405.01) == (400, 1)
+    assert model.code_from_crossing(157.0) == (150, 0)
+    assert model.code_from_crossing(157.2) == (151, 0)
+    assert model.code_from_crossing(406.0) == (399, 0)
+    assert model.code_from_crossing(406.01) == (400, 1)
 
 
 def crossing(params, current=300e-9):
@@ -75,7 +75,7 @@ def test_ota_term_and_offset(ideal):
 
 def test_comparator_offset_and_lag(ideal):
     assert crossing(with_(ideal, comparator_offset=COUNT_VOLTS)) - crossing(ideal) == pytest.approx(1.0, rel=1e-6)
-    assert crossing(with_(ideal, comparator_lag=4.5)) - crossing(ideal) == pytest.approx(-1.5, rel=1e-9)
+    assert crossing(with_(ideal, comparator_lag=4.5)) - crossing(ideal) == pytest.approx(-2.5, rel=1e-9)
 
 
 def test_leakage_into_ctiain_adds_its_charge_over_the_forward_ramp(ideal):

@@ -92,6 +92,38 @@ def test_offset_limit_on_both_sides(case, status, offset, capsys):
         assert verdict.startswith("FAIL: offset error")
 
 
+# REPEATED ROWS
+def test_spread_at_limit_passes_on_the_mean(capsys):
+    status, figures, captured = run("tester_spread_at_limit.csv", capsys)
+    assert status == 0
+    assert figures["spread_low_counts"] == 3
+    assert figures["spread_high_counts"] == 0
+    assert figures["gain_counts_per_na"] == pytest.approx((339 - 637 / 3) / 250)
+    assert captured.out.splitlines()[-1] == "PASS"
+
+
+@pytest.mark.parametrize("case, level, spread, low, high", [
+    ("tester_spread_past_limit.csv", "high", 4, 337, 341),
+    ("tester_spread_far.csv", "high", 62, 306, 368),
+])
+def test_spread_past_limit_fails(case, level, spread, low, high, capsys):
+    status, figures, captured = run(case, capsys)
+    assert status == 1
+    assert figures[f"spread_{level}_counts"] == spread
+    assert captured.out.splitlines()[-1] == (f"FAIL: {level} level rows spread {spread} counts ({low} to {high}), "
+                                             "more than 3: repeats of one level disagree")
+
+
+def test_spread_of_the_low_level_fails(tmp_path, capsys):
+    codes = tmp_path / "codes.csv"
+    codes.write_text("level,code\nlow,215\nhigh,340\nlow,211\n")
+    status = main([str(codes), "--limits", str(LIMITS)])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "spread_low_counts = 4\n" in out
+    assert out.splitlines()[-1].startswith("FAIL: low level rows spread 4 counts (211 to 215)")
+
+
 def test_swapped_levels_fail(capsys):
     status, figures, captured = run("tester_swapped.csv", capsys)
     assert status == 1
@@ -131,7 +163,16 @@ def test_limits_without_offset_limit_exit_2(capsys):
     assert "limits.offset_error_counts" in captured.err
 
 
-@pytest.mark.parametrize("key", ["gain_error_pct", "offset_error_counts"])
+def test_limits_without_spread_limit_exit_2(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("\n".join(line for line in LIMITS.read_text().split("\n") if not line.startswith("spread_counts")))
+    status, figures, captured = run("tester_nominal.csv", capsys, limits)
+    assert status == 2
+    assert figures == {}
+    assert "limits.spread_counts" in captured.err
+
+
+@pytest.mark.parametrize("key", ["gain_error_pct", "offset_error_counts", "spread_counts"])
 def test_limits_that_are_not_positive_exit_2(key, tmp_path, capsys):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS.read_text().replace(f"{key} = ", f"{key} = -"))
