@@ -204,7 +204,7 @@ def without_mismatch(header):
 # 10 fC to 100 fC. The small nodes of the latch and the gates then take their steps from the edge
 # time points and the maximum step rather than from their own error test. The count is set by the
 # charge on ctiain, which the solution conserves whatever the step, and the slow test-mode deck at
-# mismatch sample 1 gave the same codes with crossings 0.1 ns apart in 106 s against 173 s. The
+# mismatch sample 1 gave the same codes with crossings 0.1 ns apart in 122 s against 173 s. The
 # analog power deck read 54.99 uW against 55.0 uW before.
 ATTEMPTS = (
     ("fast", ".options reltol=2e-4 chgtol=1e-13", "set xtrtol=7"),

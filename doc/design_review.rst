@@ -53,7 +53,7 @@ First review
        is taken while S_hold is still opening, so that seed reads 150 at both levels.
      - blocks function for one seed
      - The sequencer ignores the decision at edge 150.
-     - logic bench of the sign-off, row logic_bench (cmp high at edges 150 to 155 does not trip,
+     - logic bench of the sign-off, row logic_bench (cmp high at edges 150 to 156 does not trip,
        and the planted fault that takes those decisions fails the row), mc bench.
    * - 6
      - Slow corner, 30 seeds. One count is 0.8 % of the 125-count test span, so a 1 % gain sigma
@@ -140,8 +140,9 @@ start, and a CPU budget.
        taken off the error budget reaches 2.01 counts.
      - misses code_error
      - The logic takes counts off the deciding edge for the OTA term and the comparator's delay: two
-       in the plan, six once the comparator's preamplifier lag was measured (code = k - 6, decisions
-       before edge 156 ignored). The model takes both terms from its block runs at every corner.
+       in the plan, six once the comparator's preamplifier lag was measured, seven once the model's
+       block runs gave about 7.4 counts at tt (code = k - 7, decisions before edge 157 ignored). The
+       model takes every term from its block runs at every corner.
      - logic bench (row logic_bench), channel bench at tt (row code_error), model bench at every
        corner (row model_agreement, terms ota and comparator_lag)
    * - 2

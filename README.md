@@ -80,23 +80,24 @@ it is high.
 | back ramp | count 150 to the trip | 0 | 0 | 0 | discharge current |
 | done | trip to the next start | 1 | 0 | 1 | nothing, followers off from count 163 |
 
-The comparator sees the crossing about six counts late: about 2.3 for the OTA term
-(C_int + C_p)(1 + C_L / C_int) / (gm T_clk) and 3 to 5 for its preamplifier's lag at the back
-ramp's 0.75 mV a clock. The logic ignores decisions before edge 156 and takes the code as the first
-deciding edge less six, so a zero or reversed current reads 150. No trip by edge 405 gives 400 and
-raises ovr, so a full-scale conversion takes 406 clocks after code 0. A start on the first edge
+The comparator sees the crossing about seven counts late: 2.4 to 2.6 for the OTA term
+(C_int + C_p)(1 + C_L / C_int) / (gm T_clk), 4.4 to 5.2 for its preamplifier's lag at the back
+ramp's 0.75 mV a clock, less 0.3 to 1.2 for its offset (the model's block runs at the three
+corners). The logic ignores decisions before edge 157 and takes the code as the first deciding edge
+less seven, so a zero or reversed current reads 150. No trip by edge 406 gives 400 and raises ovr,
+so a full-scale conversion takes 407 clocks after code 0. A start on the first edge
 after done begins the next conversion at once, with the long reset after an overrange.
 
 The logic bench of the sign-off (`python3 -m sairamp.logic`) runs two Icarus testbenches on the RTL.
 `tb/sairamp_logic_tb.sv` drives cmp from a model of the channel, crossing = 150 (1 + I_in / 300 nA)
-clocks after code 0 and decided six counts later, with random decisions before edge 150. It runs
+clocks after code 0 and decided seven counts later, with random decisions before edge 150. It runs
 zero, reversed, mid-scale, full-scale and overrange currents, both test levels, starts during a
 conversion, tm and tsel changed during one, back-to-back conversions and rst_n in each phase, and
 checks every output after every edge against the ideal transfer and the table above.
 `tb/sairamp_logic_reset_tb.sv` starts with every register unknown, applies rst_n with the clock
 stopped and then runs four idle clocks, and counts the output pins that read X or Z at any point
 after rst_n fell. Two planted faults (`tests/faults/decision_at_zero_code.patch`, decisions at edges
-150 to 155 taken, and `tests/faults/valid_without_reset.patch`) must fail the two rows.
+150 to 156 taken, and `tests/faults/valid_without_reset.patch`) must fail the two rows.
 
 The filtered references settle in about 1 ms after the supply and I_ref come up (vref_f 100 us, the
 vth and vhold tap 200 us). The benches start from the settled operating point in the reset state.
@@ -109,7 +110,7 @@ of the fine reset switch:
 
     I_back T_back = Q_signal + Q_leak + Q_inj + C_int (vth - vhold) - C_total (V_os,ota - I_back Z)
     crossing      = 150 + T_back / T_clk + V_os,cmp / (I_back T_clk / C_int) + lag
-    code          = max(ceil(crossing), 156) - 6, or 400 with ovr past edge 405
+    code          = max(ceil(crossing), 157) - 7, or 400 with ovr past edge 406
 
 Q_signal integrates the bridge's or the test source's current over the 150 clocks of the forward
 ramp while ctiain rises, so the followers' output conductance enters through the current's

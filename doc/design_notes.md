@@ -7,7 +7,8 @@ come from schematic simulations at the corner named.
 
 - **Followers could not reach their levels from plain taps.** A follower's VGS moves by about
   100 mV over the corners, and an nMOS follower for vth would need its gate above 1.1 V at slow.
-  The vth and vhold followers are pMOS and the vref and vdump followers nMOS, each with a level-shift
+  The vth and vhold followers are pMOS and the vref and vdump followers nMOS, each with a level-
+  shift
   replica whose source sits on the rppd tap, so the output equals the tap voltage.
 - **The vref flipped-voltage follower's input device fell into triode.** The shunt device's VGS
   (0.45 V) was below vref. A 0.6u x 16u shunt puts its gate near 0.6 V and still sinks 3.5 uA
@@ -73,7 +74,8 @@ come from schematic simulations at the corner named.
   0.13 V, which gives -1.0 nA at tt and -2.1 nA at fast. A wider and longer cascode was worse
   (-1.5 nA at tt and 106 nA of off-state leakage at fast).
 - **bias_en could not switch the follower gates.** Switching or filtering those gates disturbs them
-  for tens of microseconds. bias_en turns off the cascodes instead, through an sg13_hv level shifter,
+  for tens of microseconds. bias_en turns off the cascodes instead, through an sg13_hv level
+  shifter,
   and the follower gates stay on their replicas.
 
 - **The copies of the bridge bias source were the largest noise term of the forward ramp.** Split
@@ -119,9 +121,11 @@ come from schematic simulations at the corner named.
 ## Comparator
 
 - **It repeated its last decision for inputs up to 2 mV.** The NAND SR latch loaded the two
-  latch outputs differently depending on its state. Inverters on both outputs and a NOR latch fix it.
+  latch outputs differently depending on its state. Inverters on both outputs and a NOR latch fix
+  it.
 - **The preamplifier gain was 0.4.** Long pMOS diode loads pushed the input pair into triode.
-  Wider diode loads, a cross-coupled pair at 0.6 of the load and 0.5 uA bleeds give a gain of about 3.
+  Wider diode loads, a cross-coupled pair at 0.6 of the load and 0.5 uA bleeds give a gain of
+  about 3.
 - **Offset near 5 mV and 315 uV of noise with a 16 pF C_int.** A gain of 5 referred the small latch
   devices' mismatch and the preamplifier's wideband noise on its tiny output nodes almost whole to
   the input. The preamplifier now has a 240 um2 pair in weak inversion on a 5 uA tail, cascodes,
@@ -142,7 +146,8 @@ come from schematic simulations at the corner named.
 - **The output changed 13 times over the slow ramps at the fast corner** with an earlier version
   (a minimum-length latch clock device and a 1 um2 latch pair), so its offset read 0.16 mV with no
   mismatch. The kickback left on pre1 and pre2 decays over several clocks. The final sizes read no
-  such offset at any corner (0.0004 mV at fast), and the bench now also checks that the ramp of 0.75 mV a clock
+  such offset at any corner (0.0004 mV at fast), and the bench now also checks that the ramp of
+  0.75 mV a clock
   gives exactly one change.
 
 The comparator bench runs its transient with a 0.2 ns maximum step. The slow-corner deck without
@@ -225,11 +230,18 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   code.** It judged gain alone and read codes as real numbers. It now fails an offset more than the
   15 counts of the untrimmed offset limit from nominal (`offset_error_counts` in its limits file,
   which must be there) and refuses a code that is not a whole number as an input error.
+- **The tester script averaged repeated rows of one level without a word,** so two rows of the
+  high level 62 counts apart passed as their mean. Rows of one level that spread more than
+  `spread_counts` in its limits file (3 counts) now fail with the spread and the two extreme
+  codes. Repeats of one conversion differ by the temporal noise alone, 0.34 count rms at worst in
+  the model, and a whole-count code spreads more than 3 counts only when the crossings spread more
+  than 3 counts, 8.9 sigma.
 - **The code and ovr were cleared when start was accepted**, so a column readout had to take them
   before the next start. They now stay in the output register until the next conversion ends, and
   valid is high for the one clock after the edge that loads them. ovr is the same register that
   selects the 125-clock reset at the next start, so the held flag costs nothing. The valid flop is
-  the only register added, and the mapped netlist has 165 cells against 169 before. The analog benches read the code 20 ns after done rises, where the new
+  the only register added, and the mapped netlist has 165 cells against 169 before. The analog
+  benches read the code 20 ns after done rises, where the new
   code already stands, but they have not been run on this logic.
 - **The low bit of Icarus's $random with seed 1 was 0 in each of the first four draws**, so a
   comparator model that decided from it would never have gone high before edge 150. The
@@ -246,6 +258,19 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   names) also ended the compile. The logic bench's script fails a compile on any "sorry" about a
   file of the project and passes over those about the kit's models, so `make gates-tb` runs both
   testbenches on the mapped netlist. The pin names of the reset test now come from a function.
+- **With six counts off, the codes sat about 1.4 counts above the ideal transfer at tt** (+2, +1,
+  +2, +1 and +1 at the channel bench's five currents on the extracted core). The model's block
+  runs give the delay from the ideal crossing to the deciding edge term by term: the OTA term
+  2.41, 2.46 and 2.56 counts at tt, slow and fast, the comparator's lag 5.03, 5.22 and 4.40, its
+  offset -0.70, -0.34 and -1.24, and the switches' charge and the discharge term 0.1 to 2.7 more,
+  which is 7.2 to 7.4 at tt. The logic now takes seven counts off, ignores decisions before edge
+  157 (the one that reads 150) and takes its last decision at edge 406. Each of the fifteen
+  transistor codes of the model bench at the three corners (`signoff sim` at commit 5c433e4) fell
+  by exactly one, so the five at tt read +1, 0, +1, 0 and 0 against the ideal, slow 0, 0, 0, 0 and
+  +1, and fast +1, 0, +1, +1 and +1. Zero current still reads 150 and four times full scale 400
+  with ovr (ovr bench at tt). A trip ends the conversion on the same edge as before, so only the
+  overrange conversion is one clock longer. The ovr bench's recovery start moved by 40 ns, and the
+  edge time points reach one edge further.
 
 ## Channel
 
@@ -282,7 +307,8 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   to save time: at 0.44 us with `chgtol=1e-13`, at the comparator's decision on the crossing with
   `reltol=1e-3` and a 1 TOhm shunt on every node (`rshunt=1e12`), and 34 clocks into the back ramp
   of a slow-corner mismatch sample with `reltol=1e-3` alone. With `reltol=1e-4` and the shunt,
-  the runs at tt gave the same test-mode codes (213 and 339) as the looser runs that finished, at about one and a half times
+  the runs at tt gave the same test-mode codes (213 and 339) as the looser runs that finished, at
+  about one and a half times
   their CPU time. The slow-corner channel run still stopped, at 16.04 us, on the clock edge of
   count 158 of its second conversion. Run to 20 us from the same deck, it stopped there again with
   `trtol=1`, and ran through with `gmin=1e-11`, with `abstol=1e-13 vntol=1e-7`, and with a
@@ -412,12 +438,41 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
 - **The channel and ovr benches cost 16 and 9 CPU-minutes a corner under the sign-off's step
   control** (CI run of commit 42e502d), as plain decks with no retry. The model bench ran the same
   channel deck under the fast control at the three corners in 9.2 minutes each, at the first try,
-  with the channel bench's codes. Both now run through `benches/conversions.py` with the fast control
+  with the channel bench's codes. Both now run through `benches/conversions.py` with the fast
+  control
   first and the careful one where ngspice stops a run, as the tester and mc benches do.
 - **The power bench averaged the analog supply over 30 clocks of the forward ramp,** where the
   comparator is not clocked. The analog deck now runs one conversion near full scale (a scene
   rise of 2.27 K) and averages from its start to done. The gate-level logic deck keeps its
   30 clocks, since the counter counts every clock from start to done.
+
+- **The README's table of bench CPU-minutes summed to about 330** (CI run of commit 35629dc), while
+  a machine half as fast must still finish inside 120 minutes. The test-mode deck of mismatch
+  sample 1 at slow took 174 s of CPU with 41,328 accepted and 8,264 rejected time points, and 89 %
+  of that in the devices' load. It takes 113 time points a clock while the comparator is clocked
+  and 26 elsewhere. On that deck, with the fast control as the base, reltol 3e-4 took 156 s,
+  xtrtol 10 158 s, trap integration 136 s, abstol 1e-11 178 s, edge time points at 0, 1, 2, 20 and
+  21 ns only 189 s (more rejected points), chgtol 1e-13 122 s and chgtol 1e-12 86 s, every run with
+  the same codes and the crossings within 0.4 ns. The fast control now takes chgtol 1e-13 (100 fC),
+  with crossings within 0.1 ns. Run by `signoff sim` at commit 5c433e4, the tester bench at tt took
+  105 CPU-s, the ovr bench at tt 151 and a mismatch sample with its pair 210 against 340 at commit
+  9eb9414,
+  with every code one less than before through the new logic alone. The steering and comparator
+  block runs of the model keep the header's charge tolerance, because they measure charges of a
+  few fC.
+- **The same charge tolerance put the gate-level logic's power at 26.7 uW against 23.0 uW** at tt,
+  because that figure is the charge of the gates' edges. The logic deck keeps the careful control.
+  The analog power deck read 54.99 uW against 55.0 uW before.
+- **The comparator bench took 58 s a run with a 0.2 ns maximum step, 33 runs in all.** A 1 ns step
+  keeps the first step into each clock edge under 0.1 ns and took 37 s at tt, with the offset
+  within 0.02 uV, the lag within 0.0001 count, one output change, and the supply current 7.760
+  against 7.777 uA. Edge time points with a 2 ns step took 34 s, and adding chgtol 1e-13 21 s,
+  but that read the supply current 0.7 % low, so neither is used.
+- **The power and model benches ran their decks one after the other.** The power bench's analog
+  and gate-level decks and the model bench's channel deck and block runs share nothing, so each
+  pair now runs side by side in its own folders. The model bench at tt took 259 s of wall time
+  and 412 s of CPU against 517 s and 515 s, and the power bench at tt 393 s of wall time, set by
+  the gate-level deck.
 
 - **Test-mode gain reads 1.6 % high at tt with 16 pF (codes 214 and 341), against 0.8 % on the
   first cut.** The test currents (124.98 and 374.89 nA) and I_dis (299.51 nA) are right within
@@ -547,7 +602,8 @@ core at tt unless named.
   deck holds ctiain 1.54 mV under vref_f, against 1.55 mV from I_back times that impedance.
 - **A switch's charge did not follow from the step of the floating ctiain.** The slopes before and
   after each event gave capacitances from 12.8 to 18.6 pF, because ctiain's capacitance peaks at
-  vref_f (see Noise). The steering deck now holds ctiain at vref_f with a bench source and takes each
+  vref_f (see Noise). The steering deck now holds ctiain at vref_f with a bench source and takes
+  each
   charge as the step in the integral of that source's current, which is what the charge balance
   needs, since ctiain is back at vref_f at the trip.
 - **The model read the channel's codes 1.4 counts low at tt** after the first full run: the lag was
