@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -196,21 +195,24 @@ def without_mismatch(header):
 # STEP CONTROL
 # The header's own control (reltol 1e-4, trtol 1 as XSPICE sets it) is careful and slow. A run first
 # takes the fast control; where ngspice stops it with a collapsed time step at a comparator clock
-# edge, it runs again with the header's control, then with 10 pS of gmin (name, option line,
-# control line). A shorter maximum step with the fast control stopped at the same time point, so
-# it is not tried.
+# edge, it runs again with the fast control at the header's charge tolerance, then with the header's
+# control, then with 10 pS of gmin (name, option line, control line). A shorter maximum step with
+# the fast control stopped at the same time point, so it is not tried.
 #
-# The fast control also raises chgtol, the floor of the truncation-error test on each charge, from
-# 10 fC to 100 fC. The small nodes of the latch and the gates then take their steps from the edge
-# time points and the maximum step rather than from their own error test. The count is set by the
-# charge on ctiain, which the solution conserves whatever the step, and the slow test-mode deck at
-# mismatch sample 1 gave the same codes with crossings 0.1 ns apart in 122 s against 173 s. The
-# analog power deck read 54.99 uW against 55.0 uW before.
-ATTEMPTS = (
-    ("fast", ".options reltol=2e-4 chgtol=1e-13", "set xtrtol=7"),
-    ("careful", "", ""),
-    ("careful, 10 pS gmin", ".options gmin=1e-11", ""),
-)
+# The fast control raises chgtol, the floor of the truncation-error test on each charge, from
+# 10 fC to 1 pC. The small nodes of the latch and the gates then take their steps from the edge
+# time points, the breakpoints and the 20 ns maximum step rather than from their own error test.
+# The count is set by the charge on ctiain, which the solution conserves whatever the step. The
+# slow test-mode deck of mismatch sample 1 took 173 s at 10 fC, 122 s at 100 fC and 86 to 98 s at
+# 1 pC, with the same codes and the crossings within 0.6 ns (0.015 count), and the channel deck at
+# tt 285 s at 100 fC and 250 s at 1 pC with the same codes. At 100 fC the analog power deck read
+# 54.99 uW against 55.0 uW before, and the fast control stopped mismatch sample 4 at 10.08 us in the
+# CI run of commit 334262d, where the careful control then took 13 minutes for the pair.
+FAST = ("fast", ".options reltol=2e-4 chgtol=1e-12", "set xtrtol=7")
+FAST_FINE_CHARGE = ("fast, 10 fC charge tolerance", ".options reltol=2e-4", "set xtrtol=7")
+CAREFUL = ("careful", "", "")
+CAREFUL_GMIN = ("careful, 10 pS gmin", ".options gmin=1e-11", "")
+ATTEMPTS = (FAST, FAST_FINE_CHARGE, CAREFUL, CAREFUL_GMIN)
 
 
 def with_steps(deck_text, attempt):
@@ -298,20 +300,14 @@ def main(mode):
     limits = ROOT / "tester.toml"
 
     if mode == "power":
-        # The two decks share nothing, so they run side by side, each in its own folder. The gate-level
-        # deck starts with the careful control. It has no co-simulation, so its trtol is 7 already, and
-        # its figure is the charge of the gates' edges, which the fast control's 100 fC charge tolerance
-        # put at 26.7 uW against 23.0 uW (tt, 2026-12-22).
-        for name in ("analog", "logic"):
-            (folder / name).mkdir(exist_ok=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            analog_run = pool.submit(run_deck, analog_power_deck(header, netlist), folder / "analog", "analog",
-                                     ["analog_uw", "conversion_clocks"])
-            logic_run = pool.submit(run_deck, logic_power_deck(header), folder / "logic", "logic",
-                                    ["logic_uw", "logic_ramp_start_us"], attempts=ATTEMPTS[1:])
-            (analog, analog_runs), (logic, logic_runs) = analog_run.result(), logic_run.result()
-        print(f"analog_attempts = {analog_runs}")
-        print(f"logic_attempts = {logic_runs}")
+        analog, runs = run_deck(analog_power_deck(header, netlist), folder, "analog", ["analog_uw", "conversion_clocks"])
+        print(f"analog_attempts = {runs}")
+        # The gate-level deck starts with the careful control. It has no co-simulation, so its trtol is
+        # 7 already, and its figure is the charge of the gates' edges, which a fast control with a
+        # 100 fC charge tolerance put at 26.7 uW against 23.0 uW (tt, 2026-12-22).
+        logic, runs = run_deck(logic_power_deck(header), folder, "logic", ["logic_uw", "logic_ramp_start_us"],
+                               attempts=(CAREFUL, CAREFUL_GMIN))
+        print(f"logic_attempts = {runs}")
         if not 1.2e-6 < logic["logic_ramp_start_us"] * 1e-6 < LOGIC_WINDOW[0]:
             raise SystemExit("the logic run did not reach the forward ramp before its window")
         if not 25 + 150 < analog["conversion_clocks"] < POWER_END_EDGE:

@@ -2,7 +2,6 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +13,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import conversions  # noqa: E402
 from sairamp import channel, model, model_blocks, noise  # noqa: E402
 
-CAREFUL = conversions.ATTEMPTS[1:]
+CAREFUL = (conversions.CAREFUL, conversions.CAREFUL_GMIN)
 # The steering and comparator decks measure charges of a few fC and lags in fractions of a count, so
 # their fast control keeps the header's charge tolerance.
-BLOCK_ATTEMPTS = (("fast", ".options reltol=2e-4", "set xtrtol=7"), *CAREFUL)
+BLOCK_ATTEMPTS = (conversions.FAST_FINE_CHARGE, *CAREFUL)
 CURRENT_FIGURES = ("iref_na", "vref_v", "vref_f_v", "vdump_v", "vth_v", "hold_error_mv", "bridge_zero_na", "bridge_scene_na",
                    "ctotal_0", "ctotal_0.1", "discharge_na", "z_back_kohm", "cint_pf", "ota_offset_mv")
 SWEEP_FILES = {"leakage": "model_leakage.txt", "bridge_zero": "model_bridge_zero.txt",
@@ -252,12 +251,8 @@ def main(mode):
         linearity(folder, parameters(folder, header, netlist, vdd, temperature))
         return
 
-    # The transistor run needs nothing from the block runs, so it runs beside them.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(transistor_codes, folder, header, netlist)
-        params = parameters(folder, header, netlist, vdd, temperature)
-        found = transistors.result()
-    agreement(found, params)
+    params = parameters(folder, header, netlist, vdd, temperature)
+    agreement(transistor_codes(folder, header, netlist), params)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@ Design review of the channel plan
 =================================
 
 The plan was reviewed twice before transistor work, each time from the requirements and the plan
-alone, with no simulation, and once more after the first cut, from its figures too. The plan was
-changed where a finding held, and no limit was eased. The last column names the bench or test that
-covers each case. Every one of them ran in the CI run of commit 35629dc (``bash .ci/run`` on a
+alone, with no simulation, once more after the first cut, from its figures too, and once after the
+core was drawn. The plan was changed where a finding held, and no limit was eased. The last column names the bench or test that
+covers each case. Every one of them ran in the CI run of commit CI_COMMIT (``bash .ci/run`` on a
 clean clone, see the README's Results), unless the row names another run.
 
 First review
@@ -209,3 +209,52 @@ start, and a CPU budget.
      - figure reads low
      - The analog deck averages a whole conversion near full scale.
      - power bench
+
+Review of the drawn core
+------------------------
+
+Held once the drawn core and the noise redesign met every transistor row at every corner, from the
+netlists of the OTA, comparator and references, the waveforms of a test-mode conversion at tt,
+five bridge currents that the benches do not use, the channel at two crossings on the extracted
+core, the tester script against nine more inputs, and a clean-clone CI run on another machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI on a clean clone of commit 5cfecc9 on another 8-core machine: 112 minutes, against 43 on
+       ours. The README's table summed to about 330 CPU-minutes, 60 % of it the mismatch bench,
+       and the power bench ran its two decks one after the other.
+     - CI past its 120-minute limit on a slower machine
+     - The conversion decks take a 100 fC charge tolerance under the fast control (the test-mode
+       deck at slow in 122 s against 173 s, same codes), the comparator bench a 1 ns maximum step
+       (37 s against 58 s a run), and the power and model benches run their independent decks side
+       by side. Every mismatch sample keeps its own mismatch-free pair and no sample count fell.
+     - CI run of commit CI_COMMIT (CI_MINUTES minutes), README's table of bench CPU-minutes
+   * - 2
+     - Typical corner, extracted core: the five codes read +2, +1, +2, +1 and +1 against the ideal
+       transfer, and at ff, 1.08 V, 85 C code_error is 3.
+     - code_error met with no margin
+     - The model bench prints each term of the delay at every corner (7.2 to 7.4 counts at tt), and
+       the logic takes seven counts off in place of six.
+     - channel bench at tt (row code_error, +1, 0, +1, 0 and 0), model bench at every corner, logic
+       bench, ``make crossings`` at commit 5c433e4 (code_error 2 and 1 at the two 85 C crossings)
+   * - 3
+     - Tester script: two rows of the high level 62 counts apart are averaged without a word.
+     - a broken channel passes production test
+     - Rows of one level that spread more than 3 counts (``spread_counts``, set from the temporal
+       noise) fail with the spread and the extreme codes.
+     - tester tests (``tests/test_tester.py``: at the limit, one past it, 62 counts apart, and the
+       low level)
+   * - 4
+     - The crossings table was run on the schematic core, before the core was drawn.
+     - corners of the drawn core not shown
+     - ``make crossings`` runs on the extracted core, and ``doc/crossings.md`` keeps the schematic
+       run beside it.
+     - ``make crossings`` at commit 5c433e4, outside CI

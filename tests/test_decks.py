@@ -78,14 +78,21 @@ DECK = "* t\n.option reltol=1e-4\n.tran 20n 1u\n.control\nset num_threads=1\nrun
 
 def test_fast_step_control_comes_before_the_analysis_and_the_run():
     lines = conversions.with_steps(DECK, conversions.ATTEMPTS[0]).split("\n")
-    assert lines.index(".options reltol=2e-4 chgtol=1e-13") == lines.index(".tran 20n 1u") - 1
+    assert lines.index(".options reltol=2e-4 chgtol=1e-12") == lines.index(".tran 20n 1u") - 1
     assert lines.index("set xtrtol=7") == lines.index("run") - 1
     assert lines.count("set xtrtol=7") == 1
 
 
 def test_careful_step_control_leaves_the_deck_as_written():
-    assert conversions.with_steps(DECK, conversions.ATTEMPTS[1]) == DECK
-    assert ".options gmin=1e-11\n.tran 20n 1u\n" in conversions.with_steps(DECK, conversions.ATTEMPTS[2])
+    assert conversions.with_steps(DECK, conversions.CAREFUL) == DECK
+    assert ".options gmin=1e-11\n.tran 20n 1u\n" in conversions.with_steps(DECK, conversions.CAREFUL_GMIN)
+
+
+def test_step_controls_go_from_fast_to_careful():
+    assert conversions.ATTEMPTS == (conversions.FAST, conversions.FAST_FINE_CHARGE, conversions.CAREFUL,
+                                    conversions.CAREFUL_GMIN)
+    lines = conversions.with_steps(DECK, conversions.FAST_FINE_CHARGE).split("\n")
+    assert ".options reltol=2e-4" in lines and "set xtrtol=7" in lines and "chgtol" not in "\n".join(lines)
 
 
 def test_deck_without_analysis_is_unchanged():
@@ -106,11 +113,18 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
 
 
-def test_run_that_collapses_is_run_again_with_the_careful_control(tmp_path, monkeypatch):
+def test_run_that_collapses_is_run_again_at_the_header_charge_tolerance(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch,
-                 'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 1.5"; fi\n')
+                 'if grep -q chgtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 1.5"; fi\n')
     assert conversions.run_deck(DECK, tmp_path, "deck", ["x"]) == ({"x": 1.5}, 2)
     assert (tmp_path / "deck.attempt1.log").is_file()
+
+
+def test_run_that_collapses_under_both_fast_controls_is_run_again_with_the_careful_one(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch,
+                 'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 1.5"; fi\n')
+    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"]) == ({"x": 1.5}, 3)
+    assert (tmp_path / "deck.attempt2.log").is_file()
 
 
 def test_run_that_collapses_every_time_fails(tmp_path, monkeypatch):
@@ -122,7 +136,7 @@ def test_run_that_collapses_every_time_fails(tmp_path, monkeypatch):
 def test_run_given_fewer_attempts_starts_with_the_first_of_them(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch,
                  'if grep -q xtrtol "$2"; then echo "doAnalyses: TRAN:  Timestep too small"; else echo "x = 2"; fi\n')
-    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"], attempts=conversions.ATTEMPTS[1:]) == ({"x": 2.0}, 1)
+    assert conversions.run_deck(DECK, tmp_path, "deck", ["x"], attempts=conversions.ATTEMPTS[2:]) == ({"x": 2.0}, 1)
     assert not (tmp_path / "deck.attempt1.log").exists()
 
 
@@ -143,7 +157,7 @@ echo "code0 = $low"; echo "code1 = $high"; echo "hold_error_mv = 0.1"
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     conversions.main("mc")
     out = capsys.readouterr().out
-    assert "step_control = 2" in out
+    assert "step_control = 3" in out
     assert "xtrtol" not in (tmp_path / "sample.sp").read_text()
     assert "sample_code_low = 212" in out and "nominal_code_low = 213" in out
 
