@@ -200,15 +200,16 @@ def without_mismatch(header):
 # the fast control stopped at the same time point, so it is not tried.
 #
 # The fast control raises chgtol, the floor of the truncation-error test on each charge, from
-# 10 fC to 1 pC. The small nodes of the latch and the gates then take their steps from the edge
+# 10 fC to 100 fC. The small nodes of the latch and the gates then take their steps from the edge
 # time points, the breakpoints and the 20 ns maximum step rather than from their own error test.
 # The count is set by the charge on ctiain, which the solution conserves whatever the step. The
-# slow test-mode deck of mismatch sample 1 took 173 s at 10 fC, 122 s at 100 fC and 86 to 98 s at
-# 1 pC, with the same codes and the crossings within 0.6 ns (0.015 count), and the channel deck at
-# tt 285 s at 100 fC and 250 s at 1 pC with the same codes. At 100 fC the analog power deck read
-# 54.99 uW against 55.0 uW before, and the fast control stopped mismatch sample 4 at 10.08 us in the
-# CI run of commit 334262d, where the careful control then took 13 minutes for the pair.
-FAST = ("fast", ".options reltol=2e-4 chgtol=1e-12", "set xtrtol=7")
+# slow test-mode deck of mismatch sample 1 took 173 s at 10 fC and 122 s at 100 fC with the same
+# codes and crossings within 0.1 ns, and the analog power deck at tt read 55.04 uW and 54.99 uW,
+# both ending after 421 clocks. At 1 pC the test-mode deck took 86 to 98 s, but the power deck's
+# conversion ended after 420 clocks, so a code moved. The fast control stopped mismatch sample 4 at
+# 10.08 us in the CI run of commit 334262d, where the careful control then took 13 minutes for the
+# pair; the fast control at 10 fC finished it with the same codes and crossings.
+FAST = ("fast", ".options reltol=2e-4 chgtol=1e-13", "set xtrtol=7")
 FAST_FINE_CHARGE = ("fast, 10 fC charge tolerance", ".options reltol=2e-4", "set xtrtol=7")
 CAREFUL = ("careful", "", "")
 CAREFUL_GMIN = ("careful, 10 pS gmin", ".options gmin=1e-11", "")
