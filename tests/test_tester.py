@@ -42,11 +42,15 @@ def test_low_gain_fails(capsys):
     assert captured.out.splitlines()[-1].startswith("FAIL")
 
 
-def test_double_gain_and_offset_error(tmp_path, capsys):
+def run_text(text, tmp_path, capsys):
     codes = tmp_path / "codes.csv"
-    codes.write_text("level,code\nhigh,375\nlow,125\n")
+    codes.write_text(text)
     status = main([str(codes), "--limits", str(LIMITS)])
-    out = capsys.readouterr().out
+    return status, capsys.readouterr().out
+
+
+def test_double_gain_and_offset_error(tmp_path, capsys):
+    status, out = run_text("level,code\nhigh,375\nlow,125\n", tmp_path, capsys)
     assert status == 1
     assert "gain_counts_per_na = 1\n" in out
     assert "offset_counts = 0\n" in out
@@ -115,10 +119,7 @@ def test_spread_past_limit_fails(case, level, spread, low, high, capsys):
 
 
 def test_spread_of_the_low_level_fails(tmp_path, capsys):
-    codes = tmp_path / "codes.csv"
-    codes.write_text("level,code\nlow,215\nhigh,340\nlow,211\n")
-    status = main([str(codes), "--limits", str(LIMITS)])
-    out = capsys.readouterr().out
+    status, out = run_text("level,code\nlow,215\nhigh,340\nlow,211\n", tmp_path, capsys)
     assert status == 1
     assert "spread_low_counts = 4\n" in out
     assert out.splitlines()[-1].startswith("FAIL: low level rows spread 4 counts (211 to 215)")

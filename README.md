@@ -313,9 +313,11 @@ Rows not met and parts of the specification not built yet would be listed in
 Every bench is a plain ngspice deck in `benches/` that can be run as it stands. The conversion decks
 (channel, ovr, test mode, power and the model's block transients) are run by command benches
 (`benches/conversions.py`, `benches/model.py`) with the corner's header, first with a faster step
-control (`reltol=2e-4`, trtol 7) and again with the sign-off's own (`method=gear reltol=1e-4
-rshunt=1e11`, and trtol 1 as ngspice sets it for co-simulation), then with 10 pS of gmin, where
-ngspice stops a run. The other decks run under the sign-off's control as signoff runs them. Every conversion deck takes time points
+control (`reltol=2e-4`, trtol 7 and a 100 fC charge tolerance), and where ngspice stops a run,
+again at the header's 10 fC charge tolerance, then with the sign-off's own control (`method=gear
+reltol=1e-4 rshunt=1e11`, and trtol 1 as ngspice sets it for co-simulation), then with 10 pS of
+gmin. The model's steering and comparator block runs start at 10 fC, the gate-level power deck on
+the sign-off's control. The other decks run under the sign-off's control as signoff runs them. Every conversion deck takes time points
 at 0.5 ns steps through each clock edge of its back ramps (`benches/edges_*.spice`), because
 Newton's first step into a clock edge of the comparator's latch could diverge in the kit's PSP
 model, which has no voltage limiting, and end the run with "timestep too small"
@@ -398,7 +400,7 @@ Other targets:
 |---|---|
 | `make channel CORNER=tt` | the whole channel, five bridge currents in, a table of currents and codes out |
 | `make mc VDD=1.08` | the 30 fixed-seed mismatch samples of test-mode conversions at the slow corner |
-| `make tester` | `python -m sairamp.tester` on a sample codes file with `tester.toml` |
+| `make tester` | `python -m sairamp.tester` on a sample codes file with `tester.toml`: gain, offset, the spread of each level's rows, PASS or FAIL (limits in `doc/datasheet.md`, Production test) |
 | `make test` | the Python tests |
 | `make logic-tb` | the logic bench's two Icarus testbenches on the RTL, outside the sign-off |
 | `make gates-tb` | the same testbenches on the mapped netlist with the kit's cell models (functional, no timing) |

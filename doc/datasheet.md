@@ -121,6 +121,23 @@ The logic and its layout, both judged without corners:
 | setup and hold slack at fast, 5 % derate (ns) | 7.75, 0.135 | at least 0 | CI, flow |
 | standard cells of the routed logic | 243 | | CI, flow |
 
+## Production test
+
+The tester drives tm high and runs conversions at both test levels, I_ref / 8 and 3 I_ref / 8,
+which read 212.5 and 337.5 on the ideal transfer. `python3 -m sairamp.tester codes.csv --limits
+tester.toml` takes a level's code as the mean of its rows and fits gain and offset through the two
+levels. It fails a channel on any of these limits, all in `tester.toml`:
+
+| check | limit | reason |
+|---|---|---|
+| gain against 0.5 counts/nA | at most 10 % | the specification's test-mode gain limit |
+| offset against 150 counts | at most 15 counts | the specification's untrimmed offset limit |
+| spread of the rows of one level | at most 3 counts | 8.9 sigma of the model's worst temporal noise, 0.34 count rms |
+| high level above low level | | levels swapped or dead |
+
+An input error (a missing column or level, a code that is not a whole number in 0 to 511, an
+unreadable limits file) ends the script with exit status 2 and no figures.
+
 ## Curves
 
 ![Codes of the channel bench against the ideal staircase](channel_transfer.png)

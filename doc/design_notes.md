@@ -454,25 +454,31 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   xtrtol 10 158 s, trap integration 136 s, abstol 1e-11 178 s, edge time points at 0, 1, 2, 20 and
   21 ns only 189 s (more rejected points), chgtol 1e-13 122 s and chgtol 1e-12 86 s, every run with
   the same codes and the crossings within 0.4 ns. The fast control now takes chgtol 1e-13 (100 fC),
-  with crossings within 0.1 ns. Run by `signoff sim` at commit 5c433e4, the tester bench at tt took
-  105 CPU-s, the ovr bench at tt 151 and a mismatch sample with its pair 210 against 340 at commit
-  9eb9414,
-  with every code one less than before through the new logic alone. The steering and comparator
-  block runs of the model keep the header's charge tolerance, because they measure charges of a
-  few fC.
-- **The same charge tolerance put the gate-level logic's power at 26.7 uW against 23.0 uW** at tt,
+  with crossings within 0.1 ns and 67 time points a clock while the comparator is clocked. Run by
+  `signoff sim` at commit 5c433e4, the tester bench at tt took 105 CPU-s, the ovr bench at tt 151
+  and a mismatch sample with its pair 210 against 340 at commit 9eb9414, with every code one less
+  than before through the new logic alone. The steering and comparator block runs of the model keep
+  the header's charge tolerance, because they measure charges of a few fC.
+- **At 1 pC of charge tolerance the power deck's conversion ended one clock earlier** (420 against
+  421 clocks at tt, 54.96 against 55.04 uW), while the test-mode deck ran 20 % faster than at 100 fC
+  and the channel deck at tt 12 % faster with the same codes. A code moved, so 1 pC is not used.
+- **The same tolerance put the gate-level logic's power at 26.7 uW against 23.0 uW** at tt (100 fC),
   because that figure is the charge of the gates' edges. The logic deck keeps the careful control.
-  The analog power deck read 54.99 uW against 55.0 uW before.
+  The analog power deck read 54.99 uW against 55.04 uW at 10 fC, after the same 421 clocks.
+- **The fast control stopped mismatch sample 4 at 10.08 us, 0.5 ns after a clock edge** (CI run of
+  commit 334262d), and the careful control then took 13 minutes for the sample and its pair. A run
+  that stops under the fast control now runs again under the fast control at the header's charge
+  tolerance before the careful one. That control finished the same deck with the same codes and
+  crossings as the careful one.
 - **The comparator bench took 58 s a run with a 0.2 ns maximum step, 33 runs in all.** A 1 ns step
   keeps the first step into each clock edge under 0.1 ns and took 37 s at tt, with the offset
   within 0.02 uV, the lag within 0.0001 count, one output change, and the supply current 7.760
   against 7.777 uA. Edge time points with a 2 ns step took 34 s, and adding chgtol 1e-13 21 s,
   but that read the supply current 0.7 % low, so neither is used.
-- **The power and model benches ran their decks one after the other.** The power bench's analog
-  and gate-level decks and the model bench's channel deck and block runs share nothing, so each
-  pair now runs side by side in its own folders. The model bench at tt took 259 s of wall time
-  and 412 s of CPU against 517 s and 515 s, and the power bench at tt 393 s of wall time, set by
-  the gate-level deck.
+- **The power and model benches ran their decks one after the other, so we ran each pair side by
+  side.** The model bench at tt took 259 s of wall time against 517 s, but in the CI run of commit
+  334262d the extra processes held more runs than cores and each run slowed, so the runs' times no
+  longer gave their CPU. Each bench run is one ngspice at a time again.
 
 - **Test-mode gain reads 1.6 % high at tt with 16 pF (codes 214 and 341), against 0.8 % on the
   first cut.** The test currents (124.98 and 374.89 nA) and I_dis (299.51 nA) are right within
