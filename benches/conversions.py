@@ -209,13 +209,8 @@ def without_mismatch(header):
 # conversion ended after 420 clocks, so a code moved. The fast control stopped mismatch sample 4 at
 # 10.08 us in the CI run of commit 334262d, where the careful control then took 13 minutes for the
 # pair; the fast control at 10 fC finished it with the same codes and crossings.
-#
-# The fast control also takes trtol 10 in place of 7. On the slow test-mode deck of mismatch sample 1
-# it took 120 s against 133 s, run side by side, with the same codes and crossings within 0.1 ns; the
-# channel deck at tt gave the same codes and forward-ramp ratios within 1e-5, and the analog power
-# deck the same 421 clocks and 54.97 uW against 54.99 uW (CI decks of commit 8b8f0bc).
-FAST = ("fast", ".options reltol=2e-4 chgtol=1e-13", "set xtrtol=10")
-FAST_FINE_CHARGE = ("fast, 10 fC charge tolerance and trtol 7", ".options reltol=2e-4", "set xtrtol=7")
+FAST = ("fast", ".options reltol=2e-4 chgtol=1e-13", "set xtrtol=7")
+FAST_FINE_CHARGE = ("fast, 10 fC charge tolerance", ".options reltol=2e-4", "set xtrtol=7")
 CAREFUL = ("careful", "", "")
 CAREFUL_GMIN = ("careful, 10 pS gmin", ".options gmin=1e-11", "")
 ATTEMPTS = (FAST, FAST_FINE_CHARGE, CAREFUL, CAREFUL_GMIN)

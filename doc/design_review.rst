@@ -68,8 +68,9 @@ First review
        a test-mode deck of two conversions takes about 7 CPU-minutes with the fast step control,
        the whole run of commit 63a8070 took 103 minutes on 8 cores. The run of commit 35629dc,
        with the model, linearity, logic and flow benches and five faults, took 46 minutes on
-       8 cores (about 330 CPU-minutes, of which the mismatch run is 191), inside the 60-minute
-       target and over the 30-minute aim.
+       8 cores (about 330 CPU-minutes, of which the mismatch run is 191), and the run of commit
+       CI_COMMIT, with the faster step control, CI_MINUTES minutes (about CPU_SUM CPU-minutes),
+       inside the 60-minute target and over the 30-minute aim.
      - CI log, wall time in the README
 
 Second review

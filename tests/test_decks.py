@@ -79,8 +79,8 @@ DECK = "* t\n.option reltol=1e-4\n.tran 20n 1u\n.control\nset num_threads=1\nrun
 def test_fast_step_control_comes_before_the_analysis_and_the_run():
     lines = conversions.with_steps(DECK, conversions.ATTEMPTS[0]).split("\n")
     assert lines.index(".options reltol=2e-4 chgtol=1e-13") == lines.index(".tran 20n 1u") - 1
-    assert lines.index("set xtrtol=10") == lines.index("run") - 1
-    assert lines.count("set xtrtol=10") == 1
+    assert lines.index("set xtrtol=7") == lines.index("run") - 1
+    assert lines.count("set xtrtol=7") == 1
 
 
 def test_careful_step_control_leaves_the_deck_as_written():

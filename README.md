@@ -229,7 +229,9 @@ Figures of commit ee305d9 (`make flow`, and the same from `signoff sim signoff/s
 | standard cells (fill excluded) | | 230 |
 
 In the CI run of commit 35629dc, on the logic with its held output register and valid, the flow
-bench read 0 violations, 7.668 and 0.388 ns at slow, 7.754 and 0.135 ns at fast, with 243 cells.
+bench read 0 violations, 7.668 and 0.388 ns at slow, 7.754 and 0.135 ns at fast, with 243 cells,
+and in the CI run of commit CI_COMMIT, with seven counts off, 0 violations, 7.719 and 0.363 ns at
+slow, 7.772 and 0.125 ns at fast, with 219 cells.
 The 230 cells are 33 flip-flops, 130 other logic cells, 12 inverters, 37 buffers added by the
 flow's port buffering and repair, and 10 buffers and 8 inverters in the clock tree, on 3,438 um2.
 The worst setup path at both corners is rst_n's release into cmp_en's flip-flop, which is clocked
@@ -241,7 +243,7 @@ of CPU time.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 35629dc on 2026-12-22 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit CI_COMMIT on 2026-12-22 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF PASS, with an empty pending list). The view column says what was simulated: "extracted"
 rows ran the channel with `sairamp_core` from its layout (Magic's capacitance extraction, fingers
@@ -253,14 +255,14 @@ undrawn blocks.
 
 | row | limit | tt | slow | fast | bench | view |
 |---|---|---|---|---|---|---|
-| code_error (counts) | at most 2 at tt | 2 | | | channel | extracted |
+| code_error (counts) | at most 2 at tt | 1 (175, 222, 270, 317, 352 against 174, 222, 269, 317, 352) | | | channel | extracted |
 | monotonic | 1 | 1 | 1 | 1 | channel | extracted |
 | gain (counts/nA) | stretch | 0.4990 | 0.5010 | 0.5029 | channel | extracted |
 | goal gain_spread_pct | at most 12 | 0.78 | | | channel | extracted |
-| forward_ramp (own row) | 0.8 to 1.25 | 1.031 | 0.924 | 1.198 | channel | extracted |
-| tm_gain (%) | at most 10 | 0.8 (215, 341) | 0.8 (215, 341) | 1.6 (214, 341) | tester | extracted |
-| ctiain_max (V) | at most 1.65 | 1.118 | 1.118 | 1.081 | ovr | extracted |
-| ctiain_min (V) | at least -0.3 | 0.277 | 0.294 | 0.254 | ovr | extracted |
+| forward_ramp (own row) | 0.8 to 1.25 | 1.032 | 0.924 | 1.198 | channel | extracted |
+| tm_gain (%) | at most 10 | 0.8 (214, 340) | 0.8 (214, 340) | 1.6 (213, 340) | tester | extracted |
+| ctiain_max (V) | at most 1.65 | 1.118 | 1.118 | 1.080 | ovr | extracted |
+| ctiain_min (V) | at least -0.3 | 0.276 | 0.294 | 0.254 | ovr | extracted |
 | zero_current (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
 | ovr_recovery (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
 | overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr | extracted |
@@ -271,8 +273,8 @@ undrawn blocks.
 | hold_level (own row, mV) | -2 to 2 at tt | 0.00002 | | | noise | extracted |
 | mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 3 (worst of 30 samples) | | mc | extracted |
 | model_agreement (counts) | at most 3 | 0 | 1 | 1 | model | model and extracted |
-| model_gain (own row, %) | at most 0.8 at tt | 0.047 | | | linearity | model |
-| inl (counts) | stretch, at most 2 | 0.044 | 0.028 | 0.227 | linearity | model |
+| model_gain (own row, %) | at most 0.8 at tt | 0.048 | | | linearity | model |
+| inl (counts) | stretch, at most 2 | 0.042 | 0.028 | 0.222 | linearity | model |
 | temporal_noise (counts) | stretch, at most 0.5 | 0.319 | 0.338 | 0.325 | linearity | model |
 | vref_f_noise (own row, uV) | at most 40 | 14.2 | 11.8 | 17.0 | references | schematic |
 | vth_hold_noise (own row, uV) | at most 40 | 32.3 | 29.2 | 35.8 | references | schematic |
@@ -281,17 +283,18 @@ undrawn blocks.
 | bias_current (own row, uA) | at most 12 at tt | 10.80 | | | references | schematic |
 | comparator_noise (own row, uV) | at most 60 | 46.4 | 42.0 | 52.4 | comparator | schematic |
 | comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator | schematic |
-| comparator_current (own row, uA) | at most 8 at tt | 7.78 | | | comparator | schematic |
-| power (uW) | at most 120 at tt | 78.8 (analog 55.0 over a whole conversion near full scale, logic 23.8) | | | power | extracted |
+| comparator_current (own row, uA) | at most 8 at tt | 7.76 | | | comparator | schematic |
+| power (uW) | at most 120 at tt | 78.0 (analog 55.0 over a whole conversion near full scale, logic 23.0) | | | power | extracted |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | RTL in Icarus |
-| route_violations; setup and hold slack at slow, at fast (ns) | 0; at least 0 | 0; 7.67, 0.388; 7.75, 0.135 (243 cells) | | | flow | routed logic |
+| route_violations; setup and hold slack at slow, at fast (ns) | 0; at least 0 | 0; 7.72, 0.363; 7.77, 0.125 (219 cells) | | | flow | routed logic |
 
 The schematic noise row is `signoff sim signoff/sairamp.toml noise --corner CORNER --schematic`
 at commit def7cbe, outside CI. The layout adds 1.65 pF of wiring to the core; its effects that
 the runs show: the OTA loop's phase margin at fast is 63.6 degrees against 71.5 on the schematic,
-the channel's codes at tt are 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353 on the
-schematic core, and the analog power is 55.0 uW against 52.2 (`doc/design_notes.md`, Layout).
-The logic's power rose from 22.8 to 23.8 uW with the held output register and valid.
+the channel's codes at tt were 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353 on
+the schematic core with six counts off, and the analog power is 55.0 uW against 52.2
+(`doc/design_notes.md`, Layout). The logic's power rose from 22.8 to 23.8 uW with the held output
+register and valid, and reads 23.0 uW with seven counts off.
 
 The extracted noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81,
 bridge bias 83), the references as sampled 61, the back ramp 93 (OTA 81, discharge 34), the
@@ -303,8 +306,9 @@ ran with the fast step control at the first try.
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
 (`doc/channel_transfer.png`, made by `python3 -m sairamp.plots transfer` from that run's log at
 tt). The model reads the same five codes at tt and is one count off at one of the five at slow
-(279 against 278) and fast (218 against 217); the test levels it reads one and two counts low at
-tt (`doc/design_notes.md`, Model). The datasheet (`doc/datasheet.md`) gives every figure with its
+(278 against 277) and fast (217 against 216); the test levels it reads one and two counts low at
+tt (`doc/design_notes.md`, Model). At the four crossings of the specification's ranges the channel
+reads at most 2 counts above the ideal transfer on the extracted core (`doc/crossings.md`). The datasheet (`doc/datasheet.md`) gives every figure with its
 limit, view and run.
 
 Rows not met and parts of the specification not built yet would be listed in

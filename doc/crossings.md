@@ -46,11 +46,11 @@ schematics, as in the sign-off.
 
 Every block works at every crossing and the channel ran through its five conversions at each, at
 the first try under the fast step control. With the logic that takes seven counts off, the codes
-sit at most 2 counts above the ideal transfer at hot_low and 1 elsewhere. At hot_low, ff with
-1.08 V at 85 C, the forward ramp's ratio is 1.231 against the 1.25 of our own row, nearer than
-at any corner of the sign-off (1.198 at fast), because the OTA's gm is lowest there. The comparator's current exceeds the
-8 uA of its tt budget at 85 C (8.5 and 9.2 uA, as at the fast corner). That row is judged at tt
-alone, so no row of our own was added for it.
+sit at most 2 counts above the ideal transfer at hot_low and 1 elsewhere. At hot_low, ff with 1.08
+V at 85 C, the forward ramp's ratio is 1.231 against the 1.25 of our own row, nearer than at any
+corner of the sign-off (1.198 at fast), because the OTA's gm is lowest there. The comparator's
+current exceeds the 8 uA of its tt budget at 85 C (8.5 and 9.2 uA, as at the fast corner). That row
+is judged at tt alone, so no row of our own was added for it.
 
 ## Schematic core, for comparison
 

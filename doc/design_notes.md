@@ -459,6 +459,14 @@ of the comparator, as pre1 and pre2 had, so that the bench reaches them by one n
   and a mismatch sample with its pair 210 against 340 at commit 9eb9414, with every code one less
   than before through the new logic alone. The steering and comparator block runs of the model keep
   the header's charge tolerance, because they measure charges of a few fC.
+- **The table still summed to about 258 CPU-minutes in the CI run of commit 8b8f0bc**, against 267
+  for commit 334262d, and the same channel bench took 18.6 CPU-minutes there against 14.2, because
+  the eight runs side by side slow each other by a varying amount. trtol 10 in place of 7 took the
+  slow test-mode deck of mismatch sample 1 from 133 s to 120 s with the same codes, and the channel
+  deck at tt and the analog power deck gave the same codes. In the CI run of commit b98a507 it
+  moved 13 of the 60 mismatch codes by one count, with crossings mostly within 0.5 ns, and two of
+  the channel's five codes at slow, so it is not used. The 10 fC and 100 fC controls gave the same
+  codes on eight of those samples, run again by hand.
 - **At 1 pC of charge tolerance the power deck's conversion ended one clock earlier** (420 against
   421 clocks at tt, 54.96 against 55.04 uW), while the test-mode deck ran 20 % faster than at 100 fC
   and the channel deck at tt 12 % faster with the same codes. A code moved, so 1 pC is not used.
