@@ -4,7 +4,7 @@ Design review of the channel plan
 The plan was reviewed twice before transistor work, each time from the requirements and the plan
 alone, with no simulation, once more after the first cut, from its figures too, and once after the
 core was drawn. The plan was changed where a finding held, and no limit was eased. The last column names the bench or test that
-covers each case. Every one of them ran in the CI run of commit CI_COMMIT (``bash .ci/run`` on a
+covers each case. Every one of them ran in the CI run of commit 370e918 (``bash .ci/run`` on a
 clean clone, see the README's Results), unless the row names another run.
 
 First review
@@ -69,7 +69,7 @@ First review
        the whole run of commit 63a8070 took 103 minutes on 8 cores. The run of commit 35629dc,
        with the model, linearity, logic and flow benches and five faults, took 46 minutes on
        8 cores (about 330 CPU-minutes, of which the mismatch run is 191), and the run of commit
-       CI_COMMIT, with the faster step control, CI_MINUTES minutes (about CPU_SUM CPU-minutes),
+       370e918, with the faster step control, 32 minutes (about 220 CPU-minutes),
        inside the 60-minute target and over the 30-minute aim.
      - CI log, wall time in the README
 
@@ -237,7 +237,7 @@ core, the tester script against nine more inputs, and a clean-clone CI run on an
        deck at slow in 122 s against 173 s, same codes), the comparator bench a 1 ns maximum step
        (37 s against 58 s a run), and the power and model benches run their independent decks side
        by side. Every mismatch sample keeps its own mismatch-free pair and no sample count fell.
-     - CI run of commit CI_COMMIT (CI_MINUTES minutes), README's table of bench CPU-minutes
+     - CI run of commit 370e918 (32 minutes), README's table of bench CPU-minutes
    * - 2
      - Typical corner, extracted core: the five codes read +2, +1, +2, +1 and +1 against the ideal
        transfer, and at ff, 1.08 V, 85 C code_error is 3.

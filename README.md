@@ -141,8 +141,8 @@ the first and the last, and the temporal noise as the rms over 40 inputs of the 
 runs the linearity bench at the three corners and writes `doc/linearity.md`, `doc/linearity.png`
 and `doc/noise_contributors.png`.
 
-The model bench costs about 3.3 CPU-minutes of block runs and 9 of channel deck at tt (12.5 in
-all, `signoff sim` at commit 1eeaf1b), the linearity bench the block runs alone. A discharge mirror
+The model bench costs about 3 CPU-minutes of block runs and 4.5 of channel deck at tt (CI run of
+commit 370e918), the linearity bench the block runs alone. A discharge mirror
 with one finger left out (`tests/faults/discharge_finger.patch`) raises the model's gain by half
 through its block run, and the row model_gain (the linearity bench at tt, at most 0.8 %) must catch
 it.
@@ -230,7 +230,7 @@ Figures of commit ee305d9 (`make flow`, and the same from `signoff sim signoff/s
 
 In the CI run of commit 35629dc, on the logic with its held output register and valid, the flow
 bench read 0 violations, 7.668 and 0.388 ns at slow, 7.754 and 0.135 ns at fast, with 243 cells,
-and in the CI run of commit CI_COMMIT, with seven counts off, 0 violations, 7.719 and 0.363 ns at
+and in the CI run of commit 370e918, with seven counts off, 0 violations, 7.719 and 0.363 ns at
 slow, 7.772 and 0.125 ns at fast, with 219 cells.
 The 230 cells are 33 flip-flops, 130 other logic cells, 12 inverters, 37 buffers added by the
 flow's port buffering and repair, and 10 buffers and 8 inverters in the clock tree, on 3,438 um2.
@@ -243,7 +243,7 @@ of CPU time.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit CI_COMMIT on 2026-12-22 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit 370e918 on 2026-12-22 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF PASS, with an empty pending list). The view column says what was simulated: "extracted"
 rows ran the channel with `sairamp_core` from its layout (Magic's capacitance extraction, fingers
@@ -300,8 +300,9 @@ The extracted noise at the fast corner splits into the forward ramp 116 uV (benc
 bridge bias 83), the references as sampled 61, the back ramp 93 (OTA 81, discharge 34), the
 comparator's preamplifier 49, its latch 13 and the reset's kT/C 19. The latch's figure is an
 estimate from .noise at a held point of its integration phase, timed by one clock edge
-(`doc/design_notes.md`, Comparator). Every mismatch sample, channel, ovr, tester and model deck
-ran with the fast step control at the first try.
+(`doc/design_notes.md`, Comparator). Every channel, ovr, tester and model deck ran with the fast
+step control at the first try, and so did 28 of the 30 mismatch samples; samples 4 and 19 finished
+at the second, the fast control at 10 fC.
 
 The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
 (`doc/channel_transfer.png`, made by `python3 -m sairamp.plots transfer` from that run's log at
@@ -365,31 +366,36 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 35629dc, clean clone, empty HOME, 8 cores): 46 minutes
-(2776 s), with SIGNOFF PASS on both configurations; the run of commit 42e502d, whose channel and
-ovr benches took the sign-off's careful step control, took 56 minutes (3334 s) with the same codes.
-Each run below is timed from its command file to its last output in its run folder and summed;
-every run is one single-threaded ngspice or tool, so this is close to its CPU time:
+Wall time of the last full run (commit 370e918, clean clone, empty HOME, 8 cores): 32 minutes
+(1901 s), with SIGNOFF PASS on both configurations. The run of commit 35629dc took 46 minutes
+(2776 s) and that of 42e502d, whose channel and ovr benches took the sign-off's careful step
+control, 56 minutes. Each run below is timed from its command file to its last output in its run
+folder and summed, and every run is one single-threaded ngspice or tool at a time, so this is close
+to its CPU time. "Before" is the run of commit 35629dc, "after" that of 370e918:
 
-| bench | runs | minutes |
-|---|---|---|
-| mc (30 samples, two decks each) | 30 | 191 |
-| model (block runs and the channel's five conversions) | 3 | 31 |
-| comparator (30 offset samples at slow) | 33 | 30 |
-| channel | 3 | 25 |
-| ovr | 3 | 14 |
-| tester | 3 | 11 |
-| power | 1 | 11 |
-| linearity (block runs) | 3 | 8 |
-| planted faults (discharge finger, hold_level, two logic faults; the core's LVS) | 5 | 4 |
-| noise | 3 | 2 |
-| flow | 1 | 1 |
-| references, reference_loops, loop, logic | 40 | 2 |
-| the core's DRC, LVS, extraction and loop rows | | 1 |
+| bench | runs | before (minutes) | after (minutes) |
+|---|---|---|---|
+| mc (30 samples, two decks each) | 30 | 191 | 125 |
+| model (block runs and the channel's five conversions) | 3 | 31 | 22 |
+| comparator (30 offset samples at slow) | 33 | 30 | 20 |
+| channel | 3 | 25 | 14 |
+| ovr | 3 | 14 | 8 |
+| tester | 3 | 11 | 6 |
+| power | 1 | 11 | 9 |
+| linearity (block runs) | 3 | 8 | 8 |
+| planted faults (discharge finger, hold_level, two logic faults; the core's LVS) | 5 | 4 | 4 |
+| noise | 3 | 2 | 2 |
+| flow | 1 | 1 | 1 |
+| references, reference_loops, loop, logic | 40 | 2 | 2 |
+| the core's DRC, LVS, extraction and loop rows | | 1 | 1 |
 
-The table sums to about 330 CPU-minutes, above the 240 at which a machine half as fast would still
-finish inside the 120-minute limit. Most of it is the mismatch run, whose 30 samples each simulate
-the mismatch-free pair again, because benches share no results.
+The table sums to about 220 CPU-minutes, against 330 before and inside the 240 at which a machine
+half as fast would still finish inside the 120-minute limit. The conversion decks take a 100 fC
+charge tolerance under the fast control and the comparator bench a 1 ns maximum step
+(`doc/design_notes.md`, Channel). The same benches vary by up to 30 % between CI runs on this
+machine, because eight runs side by side slow each other by a varying amount: the run of commit
+8b8f0bc, with the same benches, summed to about 262. Every mismatch sample still simulates its own
+mismatch-free pair, because benches share no results.
 
 The test command that it runs (the Python tests and `signoff run` whole, whose logic bench runs the
 Icarus testbenches) can

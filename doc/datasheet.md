@@ -72,7 +72,7 @@ Min and max are over the three corners; a single value is at the corner named. "
 ran the channel with sairamp_core from its layout (Magic's capacitance extraction, fingers merged)
 and every other block from its schematic; "schematic" rows are benches of blocks that are not
 drawn; "model" rows come from `sairamp/model.py` with its parameters from block runs at the same
-corner. The run is `CI` for the sign-off run of `bash .ci/run` on a clean clone of commit CI_COMMIT,
+corner. The run is `CI` for the sign-off run of `bash .ci/run` on a clean clone of commit 370e918,
 or the command named.
 
 | parameter | min | tt | max | limit | view | run |
