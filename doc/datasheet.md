@@ -147,7 +147,7 @@ transfer` from the CI run's log at tt).
 
 ![INL of the model against code](linearity.png)
 
-INL of the model at the three corners (`make linearity` at commit LIN_COMMIT, which runs
+INL of the model at the three corners (`make linearity` at commit 465e090, which runs
 `python3 -m sairamp.plots linearity`; record in `linearity.md`, the same figures as CI's).
 
 ![Noise contributors at the comparator input](noise_contributors.png)
