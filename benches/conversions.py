@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sairamp import channel, tester  # noqa: E402
+from sairamp import channel, recovery, tester  # noqa: E402
 
 TEST_LEVELS = ("low", "high")
 CLOCK = 40e-9
@@ -41,6 +41,12 @@ EDGE_FILES = {
     "benches/edges_test_mode.spice": (240e-9, 10480e-9),
     "benches/edges_power.spice": (240e-9,),
 }
+# The recovery deck holds start high, so its conversions follow each other at the trips. Its windows
+# run from each planned back ramp to 20 clocks past the planned next start, so a code some counts
+# off the plan still has its edges.
+RECOVERY_EDGES = "benches/edges_recovery.spice"
+RECOVERY_WINDOWS = ((7200e-9, 18320e-9), (28480e-9, 34360e-9), (40520e-9, 41680e-9), (47840e-9, 53720e-9),
+                    (59880e-9, 61040e-9), (67200e-9, 73600e-9))
 
 
 def clocked_windows(starts):
@@ -288,6 +294,7 @@ def write_edge_files():
     """The edge sources that the plain decks include."""
     for name, starts in EDGE_FILES.items():
         (ROOT / name).write_text(edge_source(clocked_windows(starts)))
+    (ROOT / RECOVERY_EDGES).write_text(edge_source(RECOVERY_WINDOWS))
     (ROOT / "benches/edges_comparator.spice").write_text(edge_source([(0.0, COMPARATOR_EDGE_STOP)]))
 
 
@@ -339,6 +346,15 @@ def main(mode):
             print(f"{word} = {found[word]:.6g}")
         return
 
+    if mode == "recovery":
+        words = [f"{word}{index}{unit}" for index in range(1, recovery.CONVERSIONS + 1)
+                 for word, unit in (("current", "_na"), ("code", ""), ("ovr", ""), ("gap", "_ns"))]
+        _, runs = run_deck(plain_deck(ROOT / "benches/recovery.sp", header, netlist), folder, "run", words)
+        print(f"step_control = {runs}")
+        if recovery.main([str(folder / "run.log")]) != 0:
+            raise SystemExit("the recovery bench's figures could not be read")
+        return
+
     if mode == "tester":
         results, hold_error, control = simulate(test_mode_deck(header, netlist), folder, "test_mode")
         print(f"step_control = {control + 1}")
@@ -381,6 +397,6 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("channel", "ovr", "tester", "mc", "power", "edges"):
-        raise SystemExit("usage: conversions.py channel|ovr|tester|mc|power|edges")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("channel", "ovr", "recovery", "tester", "mc", "power", "edges"):
+        raise SystemExit("usage: conversions.py channel|ovr|recovery|tester|mc|power|edges")
     main(sys.argv[1])

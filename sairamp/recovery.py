@@ -1,0 +1,110 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from sairamp import transfer
+
+CONVERSIONS = 6
+CLOCK_NS = 40.0
+SHORT_RESET, LONG_RESET = 25, 125
+LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+# Each mid-scale conversion and the conversion that it follows at once.
+CASES = {
+    "after_overrange": (2, 1),
+    "after_reversed": (4, 3),
+    "after_small_reversed": (6, 5),
+}
+
+
+def read_log(path, conversions=CONVERSIONS):
+    """One dict a conversion (current_na, code, ovr, gap_ns) from the recovery bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    printed = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            printed[match[1].lower()] = match[2]
+    found = []
+    for index in range(1, conversions + 1):
+        values = {}
+        for key in ("current_na", "code", "ovr", "gap_ns"):
+            word, _, unit = key.partition("_")
+            name = f"{word}{index}" + (f"_{unit}" if unit else "")
+            if name not in printed:
+                raise ValueError(f"{path}: no line '{name} = number'")
+            try:
+                number = float(printed[name])
+            except ValueError:
+                raise ValueError(f"{path}: {name} = {printed[name]} is not a number") from None
+            if not math.isfinite(number):
+                raise ValueError(f"{path}: {name} is not finite")
+            values[key] = number
+        found.append(values)
+    return found
+
+
+def check_sequence(conversions):
+    """Fails unless the deck drove the cases: an overrange first, reversed currents reading 150,
+    mid-scale currents inside the range, and every start on the first edge after done."""
+    if len(conversions) != CONVERSIONS:
+        raise ValueError(f"{len(conversions)} conversions, not {CONVERSIONS}")
+    first = conversions[0]
+    if first["code"] != transfer.FULL_SCALE_CODE or first["ovr"] != 1:
+        raise ValueError(f"the first conversion read {first['code']:.0f} with ovr {first['ovr']:.0f}, not an overrange")
+    for index in (3, 5):
+        reversed_conversion = conversions[index - 1]
+        if not reversed_conversion["current_na"] < 0:
+            raise ValueError(f"conversion {index} had {reversed_conversion['current_na']:.1f} nA, not a reversed current")
+        if reversed_conversion["code"] != transfer.ZERO_CODE:
+            raise ValueError(f"the reversed conversion {index} read {reversed_conversion['code']:.0f}, not 150")
+    for case, (index, _) in CASES.items():
+        current = conversions[index - 1]["current_na"]
+        if not 0.2 * transfer.DISCHARGE_NA < current < 1.4 * transfer.DISCHARGE_NA:
+            raise ValueError(f"{case}: {current:.1f} nA is not a mid-scale current")
+    for index, conversion in enumerate(conversions, start=1):
+        if index == 1:
+            clocks = SHORT_RESET
+        else:
+            after_overrange = conversions[index - 2]["ovr"] == 1
+            clocks = 1 + (LONG_RESET if after_overrange else SHORT_RESET)
+        if abs(conversion["gap_ns"] / CLOCK_NS - clocks) > 0.5:
+            raise ValueError(f"conversion {index}: its forward ramp began {conversion['gap_ns']:.0f} ns after "
+                             f"the previous done, not {clocks} clocks")
+
+
+def figures(conversions):
+    """Signed code error against the ideal transfer of each mid-scale conversion."""
+    check_sequence(conversions)
+    found = {}
+    for case, (index, _) in CASES.items():
+        conversion = conversions[index - 1]
+        ideal = int(transfer.ideal_code([conversion["current_na"]])[0])
+        found[f"{case}_current_na"] = conversion["current_na"]
+        found[f"{case}_code"] = conversion["code"]
+        found[f"{case}_ideal"] = ideal
+        found[f"{case}_error_counts"] = conversion["code"] - ideal
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the recovery bench from its log")
+    parser.add_argument("log", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
+    args = parser.parse_args(argv)
+    try:
+        found = figures(read_log(args.log))
+    except ValueError as error:
+        print(f"recovery: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
