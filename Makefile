@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 VDD ?= 1.08
 
-CELLS := sairamp_bias sairamp_ota sairamp_reset_switch sairamp_comparator sairamp_discharge \
+CELLS := sairamp_bias sairamp_ota sairamp_reset_switch sairamp_comparator sairamp_discharge sairamp_hold_select \
          sairamp_test_source sairamp_bridge_bias sairamp_input_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 

@@ -167,11 +167,12 @@ def logic_power_deck(header):
         "vtsel tsel 0 0",
         "vcmp cmp 0 0",
         "xlogic vdd 0 clk rst_n start tm tsel cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr",
-        "+ rst_ctia rst_fine hold bias_en bridge_in test_en test_level dis_in cmp_en valid sairamp_logic_gates",
+        "+ rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en test_level dis_in cmp_en valid sairamp_logic_gates",
         "* Each control drives the kit buffer that it drives in the channel.",
         "xload_rst rst_load rst_ctia vdd 0 sg13g2_buf_2",
         "xload_rst_fine rst_fine_load rst_fine vdd 0 sg13g2_buf_2",
         "xload_hold hold_load hold vdd 0 sg13g2_buf_2",
+        "xload_hold_fine hold_fine_load hold_fine vdd 0 sg13g2_buf_2",
         *(f"xload_{name} {name}_load {name} vdd 0 sg13g2_buf_1"
           for name in ("bias_en", "bridge_in", "test_en", "test_level", "dis_in", "cmp_en")),
         *(f"cload_{name} {name} 0 5f" for name in [f"code{bit}" for bit in range(9)] + ["done", "ovr", "valid"]),

@@ -27,6 +27,10 @@ vfine fine_source 0 0
 rfine fine_source rst_fine 1k
 vhold hold_source 0 {vdd * (1 - back)}
 rhold hold_source hold 1k
+* In the forward-ramp state hold_fine keeps ctiaout on vhold, as at the opening of the fine switch,
+* where the hold term counts.
+vhold_fine hold_fine_source 0 {vdd * (1 - back)}
+rhold_fine hold_fine_source hold_fine 1k
 vbias bias_source 0 {vdd}
 rbias bias_source bias_en 1k
 vbridge bridge_source 0 {vdd * bridge}
@@ -67,8 +71,8 @@ lloop loop_mid shift_mid 1e9
 * 1 A into ctiain in the ac runs
 iprobe 0 ctiain dc 0 ac 0
 
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en
-+ cmp ctiain ctiaout sairamp_channel
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in
++ cmp_en cmp ctiain ctiaout sairamp_channel
 
 .control
 set num_threads=1

@@ -39,6 +39,8 @@ vfine fine_source 0 pwl(0 {vdd} {fine_open} {vdd} {fine_open + 1n} 0)
 rfine fine_source rst_fine 1k
 vhold hold_source 0 pwl(0 {vdd} {loop_close} {vdd} {loop_close + 1n} 0)
 rhold hold_source hold 1k
+vhold_fine hold_fine_source 0 pwl(0 {vdd} {loop_close} {vdd} {loop_close + 1n} 0)
+rhold_fine hold_fine_source hold_fine 1k
 vbias bias_source 0 {vdd}
 rbias bias_source bias_en 1k
 vbridge bridge_source 0 pwl(0 0 {steer_in} 0 {steer_in + 1n} {vdd * (1 - tm)} {steer_out} {vdd * (1 - tm)}
@@ -67,8 +69,8 @@ vrelease release 0 pwl(0 {held} {loop_close} {held} {loop_close + 1n} 0)
 sx ctiain x_source release 0 hold_switch
 .model hold_switch sw(vt=0.5 ron=1m roff=1e15)
 
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en
-+ cmp ctiain ctiaout sairamp_channel
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in
++ cmp_en cmp ctiain ctiaout sairamp_channel
 
 .control
 set num_threads=1

@@ -16,8 +16,9 @@ riref vdd iref 10g
 
 * CONTROLS
 * back = 0 holds the forward-ramp state, back = 1 the back-ramp state at the trip, and fine = 1
-* the end of reset on the fine switch.
-.param back=0 fine=0 shift=0.3
+* the end of reset on the fine switch. ctiaout sits on the coarse hold line vhc but for the end of
+* reset, where it is on vhold unless coarse = 1.
+.param back=0 fine=0 coarse=0 shift=0.3
 * latch = 1 holds the comparator clock high, for the latch's integration state below; the
 * transient that times that state steps it from 0.
 .param latch=0 xlevel=1
@@ -29,6 +30,8 @@ vfine fine_source 0 {vdd * fine}
 rfine fine_source rst_fine 1k
 vhold hold_source 0 {vdd * (1 - back)}
 rhold hold_source hold 1k
+vhold_fine hold_fine_source 0 {vdd * fine * (1 - coarse)}
+rhold_fine hold_fine_source hold_fine 1k
 vbias bias_source 0 {vdd * (1 - back)}
 rbias bias_source bias_en 1k
 vbridge bridge_source 0 {vdd * (1 - back) * (1 - fine)}
@@ -93,8 +96,8 @@ iprobe_x2 0 xchannel.xcore.cmp_x2 dc 0 ac 0
 bforward charge_forward 0 v = v(ctiain) - ratio * v(ctiaout)
 bback charge_back 0 v = v(ctiaout) - gain_back * v(xchannel.vref_f)
 
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en
-+ cmp ctiain ctiaout sairamp_channel
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in
++ cmp_en cmp ctiain ctiaout sairamp_channel
 
 .control
 set num_threads=1
@@ -121,11 +124,6 @@ echo "imbalance_na = $&imbalance_na"
 * The bridge bias and the active bolometer draw from vdet, which the power row excludes.
 let vdet_ua = -i(vvdet) * 1e6
 echo "vdet_ua = $&vdet_ua"
-
-* HELD OUTPUT IN THE FORWARD RAMP
-* S_hold ties ctiaout to vhold, the copy of vth, while the OTA is off ctiaout.
-let hold_error = (v(ctiaout) - v(xchannel.vth)) * 1000
-echo "hold_error_mv = $&hold_error"
 
 * CAPACITANCES
 * 1 A into ctiain gives C_total in the forward ramp, where ctiain floats, and C_int in the back
@@ -253,6 +251,12 @@ write noise_forward.raw
 alterparam fine=1
 reset
 op
+
+* HELD OUTPUT AT THE OPENING
+* S_hold ties ctiaout to vhold, the copy of vth, while the OTA is off ctiaout.
+let hold_error = (v(ctiaout) - v(xchannel.vth)) * 1000
+echo "hold_error_mv = $&hold_error"
+
 noise v(ctiaout) vvdd dec 10 10 1g 1
 setplot previous
 write noise_hold.raw
@@ -262,4 +266,12 @@ write noise_threshold.raw
 noise v(xchannel.vref_f) vvdd dec 10 10 1g 1
 setplot previous
 write noise_reference.raw
+* ctiaout moves from vhc to vhold 3 clocks before the opening, a step of vhc less vhold that kicks
+* vhold. The noise that the two stages share, from the tap and its bias, is no part of the step.
+alterparam coarse=1
+reset
+op
+noise v(ctiaout, xchannel.vhold) vvdd dec 10 10 1g 1
+setplot previous
+write noise_coarse.raw
 .endc

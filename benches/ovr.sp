@@ -12,7 +12,7 @@ sairamp overrange: zero, four times full scale, zero at once after it, and rever
 * test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig), and the
 * bench drives the logic's own tsel pin on tsel_pin.
 xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
++ rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
 
 * STIMULUS
 * The third conversion's start is high from just before the overrange conversion's done to two edges

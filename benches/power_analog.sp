@@ -10,7 +10,7 @@ sairamp analog power: one conversion near full scale, supply current from start 
 
 * LOGIC
 xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
++ rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
 
 * STIMULUS
 * A scene rise of 2.27 K gives about 95 % of full scale, so the comparator is clocked through a back

@@ -10,7 +10,7 @@ sairamp recovery: mid-scale conversions started at once after an overrange and a
 
 * LOGIC
 xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
++ rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
 
 * STIMULUS
 * start is held high from the first conversion on, so every conversion begins on the first edge after

@@ -11,7 +11,7 @@ iiref vdd_bias iref 1u
 riref vdd_bias iref 10g
 ciref iref 0 1p
 
-xbias vdd_bias 0 iref vref vref_f vth vhold vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
+xbias vdd_bias 0 iref vref vref_f vth vhold vhc vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
 
 * MIRROR OUTPUTS
 * The OTA and comparator masters are replaced by kit diodes on the bench supply.
@@ -39,6 +39,11 @@ rhold_bar hold_bar_source hold_bar 1k
 vfine fine_source 0 dc {vdd * (state == 1)} pwl(0 0 {coarse_off + 40n} 0 {coarse_off + 41n} {vdd}
 + {coarse_off + 320n} {vdd} {coarse_off + 321n} 0)
 rfine fine_source fine 1k
+* ctiaout moves from vhc to vhold 3 clocks before the fine switch opens and back a clock after it,
+* as hold_fine does.
+vhold_fine hold_fine_source 0 dc {vdd * (state == 1)} pwl(0 0 {coarse_off + 200n} 0 {coarse_off + 201n} {vdd}
++ {coarse_off + 360n} {vdd} {coarse_off + 361n} 0)
+rhold_fine hold_fine_source hold_fine 1k
 
 * CTIAIN
 * coarse reset switch, as S_rst of the reset switch cell
@@ -61,12 +66,15 @@ rota_plus ota_drain_plus 0 100k
 rota_minus ota_drain_minus 0 100k
 
 * CTIAOUT AND S_HOLD
-* The OTA is off ctiaout while S_hold is closed. While ctiain ramps, C_int carries up to 0.5 uA
-* into ctiaout, which vhold sinks.
+* The OTA is off ctiaout while S_hold is closed. The selector puts S_hold on vhold in state 1 and on
+* vhc in states 0 and 2. While ctiain ramps, C_int carries up to 0.5 uA into ctiaout, which vhc
+* sinks.
 xccomp ctiaout 0 cap_cmim w=38u l=38u m=1
 xplate ctiaout 0 cparasitic c=180f
-xhold_n ctiaout hold vhold 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xhold_p ctiaout hold_bar vhold vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xhold_n ctiaout hold hold_line 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xhold_p ctiaout hold_bar hold_line vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xselect vdd 0 hold_line vhold vhc hold_fine sairamp_hold_select
+xwire_vhc vhc 0 cparasitic c=20f
 icouple vdd ctiaout {couple * (state == 2)}
 
 * COMPARATOR INPUT ON VTH

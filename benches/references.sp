@@ -42,6 +42,7 @@ foreach node vref vhold
 end
 
 * FORWARD RAMP
+* ctiaout and its coupling current are on vhc here, and vhold carries no load.
 alterparam state=2
 reset
 op

@@ -48,5 +48,5 @@ crblind rblind_held 0 1p
 * and one on ctiain would pull vref through S_rst. The 1.5 ns before the first edge opens both
 * switches; at the fast corner vhold is back within 0.05 mV of vth by the first start at 240 ns.
 .ic v(xchannel.rst_buffered)={vdd} v(xchannel.hold_buffered)={vdd}
-xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en
-+ cmp ctiain ctiaout sairamp_channel
+xchannel vdd 0 vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in
++ cmp_en cmp ctiain ctiaout sairamp_channel

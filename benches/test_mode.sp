@@ -12,7 +12,7 @@ sairamp test mode: two conversions back to back, I_ref / 8 then 3 I_ref / 8
 * test_level, the tsel captured at start, drives the channel's tsel pin (net tsel of the rig), and the
 * bench drives the logic's own tsel pin on tsel_pin.
 xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 done ovr
-+ rst_ctia rst_fine hold bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
++ rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en tsel dis_in cmp_en valid sairamp_logic_cosim
 
 * STIMULUS
 * Starts at edges 6 and 262. The second leaves room for the low level's code at 15 % above the
@@ -43,9 +43,9 @@ resume
 meas tran vhigh max v(done)
 
 * HELD OUTPUT
-* ctiaout against vth half a clock before the first back ramp, while S_hold holds it on vhold
-meas tran hold_out find v(ctiaout) at=7220n
-meas tran hold_threshold find v(xchannel.vth) at=7220n
+* ctiaout against vth half a clock before the first count 0, while S_hold holds it on vhold
+meas tran hold_out find v(ctiaout) at=1220n
+meas tran hold_threshold find v(xchannel.vth) at=1220n
 let hold_error = (hold_out - hold_threshold) * 1000
 echo "hold_error_mv = $&hold_error"
 

@@ -10,7 +10,7 @@ set_timing_derate -late 1.05
 # PORT GROUPS
 set inputs   [all_inputs -no_clocks]
 set outputs  [all_outputs]
-set controls [get_ports {rst_ctia rst_fine hold bias_en bridge_in test_en test_level dis_in}]
+set controls [get_ports {rst_ctia rst_fine hold hold_fine bias_en bridge_in test_en test_level dis_in}]
 
 # INPUTS
 # start, tm, tsel and rst_n come from the array's sequencer, shared by every column, on the

@@ -1,7 +1,7 @@
 // Single-vector wrapper of sairamp_logic for d_cosim.
 module sairamp_cosim (
   input  logic [5:0]  din,    // clk, rst_n, start, tm, tsel, cmp
-  output logic [20:0] dout    // code[8:0], done, ovr, rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, test_level, dis_in, cmp_en, valid
+  output logic [21:0] dout    // code[8:0], done, ovr, rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, test_level, dis_in, cmp_en, valid
 );
 
   sairamp_logic core (
@@ -11,12 +11,13 @@ module sairamp_cosim (
     .tm         (din[2]),
     .tsel       (din[1]),
     .cmp        (din[0]),
-    .code       (dout[20:12]),
-    .done       (dout[11]),
-    .ovr        (dout[10]),
-    .rst_ctia   (dout[9]),
-    .rst_fine   (dout[8]),
-    .hold       (dout[7]),
+    .code       (dout[21:13]),
+    .done       (dout[12]),
+    .ovr        (dout[11]),
+    .rst_ctia   (dout[10]),
+    .rst_fine   (dout[9]),
+    .hold       (dout[8]),
+    .hold_fine  (dout[7]),
     .bias_en    (dout[6]),
     .bridge_in  (dout[5]),
     .test_en    (dout[4]),

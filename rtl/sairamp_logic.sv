@@ -12,6 +12,7 @@ module sairamp_logic (
   output logic       rst_ctia,
   output logic       rst_fine,
   output logic       hold,
+  output logic       hold_fine,   // ctiaout on vhold rather than the coarse hold line
   output logic       bias_en,
   output logic       bridge_in,
   output logic       test_en,
@@ -52,6 +53,7 @@ module sairamp_logic (
     .rst_ctia     (rst_ctia),
     .rst_fine     (rst_fine),
     .hold         (hold),
+    .hold_fine    (hold_fine),
     .bias_en      (bias_en),
     .bridge_in    (bridge_in),
     .test_en      (test_en),

@@ -16,6 +16,7 @@ module sairamp_sequencer (
   output logic       rst_ctia,
   output logic       rst_fine,
   output logic       hold,
+  output logic       hold_fine,
   output logic       bias_en,
   output logic       bridge_in,
   output logic       test_en,
@@ -28,9 +29,11 @@ module sairamp_sequencer (
   typedef enum logic [1:0] {IDLE, RESET, FORWARD, BACK} phase_t;
 
   localparam int         FINE_CLOCKS    = 8;     // rst_ctia opens this many clocks before count 0
+  localparam int         HOLD_CLOCKS    = 3;     // ctiaout on the clean vhold from this many clocks before count 0
   localparam logic [8:0] RESET_LAST     = 9'd124;
   localparam logic [8:0] RESET_SHORT    = 9'd100;
   localparam logic [8:0] COARSE_LAST    = RESET_LAST - 9'(FINE_CLOCKS);
+  localparam logic [8:0] HOLD_FIRST     = RESET_LAST - 9'(HOLD_CLOCKS);
   localparam logic [8:0] FORWARD_LAST   = 9'd149;
   localparam logic [8:0] BIAS_LAST      = 9'd162;
   localparam logic [8:0] ZERO_CODE      = 9'd150;
@@ -53,11 +56,12 @@ module sairamp_sequencer (
       decision <= cmp;
 
   // EVENTS
-  logic launch, coarse_end, fine_start, reset_end, trip, overrange;
+  logic launch, coarse_end, fine_start, hold_start, reset_end, trip, overrange;
 
   assign launch     = phase == IDLE && start;
   assign coarse_end = phase == RESET && count == COARSE_LAST;
   assign fine_start = phase == RESET && count == COARSE_LAST + 9'd1;
+  assign hold_start = phase == RESET && count == HOLD_FIRST;
   assign reset_end  = phase == RESET && count == RESET_LAST;
   assign trip       = phase == BACK && count >= FIRST_DECISION && decision;
   assign overrange  = phase == BACK && count == LAST_DECISION && !decision;
@@ -88,6 +92,7 @@ module sairamp_sequencer (
       rst_ctia   <= 1'b1;
       rst_fine   <= 1'b0;
       hold       <= 1'b1;
+      hold_fine  <= 1'b0;
       bias_en    <= 1'b0;
       bridge_in  <= 1'b0;
       test_en    <= 1'b0;
@@ -113,12 +118,16 @@ module sairamp_sequencer (
           end
 
         // The coarse switch opens one clock before the fine one closes, so the two
-        // never connect vref to its filtered copy.
+        // never connect vref to its filtered copy. ctiaout moves from the coarse hold line to
+        // vhold only once ctiain has settled on vref_f, because the charge of that settling
+        // would otherwise pass through C_int into vhold.
         RESET: begin
           if (coarse_end)
             rst_ctia <= 1'b0;
           if (fine_start)
             rst_fine <= 1'b1;
+          if (hold_start)
+            hold_fine <= 1'b1;
           if (reset_end) begin
             phase     <= FORWARD;
             rst_fine  <= 1'b0;
@@ -127,7 +136,11 @@ module sairamp_sequencer (
           end
         end
 
-        FORWARD:
+        // ctiaout returns to the coarse hold line one clock after the fine switch opened, so vhold
+        // carries none of the forward ramp's current through C_int.
+        FORWARD: begin
+          if (count == 9'd0)
+            hold_fine <= 1'b0;
           if (count == FORWARD_LAST) begin
             phase     <= BACK;
             hold      <= 1'b0;
@@ -135,6 +148,7 @@ module sairamp_sequencer (
             test_en   <= 1'b0;
             dis_in    <= 1'b1;
           end
+        end
 
         // code and ovr hold the result until the next conversion ends, so the column readout
         // can take it while that conversion runs. ovr also selects the long reset at the next start.

@@ -18,6 +18,7 @@ SPECTRA = {
     "hold": "noise_hold.raw",
     "threshold": "noise_threshold.raw",
     "reference": "noise_reference.raw",
+    "coarse": "noise_coarse.raw",
     "back": "noise_back.raw",
     "preamp": "noise_preamp.raw",
 }
@@ -205,8 +206,10 @@ def contributions(spectra, figures, core=None, latch=None):
     """{device: variance in V^2 at the comparator input} for each mechanism of the charge balance.
 
     forward: the charge on ctiain over the forward ramp, less what ctiaout moves through C_int.
-    references: vref_f as a sampled difference over the conversion, and vth at the trip against
-        ctiaout at the opening of the reset switch.
+    references: vref_f as a sampled difference over the conversion, vth at the trip against
+        ctiaout at the opening of the reset switch, and the step of vhc less vhold when ctiaout
+        leaves the coarse hold line for vhold. Only part of that step stays on vhold, so counting all
+        of it is a bound.
     back: ctiaout less what vref_f moves, the discharge over the back ramp and the OTA once, at the trip.
     comparator: the preamplifier's output noise over its gain.
     latch: the latch's own devices over its integration phase (latch_contributions), when given.
@@ -235,6 +238,7 @@ def contributions(spectra, figures, core=None, latch=None):
         forward = ratio ** 2 * band_power(frequency, spectrum("forward", device), forward_weight)
         references = ratio ** 2 * band_power(frequency, reference, conversion_weight)
         references += band_power(frequency, sampled_pair(frequency, threshold, hold, T_CONVERSION))
+        references += band_power(frequency, spectrum("coarse", device))
         back = band_power(frequency, spectrum("back", device), 1.0 if group == "ota" else back_weight)
         parts[device] = {"forward": forward, "references": references, "back": back}
     if latch is not None:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-STAGES = {"vref": "ref", "vhold": "hold", "vth": "th"}
+STAGES = {"vref": "ref", "vhold": "hold", "vth": "th", "vhc": "coarse"}
 STATES = {"reset": 0, "fine": 1, "forward": 2}
 
 

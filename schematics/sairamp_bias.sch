@@ -11,6 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=vref}
 C {opin.sym} -400 140 0 0 {name=p4f lab=vref_f}
 C {opin.sym} -400 160 0 0 {name=p5 lab=vth}
 C {opin.sym} -400 200 0 0 {name=p6 lab=vhold}
+C {opin.sym} -400 220 0 0 {name=p6c lab=vhc}
 C {opin.sym} -400 240 0 0 {name=p7 lab=vdump}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=ib_ota}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=ib_cmp}
@@ -296,12 +297,12 @@ C {lab_pin.sym} 1140 2560 0 0 {name=l188 lab=ah}
 C {lab_pin.sym} 1180 2590 0 0 {name=l189 lab=vhold}
 C {lab_pin.sym} 1180 2560 0 0 {name=l190 lab=vdd}
 T {source device, 0.4 uA idle: half the width of the first cut, for less output noise} 1100 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2560 0 0 {name=MSKH l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2560 0 0 {name=MSKH l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 2530 0 0 {name=l191 lab=vhold}
 C {lab_pin.sym} 1460 2560 0 0 {name=l192 lab=bh}
 C {lab_pin.sym} 1500 2590 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1500 2560 0 0 {name=l194 lab=vss}
-T {sink device 1u x 4u, so its VGS keeps MN9 out of triode at the fast corner} 1420 2620 0 0 0.2 0.2 {}
+T {sink device 1u x 12u: its VGS keeps MN9 out of triode at the fast corner, and a third of the idle current of 1u x 4u leaves room for the coarse hold stage} 1420 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2560 0 0 {name=MPL3 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2530 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 1780 2560 0 0 {name=l196 lab=vbpl}
@@ -333,7 +334,7 @@ C {lab_pin.sym} 1500 2850 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 1460 2880 0 0 {name=l216 lab=at}
 C {lab_pin.sym} 1500 2910 0 0 {name=l217 lab=vth}
 C {lab_pin.sym} 1500 2880 0 0 {name=l218 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2880 0 0 {name=MSKT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2880 0 0 {name=MSKT l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2850 0 0 {name=l219 lab=vth}
 C {lab_pin.sym} 1780 2880 0 0 {name=l220 lab=bt}
 C {lab_pin.sym} 1820 2910 0 0 {name=l221 lab=vss}
@@ -378,3 +379,58 @@ T {1 pF on vref} 140 3580 0 0 0.2 0.2 {}
 T {35 kOhm: the Miller zero moves into the left half plane} 460 3580 0 0 0.2 0.2 {}
 T {35 kOhm, as RZT} 780 3580 0 0 0.2 0.2 {}
 T {200 kOhm, against the zero of the 2.4 pF} 1100 3580 0 0 0.2 0.2 {}
+T {COARSE HOLD STAGE: holds ctiaout but for the last clocks of reset and count 0} 140 3780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3840 0 0 {name=MPLC l=8u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3810 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 180 3840 0 0 {name=l244 lab=vbpl}
+C {lab_pin.sym} 220 3870 0 0 {name=l245 lab=ac}
+C {lab_pin.sym} 220 3840 0 0 {name=l246 lab=vdd}
+T {0.2 uA into the class-AB pair} 140 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3840 0 0 {name=MFC l=6u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3810 0 0 {name=l247 lab=vhc}
+C {lab_pin.sym} 500 3840 0 0 {name=l248 lab=gpf}
+C {lab_pin.sym} 540 3870 0 0 {name=l249 lab=bc}
+C {lab_pin.sym} 540 3840 0 0 {name=l250 lab=vhc}
+T {0.73 uA at the density of MFH, so vhc tracks vhold over the corners} 460 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3840 0 0 {name=MBC l=1u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3810 0 0 {name=l251 lab=ac}
+C {lab_pin.sym} 820 3840 0 0 {name=l252 lab=vgp}
+C {lab_pin.sym} 860 3870 0 0 {name=l253 lab=bc}
+C {lab_pin.sym} 860 3840 0 0 {name=l254 lab=ac}
+T {class-AB pair, pMOS side} 780 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 3840 0 0 {name=MAC l=1u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 3810 0 0 {name=l255 lab=ac}
+C {lab_pin.sym} 1140 3840 0 0 {name=l256 lab=vgn}
+C {lab_pin.sym} 1180 3870 0 0 {name=l257 lab=bc}
+C {lab_pin.sym} 1180 3840 0 0 {name=l258 lab=vss}
+T {class-AB pair, nMOS side} 1100 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 3840 0 0 {name=MNC l=50u w=9.375u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 3810 0 0 {name=l259 lab=bc}
+C {lab_pin.sym} 1460 3840 0 0 {name=l260 lab=iref}
+C {lab_pin.sym} 1500 3870 0 0 {name=l261 lab=vss}
+C {lab_pin.sym} 1500 3840 0 0 {name=l262 lab=vss}
+T {0.94 uA: the pair's current and MFC's} 1420 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3840 0 0 {name=MPSC l=1u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3810 0 0 {name=l263 lab=vdd}
+C {lab_pin.sym} 1780 3840 0 0 {name=l264 lab=ac}
+C {lab_pin.sym} 1820 3870 0 0 {name=l265 lab=vhc}
+C {lab_pin.sym} 1820 3840 0 0 {name=l266 lab=vdd}
+T {source device, 1 uA idle} 1740 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4160 0 0 {name=MSKC l=4u w=0.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4130 0 0 {name=l267 lab=vhc}
+C {lab_pin.sym} 180 4160 0 0 {name=l268 lab=bc}
+C {lab_pin.sym} 220 4190 0 0 {name=l269 lab=vss}
+C {lab_pin.sym} 220 4160 0 0 {name=l270 lab=vss}
+T {sink device, takes the charge after a reversed conversion} 140 4220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 4160 0 0 {name=CCC model=cap_cmim w=48.99e-6 l=48.99e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 4130 0 0 {name=l271 lab=zc}
+C {lab_pin.sym} 520 4190 0 0 {name=l272 lab=vhc}
+T {3.6 pF Miller: 75 degrees or more with ctiaout on vhc and without} 460 4220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 4160 0 0 {name=RZC w=0.5e-6 l=259.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 4130 0 0 {name=l273 lab=ac}
+C {lab_pin.sym} 840 4190 0 0 {name=l274 lab=zc}
+T {about 130 kOhm, the Miller zero into the left half plane} 780 4220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 4160 0 0 {name=CCL model=cap_cmim w=31.84e-6 l=31.84e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 4130 0 0 {name=l275 lab=vhc}
+C {lab_pin.sym} 1160 4190 0 0 {name=l276 lab=vss}
+T {1.5 pF on vhc for the unloaded loop} 1100 4220 0 0 0.2 0.2 {}

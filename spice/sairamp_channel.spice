@@ -1,7 +1,7 @@
 * sairamp channel
 
-.subckt sairamp_channel vdd vss vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold bias_en bridge_in test_en
-+ tsel dis_in cmp_en cmp ctiain ctiaout
+.subckt sairamp_channel vdd vss vdet iref clk bolo_act bolo_blind rst_ctia rst_fine hold hold_fine bias_en bridge_in
++ test_en tsel dis_in cmp_en cmp ctiain ctiaout
 
 * CONTROL BUFFERS
 * Kit cells stand between the logic and every analog control, so each control has real edges.
@@ -12,6 +12,7 @@ xgate_clk clk_comparator clk cmp_en_buffered vdd vss sg13g2_and2_2
 xbuffer_rst rst_buffered rst_ctia vdd vss sg13g2_buf_2
 xbuffer_fine fine_buffered rst_fine vdd vss sg13g2_buf_2
 xbuffer_hold hold_buffered hold vdd vss sg13g2_buf_2
+xbuffer_hold_fine hold_fine_buffered hold_fine vdd vss sg13g2_buf_2
 xbuffer_bias bias_en_buffered bias_en vdd vss sg13g2_buf_1
 xbuffer_bridge bridge_in_buffered bridge_in vdd vss sg13g2_buf_1
 xbuffer_test test_en_buffered test_en vdd vss sg13g2_buf_1
@@ -21,10 +22,16 @@ xbuffer_cmp cmp cmp_core vdd vss sg13g2_buf_2
 
 * REFERENCES AND BIAS
 * iref is the gate of the master nMOS mirror, shared by the discharge mirror and the bridge replicas.
-xbias vdd vss iref vref vref_f vth vhold vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
+xbias vdd vss iref vref vref_f vth vhold vhc vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
+
+* HOLD LINE
+* S_hold joins ctiaout to hold_line, which sits on the coarse line vhc from done until the last clocks
+* of reset, so the charge of a far-off ctiaout never reaches the clean vhold, and on vhold from then
+* through the forward ramp.
+xselect vdd vss hold_line vhold vhc hold_fine_buffered sairamp_hold_select
 
 * CTIA CORE
-xcore vdd vss vref vref_f vth vhold ctiain ctiaout clk_comparator rst_buffered fine_buffered hold_buffered cmp_core
+xcore vdd vss vref vref_f vth hold_line ctiain ctiaout clk_comparator rst_buffered fine_buffered hold_buffered cmp_core
 + ib_ota ib_cmp sairamp_core
 
 * CURRENTS INTO CTIAIN
@@ -43,6 +50,7 @@ xwire_vbpc vbpc vdd cparasitic c=30f
 xwire_vref vref vss cparasitic c=20f
 xwire_vref_f vref_f vss cparasitic c=20f
 xwire_vth vth vss cparasitic c=20f
+xwire_vhc vhc vss cparasitic c=20f
 xwire_ctiain ctiain vss cparasitic c=15f
 
 .ends sairamp_channel

@@ -13,28 +13,30 @@ module sairamp_logic_reset_tb;
   logic       tsel = 1'b0;
   logic       cmp = 1'b0;
   logic [8:0] code;
-  logic       done, ovr, rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, test_level, dis_in, cmp_en, valid;
+  logic       done, ovr, rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, test_level, dis_in, cmp_en,
+              valid;
 
   sairamp_logic dut (.*);
 
   // OUTPUT PINS
-  localparam int PINS = 21;
+  localparam int PINS = 22;
 
   logic [PINS-1:0] pins;
   logic [PINS-1:0] unknown = '0;  // pins seen as X or Z at any sample after rst_n fell
 
-  assign pins = {valid, cmp_en, dis_in, test_level, test_en, bridge_in, bias_en, hold, rst_fine, rst_ctia, ovr,
-                 done, code};
+  assign pins = {valid, cmp_en, dis_in, test_level, test_en, bridge_in, bias_en, hold_fine, hold, rst_fine, rst_ctia,
+                 ovr, done, code};
 
   function automatic string pin_name(int index);
     case (index)
-      20:      return "valid";
-      19:      return "cmp_en";
-      18:      return "dis_in";
-      17:      return "test_level";
-      16:      return "test_en";
-      15:      return "bridge_in";
-      14:      return "bias_en";
+      21:      return "valid";
+      20:      return "cmp_en";
+      19:      return "dis_in";
+      18:      return "test_level";
+      17:      return "test_en";
+      16:      return "bridge_in";
+      15:      return "bias_en";
+      14:      return "hold_fine";
       13:      return "hold";
       12:      return "rst_fine";
       11:      return "rst_ctia";

@@ -6,6 +6,7 @@ module sairamp_logic_tb;
   // CLOCK AND DUT
   localparam real PERIOD = 40.0;
   localparam int  FINE_CLOCKS = 8;    // rst_ctia falls this many clocks before count 0
+  localparam int  HOLD_CLOCKS = 3;    // hold_fine rises this many clocks before count 0 and falls after it
   localparam int  BIAS_CLOCKS = 163;  // followers on until count 162
 
   logic       clk = 1'b0;
@@ -15,7 +16,8 @@ module sairamp_logic_tb;
   logic       tsel = 1'b0;
   logic       cmp = 1'b0;
   logic [8:0] code;
-  logic       done, ovr, rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, test_level, dis_in, cmp_en, valid;
+  logic       done, ovr, rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, test_level, dis_in, cmp_en,
+              valid;
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -90,19 +92,20 @@ module sairamp_logic_tb;
   endtask
 
   task automatic check(string where, logic [8:0] code_exp, bit done_exp, bit ovr_exp, bit valid_exp,
-                       bit rst_ctia_exp, bit rst_fine_exp, bit hold_exp, bit bias_en_exp, bit bridge_in_exp,
-                       bit test_en_exp, bit test_level_exp, bit dis_in_exp);
-    logic [20:0] seen, expected;
-    seen = {code, done, ovr, valid, rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, test_level, dis_in};
-    expected = {code_exp, done_exp, ovr_exp, valid_exp, rst_ctia_exp, rst_fine_exp, hold_exp, bias_en_exp,
-                bridge_in_exp, test_en_exp, test_level_exp, dis_in_exp};
+                       bit rst_ctia_exp, bit rst_fine_exp, bit hold_exp, bit hold_fine_exp, bit bias_en_exp,
+                       bit bridge_in_exp, bit test_en_exp, bit test_level_exp, bit dis_in_exp);
+    logic [21:0] seen, expected;
+    seen = {code, done, ovr, valid, rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, test_level,
+            dis_in};
+    expected = {code_exp, done_exp, ovr_exp, valid_exp, rst_ctia_exp, rst_fine_exp, hold_exp, hold_fine_exp,
+                bias_en_exp, bridge_in_exp, test_en_exp, test_level_exp, dis_in_exp};
     checks++;
     if (seen !== expected)
       fail($sformatf("%s: outputs %b, expected %b", where, seen, expected));
   endtask
 
   task automatic check_idle(string where);
-    check(where, 9'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+    check(where, 9'd0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
   endtask
 
   // COMPARATOR CLOCK ENABLE
@@ -123,10 +126,14 @@ module sairamp_logic_tb;
   end
 
   // RESET SWITCHES
-  // The coarse and fine reset switches must never be closed together.
-  always @(negedge clk)
+  // The coarse and fine reset switches must never be closed together, and ctiaout must never be on
+  // vhold while S_rst is closed or S_hold open.
+  always @(negedge clk) begin
     if (rst_n === 1'b1 && rst_ctia === 1'b1 && rst_fine === 1'b1)
       fail("rst_ctia and rst_fine both high");
+    if (rst_n === 1'b1 && hold_fine === 1'b1 && (rst_ctia !== 1'b0 || hold !== 1'b1))
+      fail("hold_fine high with rst_ctia high or hold low");
+  end
 
   // HELD RESULT AND VALID STROBE
   // Watched at every falling edge, also between conversions: code and ovr change only with valid or
@@ -224,6 +231,7 @@ module sairamp_logic_tb;
             !(c >= -FINE_CLOCKS && e < trip_edge),
             c >= -FINE_CLOCKS + 1 && c < 0,
             !(c >= 150 && e < trip_edge),
+            c >= -HOLD_CLOCKS && c < 1,
             c < BIAS_CLOCKS,
             !test_mode && c >= 0 && c < 150,
             test_mode && c >= 0 && c < 150,

@@ -119,6 +119,15 @@ def test_filtered_reference_counts_as_a_difference_over_the_conversion():
     assert parts["n.xchannel.xbias.xrf.nr"]["references"] == pytest.approx(2 * ratio ** 2 * 1e-16 * 1e6, rel=0.02)
 
 
+def test_coarse_hold_line_counts_whole_and_adds_to_the_hold_pair():
+    flat = np.where(FREQUENCY < 1e6, 1e-16, 0.0)
+    device = "n.xchannel.xbias.xmfc.nsg13_lv_pmos"
+    alone = noise.contributions(spectra_with(coarse={device: flat}), FIGURES)[device]["references"]
+    assert alone == pytest.approx(1e-16 * 1e6, rel=0.02)
+    both = noise.contributions(spectra_with(coarse={device: flat}, threshold={device: flat}), FIGURES)
+    assert both[device]["references"] == pytest.approx(2 * alone, rel=0.02)
+
+
 def test_comparator_noise_is_referred_through_the_preamplifier_gain():
     flat = np.where(FREQUENCY < 1e6, 1e-16, 0.0)
     parts = noise.contributions(spectra_with(preamp={"n.xchannel.xcore.xcmp.xmn1.nsg13_lv_nmos": flat}), FIGURES)
