@@ -1,39 +1,29 @@
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from sairamp import transfer
+from sairamp import model_blocks, transfer
 
 CONVERSIONS = 5
-LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_numbers(path, names):
+    """{name: value} of the lines 'name = number' that a bench printed, once each, for every name asked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    try:
+        return model_blocks.read_figures(path.read_text(errors="replace"), names)
+    except model_blocks.BlockError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def read_log(path, conversions=CONVERSIONS):
     """The currents (nA), codes and forward-ramp ratios that the channel bench printed."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such log")
-    printed = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            printed[match[1].lower()] = match[2]
-    values = {"currents": [], "codes": [], "ratios": []}
-    for index in range(1, conversions + 1):
-        for key, name in (("currents", f"current{index}_na"), ("codes", f"code{index}"), ("ratios", f"ramp_ratio{index}")):
-            if name not in printed:
-                raise ValueError(f"{path}: no line '{name} = number'")
-            try:
-                number = float(printed[name])
-            except ValueError:
-                raise ValueError(f"{path}: {name} = {printed[name]} is not a number") from None
-            if not math.isfinite(number):
-                raise ValueError(f"{path}: {name} is not finite")
-            values[key].append(number)
-    return values
+    words = {"currents": "current{}_na", "codes": "code{}", "ratios": "ramp_ratio{}"}
+    found = read_numbers(path, [word.format(index) for index in range(1, conversions + 1) for word in words.values()])
+    return {key: [found[word.format(index)] for index in range(1, conversions + 1)] for key, word in words.items()}
 
 
 def worst_ratio(ratios):

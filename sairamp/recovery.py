@@ -1,16 +1,13 @@
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from sairamp import transfer
+from sairamp import channel, transfer
 
 CONVERSIONS = 6
 CLOCK_NS = 40.0
 SHORT_RESET, LONG_RESET = 25, 125
-LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 # Each mid-scale conversion and the conversion that it follows at once.
 CASES = {
@@ -22,31 +19,10 @@ CASES = {
 
 def read_log(path, conversions=CONVERSIONS):
     """One dict a conversion (current_na, code, ovr, gap_ns) from the recovery bench's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such log")
-    printed = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            printed[match[1].lower()] = match[2]
-    found = []
-    for index in range(1, conversions + 1):
-        values = {}
-        for key in ("current_na", "code", "ovr", "gap_ns"):
-            word, _, unit = key.partition("_")
-            name = f"{word}{index}" + (f"_{unit}" if unit else "")
-            if name not in printed:
-                raise ValueError(f"{path}: no line '{name} = number'")
-            try:
-                number = float(printed[name])
-            except ValueError:
-                raise ValueError(f"{path}: {name} = {printed[name]} is not a number") from None
-            if not math.isfinite(number):
-                raise ValueError(f"{path}: {name} is not finite")
-            values[key] = number
-        found.append(values)
-    return found
+    words = {"current_na": "current{}_na", "code": "code{}", "ovr": "ovr{}", "gap_ns": "gap{}_ns"}
+    found = channel.read_numbers(path, [word.format(index) for index in range(1, conversions + 1)
+                                        for word in words.values()])
+    return [{key: found[word.format(index)] for key, word in words.items()} for index in range(1, conversions + 1)]
 
 
 def check_sequence(conversions):
