@@ -25,9 +25,9 @@ xbuffer_cmp cmp cmp_core vdd vss sg13g2_buf_2
 xbias vdd vss iref vref vref_f vth vhold vhc vdump ib_ota ib_cmp vbnc vbp vbpc sairamp_bias
 
 * HOLD LINE
-* S_hold joins ctiaout to hold_line, which sits on the coarse line vhc from done until the last clocks
-* of reset, so the charge of a far-off ctiaout never reaches the clean vhold, and on vhold from then
-* through the forward ramp.
+* S_hold joins ctiaout to hold_line, which sits on the coarse line vhc but for the last 3 clocks of
+* reset and count 0, when hold_fine puts it on vhold. The charge of a far-off ctiaout at done and
+* the forward ramp's current so never reach the clean vhold.
 xselect vdd vss hold_line vhold vhc hold_fine_buffered sairamp_hold_select
 
 * CTIA CORE
