@@ -166,10 +166,10 @@ check: build
 
 # CROSSINGS
 # Corners that the specification's ranges allow besides the three of the sign-off, run by hand and
-# recorded in doc/crossings.md: each block's shortest bench and the channel at each, without the
-# mismatch samples (CROSSING_SAMPLES).
+# recorded in doc/crossings.md: each block's shortest bench, the channel and the recovery bench at
+# each, without the mismatch samples (CROSSING_SAMPLES).
 CROSSINGS := cold_high hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES ?= loop reference_loops references comparator noise channel
+CROSSING_BENCHES ?= loop reference_loops references comparator noise channel recovery
 CROSSING_SAMPLES ?= 0
 
 .PHONY: crossings

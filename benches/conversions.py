@@ -41,12 +41,13 @@ EDGE_FILES = {
     "benches/edges_test_mode.spice": (240e-9, 10480e-9),
     "benches/edges_power.spice": (240e-9,),
 }
-# The recovery deck holds start high, so its conversions follow each other at the trips. Its windows
-# run from each planned back ramp to 20 clocks past the planned next start, so a code some counts
-# off the plan still has its edges.
+# The recovery deck holds start high, so its conversions follow each other at the trips, and each
+# code moves the later ones. Its windows run from two clocks before the earliest end of each
+# forward ramp to at least five clocks past the latest done over tt, slow, fast and the four
+# crossings of doc/crossings.md (the recovery runs of commit d226bf2).
 RECOVERY_EDGES = "benches/edges_recovery.spice"
-RECOVERY_WINDOWS = ((7200e-9, 18320e-9), (28480e-9, 34360e-9), (40520e-9, 41680e-9), (47840e-9, 53720e-9),
-                    (59880e-9, 61040e-9), (67200e-9, 73600e-9))
+RECOVERY_WINDOWS = ((7160e-9, 18320e-9), (28480e-9, 34360e-9), (40040e-9, 41720e-9), (47400e-9, 54280e-9),
+                    (58920e-9, 61640e-9), (66280e-9, 74600e-9))
 
 
 def clocked_windows(starts):

@@ -16,18 +16,30 @@ xlogic vdd 0 clk rst_n start tm tsel_pin cmp code0 code1 code2 code3 code4 code5
 * start is held high from the first conversion on, so every conversion begins on the first edge after
 * the previous done, with the long reset after the overrange. The six conversions are four times full
 * scale, mid-scale, -470 nA, mid-scale, -150 nA and mid-scale. The bridge is balanced at zero scene
-* in the first reset, and each later scene is set in the back ramp of the conversion before it, while
-* the bridge current goes to vdump.
+* in the first reset, and the first scene is set after it.
 vtm tm_source 0 0
 rtm tm_source tm 1k
 vtsel tsel_source 0 0
 rtsel tsel_source tsel_pin 1k
 vstart_plan start_plan 0 pwl(0 0 220n 0 221n {vdd})
 vbalance balance 0 pwl(0 {vdd} 700n {vdd} 701n 0)
-vdtscene dtscene 0 pwl(0 0 720n 0 820n 7.1429 9000n 7.1429 9100n 1.181 30000n 1.181 30100n -2.753
-+ 40600n -2.753 40700n 1.181 49000n 1.181 49100n -0.817 59960n -0.817 60060n 1.181)
+vfirst_scene first_scene 0 pwl(0 0 720n 0 820n 7.1429)
 
-.tran 20n 73.6u
+* SCENE STEPS
+* done is high for one clock at the end of each conversion, since start is held high, so ndone counts
+* the conversions that have ended, one per clock of done. Each later scene is set in that clock, as a
+* column readout moves to its next pixel, and settles through 50 ns in the reset that follows, while
+* the bridge current goes to vdump. The steps follow the logic, so they keep their place in the
+* sequence at any corner.
+bcount 0 ndone i = v(done) / ({vdd} * 40n)
+ccount ndone 0 1
+rcount ndone 0 1e15
+bscene scene_target 0 v = v(ndone) < 0.5 ? v(first_scene) : v(ndone) < 1.5 ? 1.181 : v(ndone) < 2.5 ? -2.753 :
++ v(ndone) < 3.5 ? 1.181 : v(ndone) < 4.5 ? -0.817 : 1.181
+rscene scene_target dtscene 100k
+cscene dtscene 0 0.5p
+
+.tran 20n 75u
 .save v(done) v(ovr) v(bridge_in) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) i(vsense_act) i(vsense_blind)
 

@@ -259,3 +259,9 @@ core, the tester script against nine more inputs, and a clean-clone CI run on an
      - ``make crossings`` runs on the extracted core, and ``doc/crossings.md`` keeps the schematic
        run beside it.
      - ``make crossings`` at commit 5c433e4, outside CI
+   * - 5
+     - A mid-scale conversion started at once after an overrange or a reversed current: 8 and 7
+       counts low at tt.
+     - rows missed
+     - Coarse hold line vhc and the logic's hold_fine.
+     - recovery bench

@@ -73,6 +73,7 @@ def commit():
 
 def linearity_record(folder, png, record, corners):
     """INL against code at each corner, and the table of the linearity bench's figures."""
+    made_at = commit()  # before the plots below change the work tree
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     rows = []
     for corner in corners:
@@ -93,7 +94,7 @@ def linearity_record(folder, png, record, corners):
         "# Linearity of the model",
         "",
         f"Written by `make linearity` (`python3 -m sairamp.plots linearity`) from the linearity bench at commit "
-        f"{commit()}, one `signoff sim` run at each corner. Every figure comes from the model, whose parameters "
+        f"{made_at}, one `signoff sim` run at each corner. Every figure comes from the model, whose parameters "
         "come from block runs of the schematic blocks and the extracted core at the same corner. INL is taken "
         "from the model's transition levels against the straight line through the first and the last. The "
         "transfer error is the largest distance of a transition from the ideal staircase's, in counts, negative "
@@ -138,7 +139,7 @@ def main(argv=None):
     transfer_command = commands.add_parser("transfer", help="the channel bench's codes against the ideal transfer")
     transfer_command.add_argument("log", help="run.log of the channel bench")
     transfer_command.add_argument("output", help="PNG file to write")
-    transfer_command.add_argument("--label", default="channel, schematic")
+    transfer_command.add_argument("--label", default="channel, extracted core")
     linearity_command = commands.add_parser("linearity", help="INL plot, noise plot and record of the linearity runs")
     linearity_command.add_argument("folder", help="folder with one signoff sim output folder for each corner")
     linearity_command.add_argument("png")

@@ -16,14 +16,14 @@ ratio of two currents and on time, not on C_int:
 ```
    vdet 3.3 V
      |
-  [active bolometer]          sairamp_bias: I_ref -> rppd string -> vref, vref_f, vth, vhold, vdump, biases
+  [active bolometer]          sairamp_bias: I_ref -> rppd string -> vref, vref_f, vth, vhold, vhc, vdump, biases
      |
   bolo_act -[HV pMOS follower]-+                 +-[S_rst]- vref         +--------- cmp -> logic
                                |   steering      +-[fine S_rst]- vref_f |
                                +--[to ctiain]----+- ctiain -[OTA]-[S_ota]- ctiaout -[comparator]- vth
                                |   or vdump      |    |   (+ on vref_f) |      |
-  bolo_blind -[HV nMOS follower]+                |   C_int 16 pF -------+   [S_hold]- vhold
-     |                          test source -----+   clamp
+  bolo_blind -[HV nMOS follower]+                |   C_int 16 pF -------+   [S_hold]-+- vhold (hold_fine)
+     |                          test source -----+   clamp                           +- vhc (coarse)
   [blind bolometer]             discharge mirror-+
      |                                                    logic (SystemVerilog): sequencer, 9-bit counter
    vss
@@ -31,8 +31,13 @@ ratio of two currents and on time, not on C_int:
 
 The charge on ctiain is fixed when the fine reset switch opens, so the balance at the trip is
 C_total (vref_f(trip) - vref_f(open)) - C_int (vth(trip) - ctiaout(open)). The OTA's input and the
-end of reset therefore sit on vref_f, vref through a 100 us RC filter, and vth and vhold come from
-one tap behind a 0.8 kHz filter through two identical followers.
+end of reset therefore sit on vref_f, vref through a 100 us RC filter, and vth, vhold and vhc come
+from one tap behind a 0.8 kHz filter through three followers, the first two identical. S_hold holds
+ctiaout on vhc, the coarse hold line, except while hold_fine is high, for the last three clocks of
+reset and count 0, when it holds it on vhold, after ctiain has settled on vref_f. The charge that a
+far-off ctiaout brings at done and the current of the forward ramp thus go to vhc, and vhold is
+within a fraction of a count of vth when the fine switch opens, whatever state the previous
+conversion left ctiaout in.
 
 ## Ports
 
@@ -43,13 +48,13 @@ one tap behind a 0.8 kHz filter through two identical followers.
 | iref | in | 1 uA reference current from the bench, sunk into the channel |
 | clk | in | 25 MHz clock |
 | bolo_act, bolo_blind | analog | lower terminal of the active bolometer, upper terminal of the blind one |
-| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, dis_in, cmp_en | in | controls from the logic, each through a kit buffer |
+| rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, dis_in, cmp_en | in | controls from the logic, each through a kit buffer |
 | tsel | in | test level from the logic's test_level: 0 for I_ref / 8, 1 for 3 I_ref / 8 |
 | cmp | out | comparator decision to the logic |
 | ctiain, ctiaout | probe | for benches only |
 
-The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise
-bench at its balanced operating point, extracted core, CI run of commit 35629dc), of which about 5 uA is
+The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise bench
+at its balanced operating point, extracted core, CI run of commit d226bf2), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) is a sequencer and a 9-bit counter. It captures tm and tsel
@@ -71,14 +76,14 @@ it is high.
 | done | out | 1 from the trip to the next accepted start |
 | valid | out | 1 for exactly one clock from the edge that loads a new code (the edge on which done rises) |
 | test_level | out | tsel captured at start, to the channel's tsel |
-| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, dis_in, cmp_en | out | the channel's controls, by phase below |
+| rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, dis_in, cmp_en | out | the channel's controls, by phase below |
 
-| phase | clocks | rst_ctia | rst_fine | hold | into ctiain |
-|---|---|---|---|---|---|
-| reset | 25 after start (125 after an overrange) | 1 until 8 clocks before its end | 1 for its last 7 clocks | 1 | nothing, bridge or test source on into vdump |
-| forward ramp | count 0 to 150 | 0 | 0 | 1 | bridge, or test source when tm = 1 |
-| back ramp | count 150 to the trip | 0 | 0 | 0 | discharge current |
-| done | trip to the next start | 1 | 0 | 1 | nothing, followers off from count 163 |
+| phase | clocks | rst_ctia | rst_fine | hold | hold_fine | into ctiain |
+|---|---|---|---|---|---|---|
+| reset | 25 after start (125 after an overrange) | 1 until 8 clocks before its end | 1 for its last 7 clocks | 1 | 1 for its last 3 clocks | nothing, bridge or test source on into vdump |
+| forward ramp | count 0 to 150 | 0 | 0 | 1 | 1 for count 0 | bridge, or test source when tm = 1 |
+| back ramp | count 150 to the trip | 0 | 0 | 0 | 0 | discharge current |
+| done | trip to the next start | 1 | 0 | 1 | 0 | nothing, followers off from count 163 |
 
 The comparator sees the crossing about seven counts late: 2.4 to 2.6 for the OTA term
 (C_int + C_p)(1 + C_L / C_int) / (gm T_clk), 4.4 to 5.2 for its preamplifier's lag at the back
@@ -86,7 +91,14 @@ ramp's 0.75 mV a clock, less 0.3 to 1.2 for its offset (the model's block runs a
 corners). The logic ignores decisions before edge 157 and takes the code as the first deciding edge
 less seven, so a zero or reversed current reads 150. No trip by edge 406 gives 400 and raises ovr,
 so a full-scale conversion takes 407 clocks after code 0. A start on the first edge
-after done begins the next conversion at once, with the long reset after an overrange.
+after done begins the next conversion at once, with the long reset after an overrange. A mid-scale
+conversion started so reads within a count of the ideal transfer after an overrange at 3.5 to 4.0
+times full scale and after reversed conversions at -415 to -465 nA and at -117 to -148 nA, the
+recovery bench's cases (+1, -1 and 0 at tt, 0 to +1 at slow and fast; extracted core, CI run of
+commit d226bf2). The rows cover no larger reversed current, and after one of about twice full
+scale the next conversion reads more than 2 counts low at tt: 263 against 268 after -1.07 uA, which
+needs the active bolometer at 3.3 times its balance resistance, and 265 against 267 after -0.95 uA
+(the recovery deck with those two scenes, outside CI).
 
 The logic bench of the sign-off (`python3 -m sairamp.logic`) runs two Icarus testbenches on the RTL.
 `tb/sairamp_logic_tb.sv` drives cmp from a model of the channel, crossing = 150 (1 + I_in / 300 nA)
@@ -125,7 +137,7 @@ ceil(150 (1 + I_in / I_dis)) with I_dis = 0.3 I_ref. The model prints each term 
 | conductance | the source's current as ctiain rises | currents, DC sweeps of ctiain at zero scene and near full scale |
 | leakage | current into ctiain with nothing steered in | currents, DC sweep |
 | injection | fine switch, steering at counts 0 and 150, the loop's closing | steering: ctiain held on vref_f, steps in the charge |
-| hold | ctiaout less vth while S_hold holds it | currents, forward-ramp state |
+| hold | ctiaout less vth while S_hold holds it on vhold | currents, forward-ramp state with hold_fine high |
 | ota | C_total (I_back Z - V_os,ota) over a count | currents: Z at 10 kHz in the loop, V_os,ota with the discharge in vdump |
 | comparator_offset, comparator_lag | decision on slow and back-ramp-slope ramps of ctiaout driven by the OTA's loop | comparator: the drawn core with bench references |
 
@@ -141,8 +153,8 @@ the first and the last, and the temporal noise as the rms over 40 inputs of the 
 runs the linearity bench at the three corners and writes `doc/linearity.md`, `doc/linearity.png`
 and `doc/noise_contributors.png`.
 
-The model bench costs about 3 CPU-minutes of block runs and 4.5 of channel deck at tt (CI run of
-commit 370e918), the linearity bench the block runs alone. A discharge mirror
+The model bench costs about 3 CPU-minutes of block runs and 5 of channel deck at tt (CI run of
+commit d226bf2), the linearity bench the block runs alone. A discharge mirror
 with one finger left out (`tests/faults/discharge_finger.patch`) raises the model's gain by half
 through its block run, and the row model_gain (the linearity bench at tt, at most 0.8 %) must catch
 it.
@@ -205,7 +217,7 @@ timed by recovery and removal checks like any other input.
 | clk | clock, 40 ns | sg13g2_buf_4 |
 | start, tm, tsel, rst_n (from the array's sequencer) | input 12 ns, 1 ns | sg13g2_buf_2 |
 | cmp (sampled on the falling edge) | input 8 ns, 0.5 ns | sg13g2_buf_2 |
-| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, test_level, dis_in | output 30 ns, 0 | 10 fF |
+| rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, test_level, dis_in | output 30 ns, 0 | 10 fF |
 | cmp_en (launched on the falling edge) | output 5 ns, 0 | 10 fF |
 | code, done, ovr and any output added later | output 10 ns, 0 | 50 fF |
 
@@ -216,34 +228,27 @@ router's last count. The script fails when the flow fails, when a report is miss
 read, and when check_setup finds an unconstrained endpoint or a port without a delay
 (`sairamp/flow_reports.py`, tested in `tests/test_flow_reports.py`).
 
-Figures of commit ee305d9 (`make flow`, and the same from `signoff sim signoff/sairamp.toml flow
---corner tt`):
+Figures of the flow bench in the CI run of commit d226bf2 (`signoff sim signoff/sairamp.toml flow
+--corner tt` runs the same `flow/run.py` as `make flow`):
 
 | figure | limit | value |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | at least 0 | 7.631 |
-| hold_slack_slow_ns | at least 0 | 0.378 |
-| setup_slack_fast_ns | at least 0 | 7.736 |
-| hold_slack_fast_ns | at least 0 | 0.130 |
-| standard cells (fill excluded) | | 230 |
+| setup_slack_slow_ns | at least 0 | 7.381 |
+| hold_slack_slow_ns | at least 0 | 0.334 |
+| setup_slack_fast_ns | at least 0 | 7.630 |
+| hold_slack_fast_ns | at least 0 | 0.110 |
+| standard cells (fill excluded) | | 234 |
 
-In the CI run of commit 35629dc, on the logic with its held output register and valid, the flow
-bench read 0 violations, 7.668 and 0.388 ns at slow, 7.754 and 0.135 ns at fast, with 243 cells,
-and in the CI run of commit 370e918, with seven counts off, 0 violations, 7.719 and 0.363 ns at
-slow, 7.772 and 0.125 ns at fast, with 219 cells.
-The 230 cells are 33 flip-flops, 130 other logic cells, 12 inverters, 37 buffers added by the
-flow's port buffering and repair, and 10 buffers and 8 inverters in the clock tree, on 3,438 um2.
-The worst setup path at both corners is rst_n's release into cmp_en's flip-flop, which is clocked
-on the falling edge. The worst hold path is rst_fine's own feedback at the fast corner.
-
-`time make flow` at that commit took 86 s of wall time and 102 s of CPU time (81 s user, 21 s
-system) on the 8-core machine shared with other jobs. An earlier run of the same files took 123 s
-of CPU time.
+The routed netlist holds 35 flip-flops and 50 buffers, which the flow adds for its port buffering,
+repair and clock tree. The worst setup path at both corners is rst_n's release into the sequencer's
+decision flip-flop, which is clocked on the falling edge, with cmp_en's flip-flop 2 ps behind. The
+worst hold path is the captured test mode into bridge_in's flip-flop at the fast corner. The flow
+took 90 s of CPU time in that run (its own figure).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 370e918 on 2026-12-22 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit d226bf2 on 2026-12-23 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF PASS, with an empty pending list). The view column says what was simulated: "extracted"
 rows ran the channel with `sairamp_core` from its layout (Magic's capacitance extraction, fingers
@@ -257,60 +262,63 @@ undrawn blocks.
 |---|---|---|---|---|---|---|
 | code_error (counts) | at most 2 at tt | 1 (175, 222, 270, 317, 352 against 174, 222, 269, 317, 352) | | | channel | extracted |
 | monotonic | 1 | 1 | 1 | 1 | channel | extracted |
-| gain (counts/nA) | stretch | 0.4990 | 0.5010 | 0.5029 | channel | extracted |
-| goal gain_spread_pct | at most 12 | 0.78 | | | channel | extracted |
-| forward_ramp (own row) | 0.8 to 1.25 | 1.032 | 0.924 | 1.198 | channel | extracted |
-| tm_gain (%) | at most 10 | 0.8 (214, 340) | 0.8 (214, 340) | 1.6 (213, 340) | tester | extracted |
-| ctiain_max (V) | at most 1.65 | 1.118 | 1.118 | 1.080 | ovr | extracted |
-| ctiain_min (V) | at least -0.3 | 0.276 | 0.294 | 0.254 | ovr | extracted |
+| gain (counts/nA) | stretch | 0.4991 | 0.4990 | 0.5021 | channel | extracted |
+| goal gain_spread_pct | at most 12 | 0.61 | | | channel | extracted |
+| forward_ramp (own row) | 0.8 to 1.25 | 1.018 | 0.879 | 1.156 | channel | extracted |
+| tm_gain (%) | at most 10 | 0.8 (214, 340) | 1.6 (214, 341) | 0.8 (214, 340) | tester | extracted |
+| ctiain_max (V) | at most 1.65 | 1.114 | 1.115 | 1.076 | ovr | extracted |
+| ctiain_min (V) | at least -0.3 | 0.278 | 0.296 | 0.255 | ovr | extracted |
 | zero_current (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
 | ovr_recovery (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
 | overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr | extracted |
+| recovery_after_overrange (own row, counts; slow and fast printed) | -2 to 2 at tt | +1 (269 against 268) | 0 (276, 276) | 0 (259, 259) | recovery | extracted |
+| recovery_after_reversed (own row, counts; slow and fast printed) | -2 to 2 at tt | -1 (267 against 268) | 0 (275, 275) | +1 (259, 258) | recovery | extracted |
+| recovery_after_small_reversed (own row, counts; slow and fast printed) | -2 to 2 at tt | 0 (267, 267) | 0 (275, 275) | 0 (258, 258) | recovery | extracted |
 | loop_gain, core_loop_gain (dB) | at least 60 | 87.0 | 86.2 | 71.5 | loop | extracted |
 | phase_margin, core_phase_margin (deg) | at least 55 | 76.4 | 77.7 | 63.6 | loop | extracted |
-| noise (uV) | at most 200 | 148.2 | 129.2 | 169.3 | noise | extracted |
-| noise (uV), same bench with `--schematic` | at most 200 | 150.2 | 130.7 | 171.9 | noise | schematic |
-| hold_level (own row, mV) | -2 to 2 at tt | 0.00002 | | | noise | extracted |
-| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.59, 3 (worst of 30 samples) | | mc | extracted |
-| model_agreement (counts) | at most 3 | 0 | 1 | 1 | model | model and extracted |
-| model_gain (own row, %) | at most 0.8 at tt | 0.048 | | | linearity | model |
+| noise (uV) | at most 200 | 159.5 | 139.4 | 181.3 | noise | extracted |
+| noise (uV), same bench with `--schematic` | at most 200 | 161.0 | 140.8 | 183.3 | noise | schematic |
+| hold_level (own row, mV) | -2 to 2 at tt | -0.00006 | | | noise | extracted |
+| mc_crossed, mc_gain (%), mc_offset (counts) | 1, at most 3, at most 15 | | 1, 1.57, 4 (worst of 30 samples, both sample 19) | | mc | extracted |
+| model_agreement (counts) | at most 3 | 0 | 1 | 0 | model | model and extracted |
+| model_gain (own row, %) | at most 0.8 at tt | 0.067 | | | linearity | model |
 | inl (counts) | stretch, at most 2 | 0.042 | 0.028 | 0.222 | linearity | model |
-| temporal_noise (counts) | stretch, at most 0.5 | 0.319 | 0.338 | 0.325 | linearity | model |
+| temporal_noise (counts) | stretch, at most 0.5 | 0.330 | 0.348 | 0.347 | linearity | model |
 | vref_f_noise (own row, uV) | at most 40 | 14.2 | 11.8 | 17.0 | references | schematic |
-| vth_hold_noise (own row, uV) | at most 40 | 32.3 | 29.2 | 35.8 | references | schematic |
-| vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.262 | | references | schematic |
-| vref, vhold, vth phase margins (own rows, deg) | at least 55 | 75.8, 72.5, 79.7 | 66.3, 78.2, 86.2 | 66.9, 68.9, 75.1 | reference_loops | schematic |
-| bias_current (own row, uA) | at most 12 at tt | 10.80 | | | references | schematic |
+| vth_hold_noise (own row, uV) | at most 40 | 31.4 | 28.5 | 35.0 | references | schematic |
+| vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.263 | | references | schematic |
+| vref, vhold, vth, vhc phase margins (own rows, deg) | at least 55 | 72.9, 65.0, 69.5, 97.3 | 66.6, 72.6, 78.0, 75.2 | 64.0, 60.4, 64.1, 90.0 | reference_loops | schematic |
+| bias_current (own row, uA) | at most 12 at tt | 11.67 | | | references | schematic |
 | comparator_noise (own row, uV) | at most 60 | 46.4 | 42.0 | 52.4 | comparator | schematic |
 | comparator_offset (own row, mV sigma of 30) | at most 0.7 at slow | | 0.451 | | comparator | schematic |
 | comparator_current (own row, uA) | at most 8 at tt | 7.76 | | | comparator | schematic |
-| power (uW) | at most 120 at tt | 78.0 (analog 55.0 over a whole conversion near full scale, logic 23.0) | | | power | extracted |
+| power (uW) | at most 120 at tt | 80.1 (analog 56.0 over a whole conversion near full scale, logic 24.1) | | | power | extracted |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | RTL in Icarus |
-| route_violations; setup and hold slack at slow, at fast (ns) | 0; at least 0 | 0; 7.72, 0.363; 7.77, 0.125 (219 cells) | | | flow | routed logic |
+| route_violations; setup and hold slack at slow, at fast (ns) | 0; at least 0 | 0; 7.38, 0.334; 7.63, 0.110 (234 cells) | | | flow | routed logic |
 
 The schematic noise row is `signoff sim signoff/sairamp.toml noise --corner CORNER --schematic`
-at commit def7cbe, outside CI. The layout adds 1.65 pF of wiring to the core; its effects that
-the runs show: the OTA loop's phase margin at fast is 63.6 degrees against 71.5 on the schematic,
-the channel's codes at tt were 176, 223, 271, 318 and 353 against 175, 222, 270, 318 and 353 on
-the schematic core with six counts off, and the analog power is 55.0 uW against 52.2
-(`doc/design_notes.md`, Layout). The logic's power rose from 22.8 to 23.8 uW with the held output
-register and valid, and reads 23.0 uW with seven counts off.
+at commit d226bf2, outside CI. The layout adds 1.65 pF of wiring to the core; the OTA loop's phase
+margin at fast is 63.6 degrees on the extracted core against 71.5 on the schematic core
+(`signoff sim ... loop --corner fast --schematic` at commit d226bf2, outside CI;
+`doc/design_notes.md`, Layout).
 
-The extracted noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 81,
-bridge bias 83), the references as sampled 61, the back ramp 93 (OTA 81, discharge 34), the
-comparator's preamplifier 49, its latch 13 and the reset's kT/C 19. The latch's figure is an
-estimate from .noise at a held point of its integration phase, timed by one clock edge
-(`doc/design_notes.md`, Comparator). Every channel, ovr, tester and model deck ran with the fast
-step control at the first try, and so did 28 of the 30 mismatch samples; samples 4 and 19 finished
-at the second, the fast control at 10 fC.
+The extracted noise at the fast corner splits into the forward ramp 116 uV (bench bolometers 80,
+bridge bias 83), the references as sampled 89, the back ramp 93 (OTA 83, discharge 34), the
+comparator's preamplifier 49, its latch 13 and the reset's kT/C 19. The references' figure counts
+the whole step of vhc less vhold that ctiaout takes when S_hold moves it onto vhold, though only
+part of that step stays on vhold, so it is a bound (61 uV at fast in the CI run of commit 370e918,
+before the coarse hold line). The latch's figure is an estimate from .noise at a held point of its integration
+phase, timed by one clock edge (`doc/design_notes.md`, Comparator). Every channel, ovr, tester,
+recovery, model and mismatch deck ran with the fast step control at the first try.
 
-The channel bench's five bridge currents at tt are 47.6, 142.6, 237.5, 332.1 and 402.8 nA
+The channel bench's five bridge currents at tt are 47.6, 142.6, 237.4, 332.0 and 402.7 nA
 (`doc/channel_transfer.png`, made by `python3 -m sairamp.plots transfer` from that run's log at
-tt). The model reads the same five codes at tt and is one count off at one of the five at slow
-(278 against 277) and fast (217 against 216); the test levels it reads one and two counts low at
-tt (`doc/design_notes.md`, Model). At the four crossings of the specification's ranges the channel
-reads at most 2 counts above the ideal transfer on the extracted core (`doc/crossings.md`). The datasheet (`doc/datasheet.md`) gives every figure with its
-limit, view and run.
+tt). The model reads the same five codes at tt and fast and is one count off at one of the five at
+slow (176 against 177); the test levels it reads one and two counts low at tt (213 and 338 against
+214 and 340; `doc/design_notes.md`, Model). At the four crossings of the specification's ranges the
+channel reads at most 2 counts above the ideal transfer on the extracted core, and the recovery
+bench's conversions within a count (`doc/crossings.md`). The datasheet (`doc/datasheet.md`) gives every figure with its limit, view and
+run.
 
 Rows not met and parts of the specification not built yet would be listed in
 `signoff/pending`, which CI prints; it holds none now.
@@ -331,9 +339,17 @@ model, which has no voltage limiting, and end the run with "timestep too small"
 ## References
 
 `sairamp_bias` takes I_ref through one rppd string and makes every reference and mirror bias of
-the channel. vref_f is vref through 5 MOhm onto 20 pF. vth and vhold come from one tap, filtered by
-5 MOhm and 40 pF, through two identical class-AB flipped-voltage followers, each with 28 pF of
-Miller capacitance and 28 pF on its output.
+the channel. vref_f is vref through 5 MOhm onto 20 pF. One tap, filtered by 5 MOhm and 40 pF,
+feeds three class-AB flipped-voltage followers. Those of vth and vhold are identical, each with
+28 pF of Miller capacitance and 28 pF on its output. The third, at three quarters of the vhold
+stage's currents with 3.6 pF of Miller capacitance and 1.5 pF on its output, drives the coarse
+hold line vhc. It is noisier and faster than vhold, and its input device runs at the current
+density of vhold's, so vhc sits 0.87 mV below vth at tt, 0.94 at slow and 0.80 at fast (the
+references bench's end-of-reset operating point with a print of vhc added, commit d226bf2, outside
+CI). When hold_fine rises, ctiaout steps by that much onto vhold.
+
+`sairamp_hold_select` joins S_hold's side of ctiaout to vhc, or to vhold while hold_fine is high,
+through a transmission gate of S_hold's size each.
 
 | pin of sairamp_bias | direction | function |
 |---|---|---|
@@ -342,17 +358,20 @@ Miller capacitance and 28 pF on its output.
 | vref | out | CTIA rest level (0.39 to 0.44 V), drives the coarse reset switch |
 | vref_f | out | vref filtered, for the OTA's input and the fine reset switch only |
 | vth | out | comparator threshold, for gates only |
-| vhold | out | copy of vth that holds ctiaout through S_hold |
+| vhold | out | copy of vth that holds ctiaout through S_hold at the opening of the fine switch |
+| vhc | out | coarse hold line at the level of vhold, takes ctiaout the rest of the time |
 | vdump | out | steering node, 23 to 28 mV above vref |
 | ib_ota, ib_cmp | out | 2 uA and 1 uA mirror sinks |
 | vbnc, vbp, vbpc | out | cascode and mirror gate biases |
 
 The references benches load the block as the channel does and hold it in three states: reset on
 the coarse switch, the last clocks of reset on the fine switch, and the forward ramp with 0.5 uA
-through C_int. The loop bench injects a current at the output of each follower and then at its
-inner node (ar, ah, at), and the return ratio follows from the two-port admittance of that pair of
-nodes. The recovery of vhold from an overrange is slower than on the first cut (8.8 mV after a
-125-clock reset at tt in the reference_reset bench at commit 21d96b3); the ovr bench's recovery row holds.
+through C_int. ctiaout sits on vhold in the second and on vhc in the other two. The loop bench
+injects a current at the output of each follower and then at its inner node (ar, ah, at, ac), and
+the return ratio follows from the two-port admittance of that pair of nodes. vhold takes no
+more than the step of vhc less vhold, and its sink devices are long and weak: it moves 42 mV at tt,
+14 mV at slow and 103 mV at fast when it must sink 5 uA (references bench, CI run of commit
+d226bf2), a load that no state of the channel puts on it.
 
 ## Setting up and running
 
@@ -366,36 +385,41 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 370e918, clean clone, empty HOME, 8 cores): 32 minutes
-(1901 s), with SIGNOFF PASS on both configurations. The run of commit 35629dc took 46 minutes
-(2776 s) and that of 42e502d, whose channel and ovr benches took the sign-off's careful step
-control, 56 minutes. Each run below is timed from its command file to its last output in its run
-folder and summed, and every run is one single-threaded ngspice or tool at a time, so this is close
-to its CPU time. "Before" is the run of commit 35629dc, "after" that of 370e918:
+Wall time of the last full run (commit d226bf2, clean clone, empty HOME, 8 cores): 41 minutes
+(2440 s), with SIGNOFF PASS on both configurations. CI's own run of the same commit took 55
+minutes (3323 s), and the run of commit 370e918, before the recovery bench and the coarse hold
+line, 32 minutes (1901 s). Each run below is timed from its first file to its last output in its
+run folder and summed, and every run is one single-threaded ngspice or tool at a time, so this is
+close to its CPU time. "Before" is the run of commit 370e918, "after" that of d226bf2:
 
 | bench | runs | before (minutes) | after (minutes) |
 |---|---|---|---|
-| mc (30 samples, two decks each) | 30 | 191 | 125 |
-| model (block runs and the channel's five conversions) | 3 | 31 | 22 |
-| comparator (30 offset samples at slow) | 33 | 30 | 20 |
-| channel | 3 | 25 | 14 |
-| ovr | 3 | 14 | 8 |
-| tester | 3 | 11 | 6 |
-| power | 1 | 11 | 9 |
-| linearity (block runs) | 3 | 8 | 8 |
+| mc (30 samples, two decks each) | 30 | 125 | 150 |
+| model (block runs and the channel's five conversions) | 3 | 22 | 25 |
+| comparator (30 offset samples at slow) | 33 | 20 | 21 |
+| channel | 3 | 14 | 19 |
+| recovery (six conversions) | 3 | | 17 |
+| ovr | 3 | 8 | 11 |
+| power | 1 | 9 | 10 |
+| linearity (block runs) | 3 | 8 | 9 |
+| tester | 3 | 6 | 8 |
 | planted faults (discharge finger, hold_level, two logic faults; the core's LVS) | 5 | 4 | 4 |
-| noise | 3 | 2 | 2 |
-| flow | 1 | 1 | 1 |
+| noise | 3 | 2 | 3 |
+| flow | 1 | 1 | 1.5 |
 | references, reference_loops, loop, logic | 40 | 2 | 2 |
 | the core's DRC, LVS, extraction and loop rows | | 1 | 1 |
 
-The table sums to about 220 CPU-minutes, against 330 before and inside the 240 at which a machine
-half as fast would still finish inside the 120-minute limit. The conversion decks take a 100 fC
-charge tolerance under the fast control and the comparator bench a 1 ns maximum step
-(`doc/design_notes.md`, Channel). The same benches vary by up to 30 % between CI runs on this
-machine, because eight runs side by side slow each other by a varying amount: the run of commit
-8b8f0bc, with the same benches, summed to about 262. Every mismatch sample still simulates its own
-mismatch-free pair, because benches share no results.
+The table sums to about 280 CPU-minutes, against 220 before. The recovery bench adds 17. The rest
+is the cost of the selector and the vhc stage in every conversion deck, about 7 % (the channel
+deck alone at tt, run one after the other on one machine outside CI, took 7.6 minutes at commit
+cda304b and 8.1 with the coarse hold line), and the spread between runs: the same benches vary by up to 30 % between CI
+runs on one machine, because eight runs side by side slow each other by a varying amount (the run
+of commit 8b8f0bc, with the benches of 370e918, summed to about 262). At 280 CPU-minutes a machine
+half as fast as this one takes about 80 minutes, inside the 120-minute limit but over the 60
+minutes that the project keeps to on 8 cores; the mismatch bench is more than half of it, because
+every mismatch sample still simulates its own mismatch-free pair (benches share no results). The
+conversion decks take a 100 fC charge tolerance under the fast control and the comparator bench a
+1 ns maximum step (`doc/design_notes.md`, Channel).
 
 The test command that it runs (the Python tests and `signoff run` whole, whose logic bench runs the
 Icarus testbenches) can
@@ -414,7 +438,7 @@ Other targets:
 | `make test` | the Python tests |
 | `make logic-tb` | the logic bench's two Icarus testbenches on the RTL, outside the sign-off |
 | `make gates-tb` | the same testbenches on the mapped netlist with the kit's cell models (functional, no timing) |
-| `make crossings` | each block's shortest bench and the channel at the four crossings of `doc/crossings.md` |
+| `make crossings` | each block's shortest bench, the channel and the recovery bench at the four crossings of `doc/crossings.md` |
 | `make build` | the netlists of the schematics, the co-simulation library and the gate-level logic |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, figures out (`flow/run.py`) |
 | `make core` | draws the core (`build/core/sairamp_core.gds`), merges its extraction and runs `signoff run signoff/sairamp_core.toml` |

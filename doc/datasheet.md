@@ -7,7 +7,7 @@ while the CTIA output is held at the comparator threshold, then a discharge curr
 ramps the output back through C_int and the clocked comparator stops the counter. The code depends
 on a current ratio and on time, not on C_int: code = ceil(150 (1 + I_in / I_dis)) with
 I_dis = 0.3 I_ref, so zero input reads 150 and 0.5 I_ref reads 400. A test mode replaces the
-bridge with I_ref / 8 or 3 I_ref / 8 for a production tester. One channel draws 78 uW from the
+bridge with I_ref / 8 or 3 I_ref / 8 for a production tester. One channel draws 80 uW from the
 1.2 V supply at 25 MHz, bridge and detector rail excluded.
 
 ## Block diagram
@@ -15,14 +15,14 @@ bridge with I_ref / 8 or 3 I_ref / 8 for a production tester. One channel draws 
 ```
    vdet 3.3 V
      |
-  [active bolometer]           sairamp_bias: I_ref -> rppd string -> vref, vref_f, vth, vhold, vdump
+  [active bolometer]           sairamp_bias: I_ref -> rppd string -> vref, vref_f, vth, vhold, vhc, vdump
      |
   bolo_act -[HV pMOS follower]-+                  +-[S_rst]- vref        +-------- cmp --> logic
                                |   steering       +-[fine S_rst]- vref_f |          (sequencer,
                                +--[to ctiain]-----+- ctiain -[OTA]-[S_ota]- ctiaout -[comparator]- vth
                                |   or vdump       |     |              |      |      9-bit counter,
-  bolo_blind -[HV nMOS follower]+                 |    C_int 16 pF ----+  [S_hold]- vhold  output register)
-     |                           test source -----+    clamp
+  bolo_blind -[HV nMOS follower]+                 |    C_int 16 pF ----+  [S_hold]-+- vhold  output register)
+     |                           test source -----+    clamp                        +- vhc (coarse hold line)
   [blind bolometer]              discharge mirror-+
      |
    vss
@@ -43,7 +43,7 @@ every other block is simulated from its schematic with estimated wire loads.
 | clk | in | 0 to vdd, 25 MHz | clock of the logic and the comparator |
 | bolo_act | analog | about vdet - 1.5 V | lower terminal of the active bolometer |
 | bolo_blind | analog | about 0.15 V | upper terminal of the blind bolometer |
-| rst_ctia, rst_fine, hold, bias_en, bridge_in, test_en, dis_in, cmp_en, tsel | in | 0 to vdd | controls from the logic, each through a kit buffer |
+| rst_ctia, rst_fine, hold, hold_fine, bias_en, bridge_in, test_en, dis_in, cmp_en, tsel | in | 0 to vdd | controls from the logic, each through a kit buffer |
 | cmp | out | 0 to vdd | comparator decision to the logic |
 | ctiain, ctiaout | probe | ctiain 0.25 to 1.12 V in reset, overrange and reversed current | CTIA input and output, for benches |
 | rst_n (logic) | in | 0 to vdd | asynchronous reset, active low |
@@ -72,41 +72,49 @@ Min and max are over the three corners; a single value is at the corner named. "
 ran the channel with sairamp_core from its layout (Magic's capacitance extraction, fingers merged)
 and every other block from its schematic; "schematic" rows are benches of blocks that are not
 drawn; "model" rows come from `sairamp/model.py` with its parameters from block runs at the same
-corner. The run is `CI` for the sign-off run of `bash .ci/run` on a clean clone of commit 370e918,
+corner. The run is `CI` for the sign-off run of `bash .ci/run` on a clean clone of commit d226bf2,
 or the command named.
 
 | parameter | min | tt | max | limit | view | run |
 |---|---|---|---|---|---|---|
 | resolution | | 9 bits, codes 150 to 400 | | | design | |
 | conversion, start to done at full scale | | 432 clocks (17.3 us) | | | design | logic bench |
-| gain (counts/nA) | 0.4990 | 0.4990 | 0.5029 | stretch; spread at most 12 % | extracted | CI, channel |
-| gain spread against tt (%) | | 0.78 | | at most 12 | extracted | CI, channel |
+| gain (counts/nA) | 0.4990 | 0.4991 | 0.5021 | stretch; spread at most 12 % | extracted | CI, channel |
+| gain spread against tt (%) | | 0.61 | | at most 12 | extracted | CI, channel |
 | code error against the ideal transfer, 5 currents (counts) | | 1 | | at most 2 at tt | extracted | CI, channel |
 | monotonic, 5 currents | 1 | 1 | 1 | 1 | extracted | CI, channel |
-| forward-ramp rise against Q / 16.7 pF | 0.924 | 1.032 | 1.198 | 0.8 to 1.25 | extracted | CI, channel |
+| forward-ramp rise against Q / 16.7 pF | 0.879 | 1.018 | 1.156 | 0.8 to 1.25 | extracted | CI, channel |
 | zero-current code | 150 | 150 | 150 | 150 to 152 | extracted | CI, ovr |
 | overrange (4 times full scale) | | 400 with ovr | | 400 with ovr | extracted | CI, ovr |
 | code at the first start after an overrange, zero current | 150 | 150 | 150 | 150 to 152 | extracted | CI, ovr |
-| ctiain in reset, overrange and reversed current (V) | 0.254 | 0.276 to 1.118 | 1.118 | -0.3 to 1.65 | extracted | CI, ovr |
-| test-mode codes, low and high level | 213, 340 | 214, 340 | 214, 340 | | extracted | CI, tester |
+| mid-scale code at the first start after an overrange (3.5 to 4.0 times full scale), less the ideal (counts) | 0 | +1 | +1 | -2 to 2 at tt | extracted | CI, recovery |
+| the same after a reversed conversion at -415 to -465 nA (counts) | -1 | -1 | +1 | -2 to 2 at tt | extracted | CI, recovery |
+| the same after a reversed conversion at -117 to -148 nA (counts) | 0 | 0 | 0 | -2 to 2 at tt | extracted | CI, recovery |
+| ctiain in reset, overrange and reversed current (V) | 0.255 | 0.278 to 1.114 | 1.115 | -0.3 to 1.65 | extracted | CI, ovr |
+| test-mode codes, low and high level | 214, 340 | 214, 340 | 214, 341 | | extracted | CI, tester |
 | test-mode gain error (%) | 0.8 | 0.8 | 1.6 | at most 10 | extracted | CI, tester |
-| mismatch, 30 seeds at slow: gain against mismatch-free (%) | | | 1.59 (worst) | at most 3 | extracted | CI, mc |
-| mismatch, 30 seeds at slow: offset against mismatch-free (counts) | | | 3 (worst) | at most 15 | extracted | CI, mc |
-| comparator-input noise, estimate from .noise (uV rms) | 129.2 | 148.2 | 169.3 | at most 200 | extracted | CI, noise |
-| the same on the schematic core (uV rms) | 130.7 | 150.2 | 171.9 | at most 200 | schematic | `signoff sim ... noise --schematic` at def7cbe |
-| temporal noise of the code (counts rms) | 0.319 | 0.319 | 0.338 | stretch, at most 0.5 | model | CI, linearity |
+| mismatch, 30 seeds at slow: gain against mismatch-free (%) | | | 1.57 (worst) | at most 3 | extracted | CI, mc |
+| mismatch, 30 seeds at slow: offset against mismatch-free (counts) | | | 4 (worst) | at most 15 | extracted | CI, mc |
+| comparator-input noise, estimate from .noise (uV rms) | 139.4 | 159.5 | 181.3 | at most 200 | extracted | CI, noise |
+| the same on the schematic core (uV rms) | 140.8 | 161.0 | 183.3 | at most 200 | schematic | `signoff sim ... noise --schematic` at d226bf2 |
+| temporal noise of the code (counts rms) | 0.330 | 0.330 | 0.348 | stretch, at most 0.5 | model | CI, linearity |
 | INL over codes 150 to 400 (counts) | 0.028 | 0.042 | 0.222 | stretch, at most 2 | model | CI, linearity |
 | model against transistors, 5 currents (counts) | 0 | 0 | 1 | at most 3 | model and extracted | CI, model |
-| model's gain against 150 / I_dis (%) | | 0.048 | | at most 0.8 at tt | model | CI, linearity |
+| model's gain against 150 / I_dis (%) | | 0.067 | | at most 0.8 at tt | model | CI, linearity |
 | OTA loop gain (dB) | 71.5 | 87.0 | 87.0 | at least 60 | extracted | CI, loop |
 | OTA phase margin (deg) | 63.6 | 76.4 | 77.7 | at least 55 | extracted | CI, loop |
-| channel power, 1.2 V supply (uW) | | 78.0 | | at most 120 at tt | extracted | CI, power |
+| channel power, 1.2 V supply (uW) | | 80.1 | | at most 120 at tt | extracted | CI, power |
 | vdet current (uA) | 85.7 | 87.3 | 87.9 | excluded from power | extracted | CI, noise |
-| bias block supply current (uA) | | 10.80 | | at most 12 at tt | schematic | CI, references |
+| bias block supply current (uA) | | 11.67 | | at most 12 at tt | schematic | CI, references |
 | core area (um2) | | 65,860 (241.7 um x 272.5 um) | | | layout | `make core` |
 
-The power splits into 55.0 uW of analog supply averaged over a whole conversion near full scale
-and 23.0 uW of logic from its kit-cell netlist over 30 clocks of counting. The vdet current is
+The recovery rows are mid-scale conversions started on the first edge after done. A reversed
+current beyond those rows leaves the next conversion further off: after about twice full scale
+reversed (-1.07 uA, the active bolometer at 3.3 times its balance resistance) it reads 5 counts
+low at tt, and 2 low after -0.95 uA (the recovery deck with those scenes, outside CI).
+
+The power splits into 56.0 uW of analog supply averaged over a whole conversion near full scale
+and 24.1 uW of logic from its kit-cell netlist over 30 clocks of counting. The vdet current is
 about 5 uA of active bolometer and the rest the bridge bias's replicas and followers; a 32-column
 block shares one bias source.
 
@@ -117,9 +125,9 @@ The logic and its layout, both judged without corners:
 | failures of the self-checking logic bench | 0 | 0 | CI, logic |
 | outputs unknown after reset in Icarus | 0 | 0 | CI, logic |
 | violations after routing, stock OpenROAD flow | 0 | 0 | CI, flow |
-| setup and hold slack at slow, 5 % derate (ns) | 7.72, 0.363 | at least 0 | CI, flow |
-| setup and hold slack at fast, 5 % derate (ns) | 7.77, 0.125 | at least 0 | CI, flow |
-| standard cells of the routed logic | 219 | | CI, flow |
+| setup and hold slack at slow, 5 % derate (ns) | 7.38, 0.334 | at least 0 | CI, flow |
+| setup and hold slack at fast, 5 % derate (ns) | 7.63, 0.110 | at least 0 | CI, flow |
+| standard cells of the routed logic | 234 | | CI, flow |
 
 ## Production test
 

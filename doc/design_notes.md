@@ -45,20 +45,48 @@ come from schematic simulations at the corner named.
   on vref give 67 to 76 degrees.
 - **vref_f needs about 1 ms after power-up.** Its 100 us time constant is what filters the vref
   follower's noise, and no bench sees it because every bench starts from an operating point.
-- **Still open: the references recover slowly from an overrange** (reference_reset bench, ctiain
-  held at 1.2 V while S_hold holds ctiaout, then the coarse switch for all but the last 7 clocks of
-  reset and the fine switch for those). After a 125-clock reset vhold is 8.8 mV above its start at
-  tt and 14.9 mV at fast (the first cut: 12.4 and 43.4 mV in the same bench). The C_int kick pulls
-  vhold down by 185 mV, and the source device's gate must then return over the 28 pF Miller
-  capacitor on MPL4's 0.25 uA. In a 25-clock reset ctiain ends 5.6 mV above vref at tt (the first
-  cut: 0.8 mV), because ctiain follows vhold's tail through C_int, and at slow the nMOS coarse
-  switch does not conduct above about 0.6 V, so no reference can pull ctiain down from 1.2 V
-  through it. Moving the Miller capacitors to the sink devices' gates, which MN9 slews with
-  1.25 uA, was worse on every count (102 uV, 41 to 53 degrees, vhold 57 mV off at tt).
-- **The block holds about 155 pF of MIM capacitance** (four 28 pF caps in the vth and vhold stages,
-  20 pF for vref_f, two 10 pF gate filters), roughly 0.1 mm2. Two independent nodes within 40 uV at
-  85 C need at least 6 pF each even for a noiseless amplifier, so the excess is the price of the
-  follower loop's own noise band.
+- **A conversion started at once after an overrange or a reversed conversion read 6 to 8 counts
+  low** (recovery bench at tt with the extracted core, as are the attempts below: 260, 261 and 261
+  against 268, 268 and 267). At done, S_hold joined a far-off ctiaout (508 mV below vth after an
+  overrange, 164 mV above it after -470 nA) to vhold, and the charge of C_int and C_L kicked vhold
+  by up to 140 mV. The 28 pF Miller loop then took well over 5 us, so vhold was still 5.7 mV
+  (125-clock reset) or 4.7 mV (25-clock reset) above vth when the fine switch opened. The
+  reference_reset bench had shown the slow recovery, but the ovr bench ran its recovery at zero
+  current, where a low code clips at 150.
+  - A third follower of the tap now drives a coarse hold line vhc, and `sairamp_hold_select` puts
+    ctiaout on vhold only while the new logic output hold_fine is high.
+  - Attempt 1: hold_fine for the last 3 clocks of reset until count 150, with vhc at half the
+    vhold stage's currents (0.84 uA): +1, -5 and -2 counts. A block-level trial with the switch to
+    vhold at S_rst's opening had failed first, because the charge of ctiain settling from vref onto
+    vref_f then went through C_int into vhold, and vref is still several mV off after a 17-clock
+    reversed reset.
+  - Attempt 2: hold_fine low again from count 1, so vhold no longer carries the forward ramp's
+    current through C_int: +1, -3 and -1. A fixed source through 100 Ohm in place of vhc read 0, 0
+    and 0, through 5 kOhm 0, -2 and -1, and through 20 kOhm 0, -13 and -5, so vhc's weak sinking
+    after a reversed conversion was the rest.
+  - Attempt 3: vhc at three quarters of the vhold stage's currents (1.26 uA), with the vth and vhold
+    sink devices lengthened from 4u to 12u so that the block stays at 11.7 uA: +1, -1 and 0. vhold
+    no longer sinks much (42 mV under 5 uA at tt, against 2.5 mV), which it does not need, and its
+    loop margin fell to 60 to 73 degrees. Twice the first cut's vhc read 0, 0 and 0 at 12.5 uA.
+  - vhc's input device gate sits on the shared tap. Moving it to the unfiltered diode node, against
+    the kick that vhc's swing puts on the tap, read +2, +3 and -1, and a smaller input device -1,
+    -4 and -2.
+  - The recovery deck first stepped its scenes at fixed times. The codes move the later
+    conversions by up to 1 us between corners, so at the 1.32 V crossings the deck ended before
+    the sixth done, and at every corner the steps back to mid scale fell in the last two clocks of
+    the reversed conversions' forward ramps. The steps now follow a count of done's clocks, and the
+    run lasts 75 us.
+  - Not held by a row: after a reversed conversion of about twice full scale the next one still
+    reads low, 263 against 268 at tt after -1.07 uA and 265 against 267 after -0.95 uA (the
+    recovery deck with the active bolometer at 1 MOhm and 500 kOhm against its 300 kOhm balance,
+    outside CI). With the deck's earlier fixed-time steps, about 1.4 us before the next forward
+    ramp instead of 1 us, the first read 265, so part of the shift depends on when the bolometer
+    changes. Such currents need the active bolometer at 1.7 to 3.3 times its balance resistance,
+    beyond any scene.
+- **The block holds about 160 pF of MIM capacitance** (four 28 pF caps in the vth and vhold stages,
+  5.1 pF in the vhc stage, 20 pF for vref_f, two 10 pF gate filters), roughly 0.1 mm2. Two
+  independent nodes within 40 uV at 85 C need at least 6 pF each even for a noiseless amplifier, so
+  the excess is the price of the follower loop's own noise band.
 
 ## Mirrors
 
