@@ -35,9 +35,9 @@ end of reset therefore sit on vref_f, vref through a 100 us RC filter, and vth, 
 from one tap behind a 0.8 kHz filter through three followers, the first two identical. S_hold holds
 ctiaout on vhc, the coarse hold line, except while hold_fine is high, for the last three clocks of
 reset and count 0, when it holds it on vhold, after ctiain has settled on vref_f. The charge that a
-far-off ctiaout brings at done and the current of the forward ramp thus go to vhc, and vhold is
-within a fraction of a count of vth when the fine switch opens, whatever state the previous
-conversion left ctiaout in.
+far-off ctiaout brings at done and the current of the forward ramp thus go to vhc, not to vhold,
+and a conversion started at once after an overrange or a reversed conversion of the recovery
+bench reads within a count of the ideal transfer (below).
 
 ## Ports
 
@@ -54,7 +54,7 @@ conversion left ctiaout in.
 | ctiain, ctiaout | probe | for benches only |
 
 The vdet rail draws 87.3 uA at tt, 85.7 uA at slow and 87.9 uA at fast (`vdet_ua` of the noise bench
-at its balanced operating point, extracted core, CI run of commit d226bf2), of which about 5 uA is
+at its balanced operating point, extracted core, CI run of commit 9cc32a9), of which about 5 uA is
 the active bolometer and the rest the bridge bias. The power row excludes it.
 
 The logic (`rtl/sairamp_logic.sv`) is a sequencer and a 9-bit counter. It captures tm and tsel
@@ -93,9 +93,9 @@ less seven, so a zero or reversed current reads 150. No trip by edge 406 gives 4
 so a full-scale conversion takes 407 clocks after code 0. A start on the first edge
 after done begins the next conversion at once, with the long reset after an overrange. A mid-scale
 conversion started so reads within a count of the ideal transfer after an overrange at 3.5 to 4.0
-times full scale and after reversed conversions at -415 to -465 nA and at -117 to -148 nA, the
-recovery bench's cases (+1, -1 and 0 at tt, 0 to +1 at slow and fast; extracted core, CI run of
-commit d226bf2). The rows cover no larger reversed current, and after one of about twice full
+times full scale and after reversed conversions at -415 to -503 nA and at -138 to -163 nA, the
+recovery bench's cases (+1, -1 and 0 at tt, -1 to +1 at slow and fast; extracted core, CI run of
+commit 9cc32a9). The rows cover no larger reversed current, and after one of about twice full
 scale the next conversion reads more than 2 counts low at tt: 263 against 268 after -1.07 uA, which
 needs the active bolometer at 3.3 times its balance resistance, and 265 against 267 after -0.95 uA
 (the recovery deck with those two scenes, outside CI).
@@ -154,7 +154,7 @@ runs the linearity bench at the three corners and writes `doc/linearity.md`, `do
 and `doc/noise_contributors.png`.
 
 The model bench costs about 3 CPU-minutes of block runs and 5 of channel deck at tt (CI run of
-commit d226bf2), the linearity bench the block runs alone. A discharge mirror
+commit 9cc32a9), the linearity bench the block runs alone. A discharge mirror
 with one finger left out (`tests/faults/discharge_finger.patch`) raises the model's gain by half
 through its block run, and the row model_gain (the linearity bench at tt, at most 0.8 %) must catch
 it.
@@ -228,7 +228,7 @@ router's last count. The script fails when the flow fails, when a report is miss
 read, and when check_setup finds an unconstrained endpoint or a port without a delay
 (`sairamp/flow_reports.py`, tested in `tests/test_flow_reports.py`).
 
-Figures of the flow bench in the CI run of commit d226bf2 (`signoff sim signoff/sairamp.toml flow
+Figures of the flow bench in the CI run of commit 9cc32a9 (`signoff sim signoff/sairamp.toml flow
 --corner tt` runs the same `flow/run.py` as `make flow`):
 
 | figure | limit | value |
@@ -244,11 +244,11 @@ The routed netlist holds 35 flip-flops and 50 buffers, which the flow adds for i
 repair and clock tree. The worst setup path at both corners is rst_n's release into the sequencer's
 decision flip-flop, which is clocked on the falling edge, with cmp_en's flip-flop 2 ps behind. The
 worst hold path is the captured test mode into bridge_in's flip-flop at the fast corner. The flow
-took 90 s of CPU time in that run (its own figure).
+took 109 s of CPU time in that run (its own figure).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit d226bf2 on 2026-12-23 with an empty HOME, that is
+Run: `bash .ci/run` on a clean clone of commit 9cc32a9 on 2026-12-23 with an empty HOME, that is
 `signoff run` whole on `signoff/sairamp_core.toml` (SIGNOFF PASS) and on `signoff/sairamp.toml`
 (SIGNOFF PASS, with an empty pending list). The view column says what was simulated: "extracted"
 rows ran the channel with `sairamp_core` from its layout (Magic's capacitance extraction, fingers
@@ -272,7 +272,7 @@ undrawn blocks.
 | ovr_recovery (own row, counts) | 150 to 152 | 150 | 150 | 150 | ovr | extracted |
 | overrange code and flag | 400 and 1 | 400, 1 | 400, 1 | 400, 1 | ovr | extracted |
 | recovery_after_overrange (own row, counts; slow and fast printed) | -2 to 2 at tt | +1 (269 against 268) | 0 (276, 276) | 0 (259, 259) | recovery | extracted |
-| recovery_after_reversed (own row, counts; slow and fast printed) | -2 to 2 at tt | -1 (267 against 268) | 0 (275, 275) | +1 (259, 258) | recovery | extracted |
+| recovery_after_reversed (own row, counts; slow and fast printed) | -2 to 2 at tt | -1 (267 against 268) | -1 (274, 275) | +1 (259, 258) | recovery | extracted |
 | recovery_after_small_reversed (own row, counts; slow and fast printed) | -2 to 2 at tt | 0 (267, 267) | 0 (275, 275) | 0 (258, 258) | recovery | extracted |
 | loop_gain, core_loop_gain (dB) | at least 60 | 87.0 | 86.2 | 71.5 | loop | extracted |
 | phase_margin, core_phase_margin (deg) | at least 55 | 76.4 | 77.7 | 63.6 | loop | extracted |
@@ -283,7 +283,7 @@ undrawn blocks.
 | model_agreement (counts) | at most 3 | 0 | 1 | 0 | model | model and extracted |
 | model_gain (own row, %) | at most 0.8 at tt | 0.067 | | | linearity | model |
 | inl (counts) | stretch, at most 2 | 0.042 | 0.028 | 0.222 | linearity | model |
-| temporal_noise (counts) | stretch, at most 0.5 | 0.330 | 0.348 | 0.347 | linearity | model |
+| temporal_noise (counts) | stretch, at most 0.5 | 0.330 | 0.347 | 0.347 | linearity | model |
 | vref_f_noise (own row, uV) | at most 40 | 14.2 | 11.8 | 17.0 | references | schematic |
 | vth_hold_noise (own row, uV) | at most 40 | 31.4 | 28.5 | 35.0 | references | schematic |
 | vth_hold_offset (own row, mV sigma of 30) | at most 0.5 at slow | | 0.263 | | references | schematic |
@@ -371,7 +371,7 @@ injects a current at the output of each follower and then at its inner node (ar,
 the return ratio follows from the two-port admittance of that pair of nodes. vhold takes no
 more than the step of vhc less vhold, and its sink devices are long and weak: it moves 42 mV at tt,
 14 mV at slow and 103 mV at fast when it must sink 5 uA (references bench, CI run of commit
-d226bf2), a load that no state of the channel puts on it.
+9cc32a9), a load that no state of the channel puts on it.
 
 ## Setting up and running
 
@@ -385,41 +385,43 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit d226bf2, clean clone, empty HOME, 8 cores): 41 minutes
-(2440 s), with SIGNOFF PASS on both configurations. CI's own run of the same commit took 55
-minutes (3323 s), and the run of commit 370e918, before the recovery bench and the coarse hold
-line, 32 minutes (1901 s). Each run below is timed from its first file to its last output in its
-run folder and summed, and every run is one single-threaded ngspice or tool at a time, so this is
-close to its CPU time. "Before" is the run of commit 370e918, "after" that of d226bf2:
+Wall time of the last full run (commit 9cc32a9, clean clone, empty HOME, 8 cores): 37 minutes
+(2244 s), with SIGNOFF PASS on both configurations. The run of commit d226bf2 on the same machine
+took 41 minutes (2440 s), CI's own run of d226bf2 55 minutes (3323 s), and the run of commit
+370e918, before the recovery bench and the coarse hold line, 32 minutes (1901 s). Each run below is
+timed from its first file to its last output in its run folder and summed, and every run is one
+single-threaded ngspice or tool at a time, so this is close to its CPU time. "Before" is the run
+of commit 370e918, "after" that of 9cc32a9:
 
 | bench | runs | before (minutes) | after (minutes) |
 |---|---|---|---|
-| mc (30 samples, two decks each) | 30 | 125 | 150 |
-| model (block runs and the channel's five conversions) | 3 | 22 | 25 |
-| comparator (30 offset samples at slow) | 33 | 20 | 21 |
-| channel | 3 | 14 | 19 |
-| recovery (six conversions) | 3 | | 17 |
-| ovr | 3 | 8 | 11 |
-| power | 1 | 9 | 10 |
-| linearity (block runs) | 3 | 8 | 9 |
-| tester | 3 | 6 | 8 |
-| planted faults (discharge finger, hold_level, two logic faults; the core's LVS) | 5 | 4 | 4 |
-| noise | 3 | 2 | 3 |
-| flow | 1 | 1 | 1.5 |
+| mc (30 samples, two decks each) | 30 | 125 | 127 |
+| model (block runs and the channel's five conversions) | 3 | 22 | 27 |
+| comparator (30 offset samples at slow) | 33 | 20 | 22 |
+| recovery (six conversions) | 3 | | 20 |
+| channel | 3 | 14 | 15 |
+| power | 1 | 9 | 12 |
+| linearity (block runs) | 3 | 8 | 11 |
+| ovr | 3 | 8 | 9 |
+| tester | 3 | 6 | 6.5 |
+| planted faults (discharge finger, hold_level, two logic faults; the core's LVS) | 5 | 4 | 3.5 |
+| noise | 3 | 2 | 2.5 |
+| flow | 1 | 1 | 2 |
 | references, reference_loops, loop, logic | 40 | 2 | 2 |
 | the core's DRC, LVS, extraction and loop rows | | 1 | 1 |
 
-The table sums to about 280 CPU-minutes, against 220 before. The recovery bench adds 17. The rest
+The table sums to about 260 CPU-minutes, against 220 before. The recovery bench adds 20. The rest
 is the cost of the selector and the vhc stage in every conversion deck, about 7 % (the channel
 deck alone at tt, run one after the other on one machine outside CI, took 7.6 minutes at commit
-cda304b and 8.1 with the coarse hold line), and the spread between runs: the same benches vary by up to 30 % between CI
-runs on one machine, because eight runs side by side slow each other by a varying amount (the run
-of commit 8b8f0bc, with the benches of 370e918, summed to about 262). At 280 CPU-minutes a machine
-half as fast as this one takes about 80 minutes, inside the 120-minute limit but over the 60
-minutes that the project keeps to on 8 cores; the mismatch bench is more than half of it, because
-every mismatch sample still simulates its own mismatch-free pair (benches share no results). The
-conversion decks take a 100 fC charge tolerance under the fast control and the comparator bench a
-1 ns maximum step (`doc/design_notes.md`, Channel).
+cda304b and 8.1 with the coarse hold line), and the spread between runs: the same benches vary by
+up to 30 % between CI runs on one machine, because eight runs side by side slow each other by a
+varying amount (the run of d226bf2, whose benches differ from these only in the recovery deck,
+summed to about 280, and that of 8b8f0bc, with the benches of 370e918, to about 262). At 260
+CPU-minutes a machine half as fast as this one takes about 75 minutes, inside the 120-minute
+limit but over the 60 minutes that the project keeps to on 8 cores; the mismatch bench is half of
+it, because every mismatch sample still simulates its own mismatch-free pair (benches share no
+results). The conversion decks take a 100 fC charge tolerance under the fast control and the
+comparator bench a 1 ns maximum step (`doc/design_notes.md`, Channel).
 
 The test command that it runs (the Python tests and `signoff run` whole, whose logic bench runs the
 Icarus testbenches) can

@@ -18,8 +18,8 @@ throughout.
 
 `signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0`, the commands of `make
 crossings`, run side by side in a clean clone of commit d226bf2 after its CI run. The recovery
-bench's rows come from its deck as it is now, whose scene steps follow done and whose run lasts
-75 us: the deck of d226bf2 ended at 73.6 us, before the sixth conversion's done at cold_high and
+bench's rows come from its deck of commit 9cc32a9 (copied into that clone), whose scene steps
+follow done and whose run lasts 75 us: the deck of d226bf2 ended at 73.6 us, before the sixth conversion's done at cold_high and
 fast_passives_slow, and it stepped the scene in the last two clocks of each reversed conversion's
 forward ramp. The loop, noise, channel and recovery benches ran with `sairamp_core` extracted from
 its layout (Magic's capacitance extraction, fingers merged) and every other block from its

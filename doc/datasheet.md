@@ -72,7 +72,7 @@ Min and max are over the three corners; a single value is at the corner named. "
 ran the channel with sairamp_core from its layout (Magic's capacitance extraction, fingers merged)
 and every other block from its schematic; "schematic" rows are benches of blocks that are not
 drawn; "model" rows come from `sairamp/model.py` with its parameters from block runs at the same
-corner. The run is `CI` for the sign-off run of `bash .ci/run` on a clean clone of commit d226bf2,
+corner. The run is `CI` for the sign-off run of `bash .ci/run` on a clean clone of commit 9cc32a9,
 or the command named.
 
 | parameter | min | tt | max | limit | view | run |
@@ -88,8 +88,8 @@ or the command named.
 | overrange (4 times full scale) | | 400 with ovr | | 400 with ovr | extracted | CI, ovr |
 | code at the first start after an overrange, zero current | 150 | 150 | 150 | 150 to 152 | extracted | CI, ovr |
 | mid-scale code at the first start after an overrange (3.5 to 4.0 times full scale), less the ideal (counts) | 0 | +1 | +1 | -2 to 2 at tt | extracted | CI, recovery |
-| the same after a reversed conversion at -415 to -465 nA (counts) | -1 | -1 | +1 | -2 to 2 at tt | extracted | CI, recovery |
-| the same after a reversed conversion at -117 to -148 nA (counts) | 0 | 0 | 0 | -2 to 2 at tt | extracted | CI, recovery |
+| the same after a reversed conversion at -415 to -503 nA (counts) | -1 | -1 | +1 | -2 to 2 at tt | extracted | CI, recovery |
+| the same after a reversed conversion at -138 to -163 nA (counts) | 0 | 0 | 0 | -2 to 2 at tt | extracted | CI, recovery |
 | ctiain in reset, overrange and reversed current (V) | 0.255 | 0.278 to 1.114 | 1.115 | -0.3 to 1.65 | extracted | CI, ovr |
 | test-mode codes, low and high level | 214, 340 | 214, 340 | 214, 341 | | extracted | CI, tester |
 | test-mode gain error (%) | 0.8 | 0.8 | 1.6 | at most 10 | extracted | CI, tester |
@@ -97,7 +97,7 @@ or the command named.
 | mismatch, 30 seeds at slow: offset against mismatch-free (counts) | | | 4 (worst) | at most 15 | extracted | CI, mc |
 | comparator-input noise, estimate from .noise (uV rms) | 139.4 | 159.5 | 181.3 | at most 200 | extracted | CI, noise |
 | the same on the schematic core (uV rms) | 140.8 | 161.0 | 183.3 | at most 200 | schematic | `signoff sim ... noise --schematic` at d226bf2 |
-| temporal noise of the code (counts rms) | 0.330 | 0.330 | 0.348 | stretch, at most 0.5 | model | CI, linearity |
+| temporal noise of the code (counts rms) | 0.330 | 0.330 | 0.347 | stretch, at most 0.5 | model | CI, linearity |
 | INL over codes 150 to 400 (counts) | 0.028 | 0.042 | 0.222 | stretch, at most 2 | model | CI, linearity |
 | model against transistors, 5 currents (counts) | 0 | 0 | 1 | at most 3 | model and extracted | CI, model |
 | model's gain against 150 / I_dis (%) | | 0.067 | | at most 0.8 at tt | model | CI, linearity |
@@ -155,7 +155,7 @@ transfer` from the CI run's log at tt).
 
 ![INL of the model against code](linearity.png)
 
-INL of the model at the three corners (`make linearity` at commit 465e090, which runs
+INL of the model at the three corners (`make linearity` at commit 9cc32a9, which runs
 `python3 -m sairamp.plots linearity`; record in `linearity.md`, the same figures as CI's).
 
 ![Noise contributors at the comparator input](noise_contributors.png)
