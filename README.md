@@ -385,8 +385,9 @@ Set up everything and run the whole check (tests, sign-off, pending list), as CI
 
     bash .ci/run
 
-Wall time of the last full run (commit 9cc32a9, clean clone, empty HOME, 8 cores): 37 minutes
-(2244 s), with SIGNOFF PASS on both configurations. The run of commit d226bf2 on the same machine
+Wall time of the full run that these tables come from (commit 9cc32a9, clean clone, empty HOME,
+8 cores): 37 minutes (2244 s), with SIGNOFF PASS on both configurations. The run of commit
+1172f35, which changed only documents, took 2237 s with the same figures. The run of commit d226bf2 on the same machine
 took 41 minutes (2440 s), CI's own run of d226bf2 55 minutes (3323 s), and the run of commit
 370e918, before the recovery bench and the coarse hold line, 32 minutes (1901 s). Each run below is
 timed from its first file to its last output in its run folder and summed, and every run is one
