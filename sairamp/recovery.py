@@ -26,8 +26,9 @@ def read_log(path, conversions=CONVERSIONS):
 
 
 def check_sequence(conversions):
-    """Fails unless the deck drove the cases: an overrange first, reversed currents reading 150,
-    mid-scale currents inside the range, and every start on the first edge after done."""
+    """Fails unless the deck drove the cases: an overrange first, reversed currents reading 150, the
+    large one (about -470 nA) over twice the small one (about -150 nA), mid-scale currents inside the
+    range, and every start on the first edge after done."""
     if len(conversions) != CONVERSIONS:
         raise ValueError(f"{len(conversions)} conversions, not {CONVERSIONS}")
     first = conversions[0]
@@ -39,6 +40,10 @@ def check_sequence(conversions):
             raise ValueError(f"conversion {index} had {reversed_conversion['current_na']:.1f} nA, not a reversed current")
         if reversed_conversion["code"] != transfer.ZERO_CODE:
             raise ValueError(f"the reversed conversion {index} read {reversed_conversion['code']:.0f}, not 150")
+    large, small = conversions[2]["current_na"], conversions[4]["current_na"]
+    if not large < 2 * small:
+        raise ValueError(f"the reversed currents {large:.1f} and {small:.1f} nA are not the large one and then the "
+                         "small one")
     for case, (index, _) in CASES.items():
         current = conversions[index - 1]["current_na"]
         if not 0.2 * transfer.DISCHARGE_NA < current < 1.4 * transfer.DISCHARGE_NA:

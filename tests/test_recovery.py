@@ -64,6 +64,18 @@ def test_reversed_conversion_must_be_reversed(tmp_path):
         recovery.figures(recovery.read_log(write_log(tmp_path / "run.log", changed(3, current_na=20.0))))
 
 
+def test_reversed_currents_in_the_wrong_order_fail(tmp_path):
+    conversions = changed(3, current_na=-150.0)
+    conversions[4]["current_na"] = -470.0
+    with pytest.raises(ValueError, match="large one"):
+        recovery.figures(recovery.read_log(write_log(tmp_path / "run.log", conversions)))
+
+
+def test_reversed_currents_of_one_size_fail(tmp_path):
+    with pytest.raises(ValueError, match="large one"):
+        recovery.figures(recovery.read_log(write_log(tmp_path / "run.log", changed(5, current_na=-470.0))))
+
+
 def test_late_start_fails(tmp_path):
     with pytest.raises(ValueError, match="clocks"):
         recovery.figures(recovery.read_log(write_log(tmp_path / "run.log", changed(4, gap_ns=1080.0))))
