@@ -419,9 +419,10 @@ up to 30 % between CI runs on one machine, because eight runs side by side slow 
 varying amount (the run of d226bf2, whose benches differ from these only in the recovery deck,
 summed to about 280, and that of 8b8f0bc, with the benches of 370e918, to about 262). At 260
 CPU-minutes a machine half as fast as this one takes about 75 minutes, inside the 120-minute
-limit but over the 60 minutes that the project keeps to on 8 cores; the mismatch bench is half of
-it, because every mismatch sample still simulates its own mismatch-free pair (benches share no
-results). The conversion decks take a 100 fC charge tolerance under the fast control and the
+limit but over the 60 minutes on 8 cores and the 250 CPU-minutes that the project keeps to, so
+the table is over its budget by about 10. The mismatch bench is half of it, because every
+mismatch sample still simulates its own mismatch-free pair (benches share no results), and the
+power bench's gate-level logic deck takes 9 of its 12 minutes. The conversion decks take a 100 fC charge tolerance under the fast control and the
 comparator bench a 1 ns maximum step (`doc/design_notes.md`, Channel).
 
 The test command that it runs (the Python tests and `signoff run` whole, whose logic bench runs the
